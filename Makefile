@@ -1,0 +1,69 @@
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+SPEC := specs/fcoc3.toml
+BUILD := build/fcoc3
+DESIGN := $(BUILD)/design.json
+CELLS := fcoc3_block_a fcoc3_block_b fcoc3_block_c
+
+NETLISTS := $(CELLS:%=$(BUILD)/%.spice) $(BUILD)/fcoc3_ladder.spice
+LAYOUTS := $(CELLS:%=$(BUILD)/%.gds)
+SOURCES := $(shell find fcoc -name '*.py' -o -name '*.j2')
+
+TABLES := build/tables/.done
+
+.PHONY: all tables size netlist layout views plots test unit signoff clean
+
+all: tables size netlist layout
+
+tables: $(TABLES)
+
+$(TABLES): fcoc/devices/sweep.py fcoc/devices/table.py fcoc/sim/runner.py fcoc/sim/raw.py $(BIN)/fcoc
+	$(BIN)/fcoc tables --out build/tables
+	touch $@
+
+$(BIN)/fcoc: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e '.[test]'
+	touch $@
+
+size: $(DESIGN)
+
+$(DESIGN): $(SPEC) $(TABLES) $(SOURCES) $(BIN)/fcoc
+	$(BIN)/fcoc size $(SPEC)
+
+netlist: $(NETLISTS)
+layout: $(LAYOUTS)
+
+$(NETLISTS) &: $(DESIGN) $(SOURCES) $(BIN)/fcoc
+	$(BIN)/fcoc netlist $(DESIGN)
+
+$(LAYOUTS) &: $(DESIGN) $(SOURCES) $(BIN)/fcoc
+	$(BIN)/fcoc layout $(DESIGN)
+
+unit: $(BIN)/fcoc
+	$(BIN)/python -m pytest -q
+
+signoff: all
+	signoff run signoff/fcoc3.toml
+
+test: all
+	$(BIN)/python -m pytest -q
+	signoff run signoff/fcoc3.toml
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
+
+plots: $(TABLES) $(VENV)/.plot
+	$(BIN)/python -m fcoc.devices.plots build/tables docs/devices
+
+$(VENV)/.plot: pyproject.toml $(BIN)/fcoc
+	$(BIN)/pip install --quiet -e '.[plot]'
+	touch $@
+
+views: netlist
+	mkdir -p views
+	cp $(NETLISTS) views/

@@ -1,0 +1,97 @@
+import argparse
+import sys
+from pathlib import Path
+
+from . import design as design_module
+from . import netlist
+from .layout import block as block_layout
+from .layout.primitives import LayoutError
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="fcoc")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, about in (("netlist", "write the block netlists"), ("layout", "draw the block layouts")):
+        command = commands.add_parser(name, help=about)
+        command.add_argument("design", help="design record (TOML)")
+        command.add_argument("--out", default=None, help="output folder (default build/NAME)")
+    sizing_parser = commands.add_parser("size", help="size the regulator from a specification")
+    sizing_parser.add_argument("spec", help="specification (TOML)")
+    sizing_parser.add_argument("--tables", default="build/tables", help="device tables")
+    sizing_parser.add_argument("--out", default=None, help="design.json path (default build/NAME/design.json)")
+
+    tables = commands.add_parser("tables", help="sweep the kit's devices into lookup tables")
+    tables.add_argument("--out", default="build/tables", help="output folder")
+    tables.add_argument("--width", type=float, default=2.0, help="finger width in um")
+    tables.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: cores)")
+    args = parser.parse_args(argv)
+
+    if args.command == "tables":
+        return build_tables(args)
+    if args.command == "size":
+        return size(args)
+
+    try:
+        record = design_module.load(args.design)
+        out = Path(args.out or Path("build") / record.name)
+        if args.command == "netlist":
+            written = netlist.write(record, out)
+            if args.design.endswith(".json"):
+                written.append(write_ladder(args.design, record, out))
+        else:
+            written = block_layout.write(record, out)
+    except (design_module.DesignError, LayoutError) as error:
+        print(f"fcoc: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(path)
+    return 0
+
+
+def write_ladder(path, record, out):
+    import json
+
+    from .sizing import ladder
+
+    data = json.loads(Path(path).read_text())
+    if "ladder" not in data or "vset" not in data:
+        raise design_module.DesignError(f"{path}: missing key 'ladder' or 'vset'")
+    sized = ladder.from_json(data["ladder"], data["vset"])
+    target = Path(out) / f"{record.name}_ladder.spice"
+    target.write_text(netlist.ladder_netlist(record.name, sized, Path(path).name))
+    return target
+
+
+def size(args):
+    from . import sizing, spec
+    from .devices import table
+    from .sizing import ladder
+
+    try:
+        specification = spec.load(args.spec)
+        out = Path(args.out or Path("build") / specification.name / "design.json")
+        sizing.run(specification, args.tables, out)
+    except (spec.SpecError, sizing.SizingError, ladder.LadderError, table.TableError,
+            design_module.DesignError) as error:
+        print(f"fcoc: {error}", file=sys.stderr)
+        return 1
+    print(out)
+    return 0
+
+
+def build_tables(args):
+    from .devices import sweep, table
+    from .sim import raw, runner
+
+    try:
+        written = sweep.build(args.out, args.width, args.jobs)
+    except (runner.SimulationError, raw.RawError, table.TableError) as error:
+        print(f"fcoc: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,172 @@
+import json
+import zipfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+AXES = ("l", "vsb", "vds", "vgs")
+QUANTITIES = ("id_w", "gm_w", "gds_w", "vth", "cgg_w", "cgd_w")
+META = ("kit", "device", "model", "corner", "temperature", "width")
+
+# currents below this are leakage noise and never looked up
+FLOOR = 1e-13
+
+
+class TableError(ValueError):
+    pass
+
+
+class OutOfGrid(TableError):
+    pass
+
+
+@dataclass
+class Table:
+    meta: dict
+    axes: dict
+    data: dict
+
+    def __post_init__(self):
+        check(self, "<table>")
+
+    @property
+    def name(self):
+        return f"{self.meta['device']} {self.meta['corner']} {self.meta['temperature']} C"
+
+    def _inside(self, axis, value):
+        grid = self.axes[axis]
+        low, high = float(grid[0]), float(grid[-1])
+        if not np.isfinite(value) or value < low - 1e-9 or value > high + 1e-9:
+            raise OutOfGrid(f"{self.name}: {axis} = {value} lies outside the table's {low} to {high}")
+
+    def _weights(self, axis, value, log=False):
+        grid = np.log(self.axes[axis]) if log else self.axes[axis]
+        value = np.log(value) if log else value
+        i = int(np.clip(np.searchsorted(grid, value) - 1, 0, len(grid) - 2))
+        t = (value - grid[i]) / (grid[i + 1] - grid[i])
+        return i, float(np.clip(t, 0.0, 1.0))
+
+    def _plane(self, quantity, l, vsb, vds):
+        """Curve over vgs, interpolated in L (log), body and drain bias."""
+        for axis, value in (("l", l), ("vsb", vsb), ("vds", vds)):
+            self._inside(axis, value)
+        i, ti = self._weights("l", l, log=True)
+        j, tj = self._weights("vsb", vsb)
+        k, tk = self._weights("vds", vds)
+        values = self.data[quantity]
+        log = quantity in ("id_w", "gm_w", "gds_w")
+        curve = 0.0
+        for a, wa in ((i, 1 - ti), (i + 1, ti)):
+            for b, wb in ((j, 1 - tj), (j + 1, tj)):
+                for c, wc in ((k, 1 - tk), (k + 1, tk)):
+                    weight = wa * wb * wc
+                    if weight == 0:
+                        continue
+                    part = values[a, b, c]
+                    curve = curve + weight * (np.log(np.maximum(part, FLOOR * 1e-3)) if log else part)
+        return np.exp(curve) if log else curve
+
+    def at(self, quantity, l, vgs, vds, vsb=0.0):
+        if quantity not in QUANTITIES:
+            raise TableError(f"unknown quantity '{quantity}'")
+        self._inside("vgs", vgs)
+        curve = self._plane(quantity, l, vsb, vds)
+        grid = self.axes["vgs"]
+        if quantity in ("id_w", "gm_w", "gds_w"):
+            return float(np.exp(np.interp(vgs, grid, np.log(curve))))
+        return float(np.interp(vgs, grid, curve))
+
+    def density(self, l, vgs, vds, vsb=0.0):
+        return self.at("id_w", l, vgs, vds, vsb)
+
+    def vgs_for(self, density, l, vds, vsb=0.0):
+        """Gate voltage that gives density (A/um); refused outside the swept range."""
+        if not np.isfinite(density) or density <= 0:
+            raise TableError(f"{self.name}: current density must be positive, not {density}")
+        curve = self._plane("id_w", l, vsb, vds)
+        grid = self.axes["vgs"]
+        usable = curve > FLOOR
+        if not usable.any():
+            raise OutOfGrid(f"{self.name}: no current above the floor at vds = {vds} V")
+        start = int(np.argmax(usable))
+        log_curve = np.log(curve[start:])
+        if np.any(np.diff(log_curve) <= 0):
+            raise TableError(f"{self.name}: current does not rise with vgs at l = {l}, vds = {vds}")
+        target = np.log(density)
+        if target < log_curve[0] or target > log_curve[-1]:
+            raise OutOfGrid(f"{self.name}: {density:.3g} A/um lies outside the table's "
+                            f"{curve[start]:.3g} to {curve[-1]:.3g} A/um at l = {l}, vds = {vds}")
+        return float(np.interp(target, log_curve, grid[start:]))
+
+    def gm_id(self, l, vgs, vds, vsb=0.0):
+        return self.at("gm_w", l, vgs, vds, vsb) / self.density(l, vgs, vds, vsb)
+
+    def width_for(self, current, l, vgs, vds, vsb=0.0):
+        return current / self.density(l, vgs, vds, vsb)
+
+
+def check(made, source):
+    missing = [key for key in META if key not in made.meta]
+    if missing:
+        raise TableError(f"{source}: metadata lacks '{missing[0]}'")
+    for axis in AXES:
+        grid = made.axes.get(axis)
+        if grid is None:
+            raise TableError(f"{source}: axis '{axis}' missing")
+        grid = np.asarray(grid, dtype=float)
+        if grid.ndim != 1 or len(grid) < 2 or not np.all(np.diff(grid) > 0):
+            raise TableError(f"{source}: axis '{axis}' is not a rising list of two or more points")
+        made.axes[axis] = grid
+    shape = tuple(len(made.axes[axis]) for axis in AXES)
+    for quantity in QUANTITIES:
+        values = made.data.get(quantity)
+        if values is None:
+            raise TableError(f"{source}: quantity '{quantity}' missing")
+        values = np.asarray(values, dtype=float)
+        if values.shape != shape:
+            raise TableError(f"{source}: '{quantity}' has shape {values.shape}, the axes give {shape}")
+        if not np.all(np.isfinite(values)):
+            raise TableError(f"{source}: '{quantity}' holds values that are not finite")
+        made.data[quantity] = values
+
+
+def save(made, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    arrays = {f"axis_{axis}": made.axes[axis] for axis in AXES}
+    arrays.update({quantity: made.data[quantity].astype(np.float32) for quantity in QUANTITIES})
+    arrays["meta"] = np.array(json.dumps(made.meta, sort_keys=True))
+    temporary = path.with_suffix(".part.npz")
+    np.savez_compressed(temporary, **arrays)
+    temporary.replace(path)
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such table (run fcoc tables)")
+    try:
+        with np.load(path, allow_pickle=False) as stored:
+            contents = {key: stored[key] for key in stored.files}
+    except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
+        raise TableError(f"{path}: not a readable table ({error})") from None
+    if "meta" not in contents:
+        raise TableError(f"{path}: metadata missing")
+    try:
+        meta = json.loads(str(contents["meta"]))
+    except json.JSONDecodeError:
+        raise TableError(f"{path}: metadata is not JSON") from None
+    axes = {axis: contents.get(f"axis_{axis}") for axis in AXES}
+    data = {quantity: contents.get(quantity) for quantity in QUANTITIES}
+    made = Table.__new__(Table)
+    made.meta, made.axes, made.data = meta, axes, data
+    check(made, str(path))
+    return made
+
+
+def load_all(folder, device):
+    paths = sorted(Path(folder).glob(f"{device}_*.npz"))
+    if not paths:
+        raise TableError(f"{folder}: no {device} tables (run fcoc tables)")
+    return [load(path) for path in paths]

@@ -1,0 +1,227 @@
+import math
+from dataclasses import dataclass, field
+
+from . import tech
+from .tech import snap
+
+
+class LayoutError(ValueError):
+    pass
+
+
+class Shapes:
+    def __init__(self):
+        self.rects = []
+
+    def add(self, layer, x0, y0, x1, y1):
+        if layer not in tech.LAYERS:
+            raise LayoutError(f"unknown layer '{layer}'")
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 - x0 <= 0 or y1 - y0 <= 0:
+            raise LayoutError(f"empty {layer} rectangle at ({x0}, {y0})")
+        self.rects.append((layer, x0, y0, x1, y1))
+
+    def extend(self, other, dx=0.0, dy=0.0):
+        for layer, x0, y0, x1, y1 in other.rects:
+            self.add(layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+
+    def bbox(self, layers=None):
+        rects = [r for r in self.rects if layers is None or r[0] in layers]
+        if not rects:
+            return None
+        return (min(r[1] for r in rects), min(r[2] for r in rects),
+                max(r[3] for r in rects), max(r[4] for r in rects))
+
+
+@dataclass
+class Pin:
+    net: str
+    x: float
+    y: float
+
+    def moved(self, dx, dy):
+        return Pin(self.net, snap(self.x + dx), snap(self.y + dy))
+
+
+@dataclass
+class Part:
+    shapes: Shapes
+    pins: list = field(default_factory=list)
+
+    def bbox(self, layers=None):
+        return self.shapes.bbox(layers)
+
+
+def check_size(kind, w, l, nf):
+    for name, value in (("w", w), ("l", l)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise LayoutError(f"{kind}: {name} must be a number, not {value!r}")
+        if not math.isfinite(value):
+            raise LayoutError(f"{kind}: {name} must be finite, not {value!r}")
+        if not tech.on_grid(value):
+            raise LayoutError(f"{kind}: {name} = {value} um is off the {tech.GRID} um grid")
+    if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
+        raise LayoutError(f"{kind}: nf must be a whole number of fingers, not {nf!r}")
+    if l < 0.15 - 1e-9:
+        raise LayoutError(f"{kind}: l = {l} um is below the 0.15 um minimum")
+    if w < 0.42 - 1e-9:
+        raise LayoutError(f"{kind}: w = {w} um is below the 0.42 um minimum")
+
+
+def via1(shapes, x, y):
+    half = tech.VIA / 2
+    pad = tech.VIA_PAD / 2
+    shapes.add("via1", x - half, y - half, x + half, y + half)
+    shapes.add("met1", x - pad, y - pad, x + pad, y + pad)
+    shapes.add("met2", x - pad, y - pad, x + pad, y + pad)
+
+
+def contact_row(length, size, space, margin):
+    """Count and first offset of a row of cuts centred in length."""
+    count = math.floor((length - 2 * margin + space) / (size + space))
+    if count < 1:
+        raise LayoutError(f"no room for a {size} um cut in {length} um")
+    span = count * size + (count - 1) * space
+    return count, snap((length - span) / 2)
+
+
+# device rows share this vertical plan, so implants and rails line up
+RAIL = (0.045, 0.365)
+SOURCE_BUS = (0.645, 0.965)
+DIFF_BOTTOM = 1.3
+IMPLANT_SPLIT = 0.855
+GATE_PAD_X = -0.46
+
+
+def mos(kind, w, l, nf, nets, source_tied):
+    """Multi-finger MOS on the shared row plan. nets maps d, g, s."""
+    check_size(kind, w, l, nf)
+    shapes = Shapes()
+    pitch = snap(l + 2 * tech.LICON_GATE + tech.CONTACT)
+    end = snap(tech.LICON_DIFF_END + tech.CONTACT + tech.LICON_GATE)
+    right = snap(2 * end + nf * l + (nf - 1) * (pitch - l))
+    y0 = DIFF_BOTTOM
+    y1 = snap(y0 + w)
+    shapes.add("diff", 0, y0, right, y1)
+
+    # gates and their bar
+    bar = (y1 + 0.17, y1 + 0.50)
+    bar_cut = (y1 + 0.25, y1 + 0.42)
+    centres = [snap(end + i * pitch + l / 2) for i in range(nf)]
+    for centre in centres:
+        shapes.add("poly", centre - l / 2, y0 - tech.POLY_END, centre + l / 2, bar[1])
+        shapes.add("licon", centre - 0.085, bar_cut[0], centre + 0.085, bar_cut[1])
+    shapes.add("poly", end - 0.1, bar[0], right - end + 0.1, bar[1])
+    shapes.add("npc", centres[0] - 0.085 - tech.NPC_MARGIN, bar_cut[0] - tech.NPC_MARGIN,
+               centres[-1] + 0.085 + tech.NPC_MARGIN, bar_cut[1] + tech.NPC_MARGIN)
+    gx = GATE_PAD_X
+    gy = snap((bar_cut[0] + bar_cut[1]) / 2)
+    shapes.add("li", gx - 0.165, bar_cut[0], centres[-1] + 0.085 + tech.LI_END, bar_cut[1])
+    shapes.add("mcon", gx - 0.085, bar_cut[0], gx + 0.085, bar_cut[1])
+    shapes.add("met1", gx - 0.16, gy - 0.16, gx + 0.16, gy + 0.16)
+
+    # source and drain columns
+    licons, licon_start = contact_row(w, tech.CONTACT, tech.LICON_SPACE, tech.LICON_DIFF_END)
+    mcons, mcon_start = contact_row(w, tech.CONTACT, tech.MCON_SPACE, 0.1)
+    mcon_low = y0 + mcon_start
+    mcon_high = mcon_low + mcons * tech.CONTACT + (mcons - 1) * tech.MCON_SPACE
+    drain_bus = (y1 + 0.70, y1 + 1.02)
+    columns = [snap(tech.LICON_DIFF_END + 0.085 + i * pitch) for i in range(nf + 1)]
+    for i, cx in enumerate(columns):
+        first = y0 + licon_start
+        for k in range(licons):
+            ly = first + k * (tech.CONTACT + tech.LICON_SPACE)
+            shapes.add("licon", cx - 0.085, ly, cx + 0.085, ly + tech.CONTACT)
+        last = first + licons * tech.CONTACT + (licons - 1) * tech.LICON_SPACE
+        shapes.add("li", cx - 0.085, first - tech.LI_END, cx + 0.085, last + tech.LI_END)
+        for k in range(mcons):
+            my = mcon_low + k * (tech.CONTACT + tech.MCON_SPACE)
+            shapes.add("mcon", cx - 0.085, my, cx + 0.085, my + tech.CONTACT)
+        if i % 2 == 0:
+            shapes.add("met1", cx - 0.115, SOURCE_BUS[0], cx + 0.115, mcon_high + tech.MET1_MCON_END)
+        else:
+            shapes.add("met1", cx - 0.115, mcon_low - tech.MET1_MCON_END, cx + 0.115, drain_bus[1])
+
+    sources = columns[0::2]
+    drains = columns[1::2]
+    shapes.add("met1", sources[0] - 0.115, SOURCE_BUS[0], sources[-1] + 0.115, SOURCE_BUS[1])
+    shapes.add("met1", drains[0] - 0.16, drain_bus[0], drains[-1] + 0.16, drain_bus[1])
+    if source_tied:
+        shapes.add("met1", sources[0] - 0.115, RAIL[0], sources[-1] + 0.115, SOURCE_BUS[1])
+
+    # stubs need 0.46 um between centres
+    if not source_tied and drains[-1] - sources[0] < 0.46:
+        raise LayoutError(f"{kind}: l = {l} um with nf = {nf} leaves no room between source and drain pins")
+    pins = [
+        Pin(nets["g"], gx, gy),
+        Pin(nets["d"], drains[0] if source_tied else drains[-1], snap(sum(drain_bus) / 2)),
+    ]
+    if not source_tied:
+        pins.append(Pin(nets["s"], sources[0], snap(sum(SOURCE_BUS) / 2)))
+    part = Part(shapes, pins)
+    part.diff = (0.0, right)
+    part.top = drain_bus[1]
+    part.left = snap(gx - 0.165)
+    part.right = right
+    part.kind = kind
+    return part
+
+
+def tap_rail(x0, x1, net, kind):
+    """Substrate or well tie under a row, with its met1 rail."""
+    shapes = Shapes()
+    length = snap(x1 - x0)
+    shapes.add("tap", x0, 0, x1, tech.TAP_HEIGHT)
+    cut_y = (0.12, 0.29)
+    count, start = contact_row(length, tech.CONTACT, tech.LICON_SPACE, 0.12)
+    for k in range(count):
+        cx = x0 + start + k * (tech.CONTACT + tech.LICON_SPACE)
+        shapes.add("licon", cx, cut_y[0], cx + tech.CONTACT, cut_y[1])
+    last = x0 + start + count * tech.CONTACT + (count - 1) * tech.LICON_SPACE
+    shapes.add("li", x0 + start - tech.LI_END, cut_y[0], last + tech.LI_END, cut_y[1])
+    count, start = contact_row(length, tech.CONTACT, tech.MCON_SPACE, 0.2)
+    for k in range(count):
+        cx = x0 + start + k * (tech.CONTACT + tech.MCON_SPACE)
+        shapes.add("mcon", cx, cut_y[0], cx + tech.CONTACT, cut_y[1])
+    shapes.add("met1", x0, RAIL[0], x1, RAIL[1])
+    implant = "psdm" if kind == "nfet" else "nsdm"
+    shapes.add(implant, x0 - tech.IMPLANT, -tech.IMPLANT, x1 + tech.IMPLANT, IMPLANT_SPLIT)
+    return Part(shapes, [])
+
+
+DEVICE_GAP = 1.2
+RAIL_STUB_ROOM = 1.0
+
+
+def row(kind, devices, rail_net):
+    if not devices:
+        raise LayoutError("a row needs at least one device")
+    if any(part.kind != kind for part in devices):
+        raise LayoutError(f"a {kind} row holds only {kind} devices")
+    shapes = Shapes()
+    pins = []
+    x = RAIL_STUB_ROOM - devices[0].left
+    diff_left = x
+    top = 0.0
+    for part in devices:
+        shapes.extend(part.shapes, dx=x)
+        pins += [pin.moved(x, 0) for pin in part.pins]
+        top = max(top, part.top)
+        diff_right = x + part.right
+        x = diff_right + DEVICE_GAP - part.left
+    rail_right = snap(diff_right + 0.3)
+    rail = tap_rail(0.0, rail_right, rail_net, kind)
+    shapes.extend(rail.shapes)
+    pins.append(Pin(rail_net, 0.4, snap(sum(RAIL) / 2)))
+    y1 = max(part.shapes.bbox(["diff"])[3] for part in devices)
+    implant = "nsdm" if kind == "nfet" else "psdm"
+    shapes.add(implant, diff_left - tech.IMPLANT, IMPLANT_SPLIT,
+               diff_right + tech.IMPLANT, y1 + tech.IMPLANT)
+    if kind == "pfet":
+        shapes.add("nwell", -tech.NWELL_DIFF - tech.IMPLANT, -tech.NWELL_DIFF - tech.IMPLANT,
+                   rail_right + tech.NWELL_DIFF + tech.IMPLANT, y1 + tech.NWELL_DIFF + 0.2)
+    part = Part(shapes, pins)
+    part.top = top
+    part.kind = kind
+    return part

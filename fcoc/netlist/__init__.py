@@ -1,0 +1,64 @@
+from pathlib import Path
+
+import jinja2
+
+TEMPLATES = Path(__file__).parent / "templates"
+
+
+def _environment():
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+        trim_blocks=True,
+    )
+
+
+def fmt(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
+def mos(name, nets, device):
+    # kit devices take m=, own subcircuits never do
+    if not device.model.startswith("sky130_fd_pr__"):
+        raise ValueError(f"{name}: only kit devices may carry a multiplier")
+    line = f"{name} {nets} {device.model} w={fmt(device.w)} l={fmt(device.l)}"
+    if device.nf > 1:
+        line += f" m={device.nf}"
+    return line
+
+
+def block_netlist(design, block):
+    template = _environment().get_template("block.spice.j2")
+    cell = f"{design.name}_block_{block.name}"
+    return template.render(cell=cell, d=block, mos=mos, source=Path(design.source).name)
+
+
+def write(design, out_dir):
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    written = []
+    for block in design.blocks.values():
+        path = out_dir / f"{design.name}_block_{block.name}.spice"
+        path.write_text(block_netlist(design, block))
+        written.append(path)
+    return written
+
+
+LADDER_MODEL = "sky130_fd_pr__res_xhigh_po_0p35"
+
+
+def ladder_netlist(name, ladder, source):
+    """Bars in series, one subcircuit port a tap and one for the top."""
+    def node(section, bar, end):
+        if end == "low" and bar == 0:
+            return section.bottom
+        if end == "high" and bar == section.bars - 1:
+            return section.top
+        index = bar if end == "high" else bar - 1
+        return f"{section.top}_{index}"
+
+    template = _environment().get_template("ladder.spice.j2")
+    ports = list(ladder.taps)
+    return template.render(cell=f"{name}_ladder", ports=ports, sections=ladder.sections, node=node,
+                           model=LADDER_MODEL, source=source)

@@ -1,0 +1,168 @@
+from ..devices import worst
+from ..devices.sweep import TEMPERATURES
+from . import core, rules
+from .core import FINGER, INPUT_L, LOAD_L, MIRROR_L, PASS_L, RES_CORNERS
+
+
+def _pair(nfets, pfets):
+    for nfet in nfets:
+        key = (nfet.meta["corner"], nfet.meta["temperature"])
+        pfet = next(p for p in pfets if (p.meta["corner"], p.meta["temperature"]) == key)
+        yield nfet, pfet
+
+
+def _clip(value, low=0.0, high=1.8):
+    return round(min(max(value, low), high), 4)
+
+
+def charge_offset(nfet, pfet, vdd, vin, current, input_nf, load_nf):
+    w_in, w_load = input_nf * FINGER, load_nf * FINGER
+    vsg = pfet.vgs_for(current / w_load, LOAD_L, 0.9)
+    vsg = pfet.vgs_for(current / w_load, LOAD_L, _clip(vsg, 0.1))
+    diode = vdd - vsg
+    tail = 0.4
+    for _ in range(3):
+        vgs = nfet.vgs_for(current / w_in, INPUT_L, 0.3, _clip(tail, 0, 1.0))
+        tail = vin - vgs
+    vds_in = _clip(vdd / 2 - tail)
+    gm = nfet.at("gm_w", INPUT_L, vgs, vds_in, _clip(tail, 0, 1.0)) * w_in
+    gds = nfet.at("gds_w", INPUT_L, vgs, vds_in, _clip(tail, 0, 1.0)) * w_in
+    gds += pfet.at("gds_w", LOAD_L, vsg, _clip(vdd / 2), 0.0) * w_load
+    return (diode - vdd / 2) / (gm / gds)
+
+
+def _split(nfet, first, second, tail_current, width):
+    """Currents of an input pair whose tail node settles where the two add up to the tail."""
+    def currents(source):
+        body = _clip(source, 0, 1.0)
+        return (nfet.density(INPUT_L, _clip(first - source), 0.3, body) * width,
+                nfet.density(INPUT_L, _clip(second - source), 0.3, body) * width)
+
+    # 24 halvings of about 1 V leave the tail node within 0.1 uV
+    low, high = 0.0, min(first, second) - 0.05
+    for _ in range(24):
+        middle = (low + high) / 2
+        if sum(currents(middle)) > tail_current:
+            low = middle
+        else:
+            high = middle
+    return currents((low + high) / 2)
+
+
+def _diode(made, current, width, length):
+    vgs = made.vgs_for(current / width, length, 0.6)
+    return made.vgs_for(current / width, length, _clip(vgs, 0.05))
+
+
+def _copy(made, length, vgs, vds, vds_diode):
+    return made.density(length, vgs, _clip(vds)) / made.density(length, vgs, _clip(vds_diode))
+
+
+def discharge_offset(nfet, pfet, vdd, vin, current, input_nf, load_nf, mirror_nf):
+    """VOUT at which the pull-up copy of one side equals the pull-down copy of the other, less vin."""
+    w_in, w_load, w_mirror = input_nf * FINGER, load_nf * FINGER, mirror_nf * FINGER
+    half = vdd / 2
+
+    def excess(vout):
+        high_side, out_side = _split(nfet, vin, vout, 2 * current, w_in)
+        vsg_up = _diode(pfet, high_side, w_load, LOAD_L)
+        up = high_side * _copy(pfet, LOAD_L, vsg_up, half, vsg_up)
+
+        # the pfet copy into the nfet diode sees VDD less that diode's Vgs
+        vsg_down = _diode(pfet, out_side, w_load, LOAD_L)
+        vgs_mirror = 0.5
+        for _ in range(3):
+            copied = out_side * _copy(pfet, LOAD_L, vsg_down, vdd - vgs_mirror, vsg_down)
+            vgs_mirror = _diode(nfet, copied, w_mirror, MIRROR_L)
+        down = copied * _copy(nfet, MIRROR_L, vgs_mirror, half, vgs_mirror)
+        return up - down
+
+    low, high = vin - 0.03, vin + 0.03
+    for _ in range(14):
+        middle = (low + high) / 2
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2 - vin
+
+
+def thresholds(spec, ladder, blocks, report, nfets, pfets):
+    """Tap voltage plus systematic comparator offset at every corner, temperature, resistor corner and supply."""
+    rows = []
+    unit = blocks["a"]["bias_na"] * 1e-9
+    for nfet, pfet in _pair(nfets, pfets):
+        temperature = nfet.meta["temperature"]
+        for res in RES_CORNERS:
+            taps = ladder.tap_voltages(res, temperature)
+            factor = core.current_factor(ladder, res, temperature)
+            for vdd in (spec.vdd_min, spec.vdd_max):
+                for name, block in blocks.items():
+                    units = report["blocks"][name]["units"]
+                    devices = block["devices"]
+                    side = units["charge_tail"] * unit * factor / 2
+                    d_side = units["discharge_tail"] * unit * factor / 2
+                    low = taps[f"low_{name}"] + charge_offset(
+                        nfet, pfet, vdd, taps[f"low_{name}"], side,
+                        devices["charge_input"]["nf"], devices["charge_load"]["nf"])
+                    high = taps[f"high_{name}"] + discharge_offset(
+                        nfet, pfet, vdd, taps[f"high_{name}"], d_side, devices["discharge_input"]["nf"],
+                        devices["discharge_load"]["nf"], devices["discharge_mirror"]["nf"])
+                    rows.append({"corner": nfet.meta["corner"], "temperature": temperature, "res": res,
+                                 "vdd": vdd, "block": name, "vlow": round(low, 5), "vhigh": round(high, 5)})
+    return rows
+
+
+def quiescent(spec, ladder, blocks, report):
+    """Supply current with every comparator at its ratio of the ladder current. Leakage is left out."""
+    rows = []
+    unit = blocks["a"]["bias_na"] * 1e-9
+    units = sum(1 + u["charge_tail"] + u["discharge_tail"] + u["discharge_outputs"]
+                for u in (report["blocks"][name]["units"] for name in blocks))
+    for res in RES_CORNERS:
+        for temperature in TEMPERATURES:
+            factor = core.current_factor(ladder, res, temperature)
+            total = (units * unit + core.SERVO_CURRENT + core.BIAS_CURRENT) * factor
+            total += ladder.ladder_current(res, temperature)
+            rows.append({"res": res, "temperature": temperature, "iq_ua": round(total * 1e6, 4)})
+    return rows
+
+
+def quarter_width(spec, blocks, nfets):
+    """VOUT at full load with Mn,A a quarter as wide, at the corner with the least current."""
+    width = blocks["a"]["devices"]["pass_n"]["nf"] * FINGER / 4
+    vout = spec.low[0] * spec.vset - core.REGULATION_ERROR
+    for _ in range(4):
+        vds = round(spec.vdd_min - vout, 4)
+        pick = worst.largest_vgs(nfets, spec.load_max / width, PASS_L, vds)
+        vout = spec.vdd_min - core.GATE_HEADROOM - pick.value
+    below = [name for name, block in blocks.items() if name != "a" and vout < block["vlow"]]
+    return {"width": width, "vout": round(vout, 4), "worst": str(pick),
+            "blocks_joining": below,
+            "expected": "ripple row fails, block B takes the load" if below else "no row predicted to fail"}
+
+
+def startup(spec, ladder, nfets, pfets):
+    """Diode-connected pfet from VDD to the ladder top: on when the ladder is dead, weak when it runs."""
+    width = FINGER
+    top = max(max(ladder.tap_voltages(res, t).values()) for res in RES_CORNERS for t in TEMPERATURES)
+    low_top = min(max(ladder.tap_voltages(res, t).values()) for res in RES_CORNERS for t in TEMPERATURES)
+    cold = min(t.meta["temperature"] for t in pfets)
+    cold_tables = [t for t in pfets if t.meta["temperature"] == cold]
+    dead = worst.least_density(cold_tables, core.STARTUP_L, spec.vdd_min, spec.vdd_min)
+    running = worst.greatest(pfets, lambda t: t.density(core.STARTUP_L, round(spec.vdd_max - low_top, 4),
+                                                           round(spec.vdd_max - low_top, 4)))
+    least_ladder = min(ladder.ladder_current(res, t) for res in RES_CORNERS for t in TEMPERATURES)
+    stack = 1
+    while running.value * width / stack > core.STARTUP_MAX_SHARE * least_ladder:
+        stack += 1
+        if stack > 8:
+            raise core.SizingError("start-up", "no stack of up to 8 devices keeps the running current "
+                                   f"below {core.STARTUP_MAX_SHARE:.0%} of the ladder current")
+    start = dead.value * width / stack
+    rules.startup(start, core.STARTUP_MIN, f"{dead.corner}, {dead.temperature} C and {spec.vdd_min} V")
+    return {"device": "pfet", "w": width, "l": core.STARTUP_L, "stack": stack,
+            "dead_current_na": round(start * 1e9, 3), "dead_worst": f"{dead.corner}, {dead.temperature} C",
+            "running_current_na": round(running.value * width / stack * 1e9, 3),
+            "running_worst": f"{running.corner}, {running.temperature} C",
+            "ladder_top_v": round(top, 4)}

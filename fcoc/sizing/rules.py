@@ -1,0 +1,26 @@
+from .core import SizingError
+
+
+def cgd(capacitance, slew, tail, share):
+    """DR1: the gate's Cgd current in a supply step stays within a share of the charge tail."""
+    current = capacitance * slew
+    if current > share * tail:
+        raise SizingError("cgd", f"Cgd of {capacitance * 1e12:.3f} pF draws {current * 1e9:.1f} nA at "
+                          f"{slew * 1e-6:.2f} V/us, more than {share:.2f} of the {tail * 1e9:.1f} nA tail")
+
+
+def headroom(vds, needed, where):
+    if vds < needed:
+        raise SizingError("headroom", f"{where} keeps {vds * 1e3:.1f} mV, below {needed * 1e3:.1f} mV")
+
+
+def budget(current, limit, where):
+    if current > limit:
+        raise SizingError("budget", f"predicted quiescent current {current * 1e6:.3f} uA at {where} "
+                          f"exceeds budget.quiescent_max {limit * 1e6:.3f} uA")
+
+
+def startup(current, minimum, where):
+    if current < minimum:
+        raise SizingError("start-up", f"start-up path gives {current * 1e9:.2f} nA at {where}, "
+                          f"below {minimum * 1e9:.1f} nA")

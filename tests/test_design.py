@@ -1,0 +1,127 @@
+import copy
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from fcoc import design
+
+RECORD = Path(__file__).parent / "cases" / "design_record.toml"
+
+
+@pytest.fixture
+def data():
+    return tomllib.loads(RECORD.read_text())
+
+
+def test_record_loads():
+    record = design.load(RECORD)
+    block = record.blocks["a"]
+    assert block.pass_n.nf == 700
+    assert block.pass_n.total_width == pytest.approx(1400)
+    assert block.vlow < block.vhigh
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(design.DesignError, match="cannot read"):
+        design.load(tmp_path / "absent.toml")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "garbled.toml"
+    path.write_text("name = \"fcoc3\"\nfinger_width = [2.0\n")
+    with pytest.raises(design.DesignError, match="not valid TOML"):
+        design.load(path)
+
+
+def test_missing_size_fails(data):
+    del data["block"]["a"]["devices"]["charge_load"]["l"]
+    with pytest.raises(design.DesignError, match="charge_load: missing key 'l'"):
+        design.parse(data)
+
+
+def test_garbled_size_fails(data):
+    data["block"]["a"]["devices"]["charge_load"]["l"] = "half"
+    with pytest.raises(design.DesignError, match="'l' must be a number"):
+        design.parse(data)
+
+
+def test_infinite_size_fails(data):
+    data["block"]["a"]["devices"]["charge_load"]["l"] = float("inf")
+    with pytest.raises(design.DesignError, match="'l' must be finite"):
+        design.parse(data)
+
+
+def test_missing_device_fails(data):
+    del data["block"]["a"]["devices"]["pass_p"]
+    with pytest.raises(design.DesignError, match="missing key 'pass_p'"):
+        design.parse(data)
+
+
+def test_unknown_key_fails(data):
+    data["block"]["a"]["devices"]["pass_p"]["mult"] = 2
+    with pytest.raises(design.DesignError, match="unknown key 'mult'"):
+        design.parse(data)
+
+
+def test_wrong_kind_fails(data):
+    data["block"]["a"]["devices"]["pass_p"]["kind"] = "nfet"
+    with pytest.raises(design.DesignError, match="'kind' must be 'pfet'"):
+        design.parse(data)
+
+
+@pytest.mark.parametrize("l, accepted", [(0.15, True), (0.145, False), (0.152, False), (0.155, True)])
+def test_length_limits(data, l, accepted):
+    data["block"]["a"]["devices"]["pass_n"]["l"] = l
+    if accepted:
+        assert design.parse(data).blocks["a"].pass_n.l == l
+    else:
+        with pytest.raises(design.DesignError, match="pass_n: l"):
+            design.parse(data)
+
+
+@pytest.mark.parametrize("w, message", [(0.415, "below the nfet minimum"), (2.002, "off the 0.005 um grid")])
+def test_finger_width_limits(data, w, message):
+    data["finger_width"] = w
+    with pytest.raises(design.DesignError, match=message):
+        design.parse(data)
+
+
+@pytest.mark.parametrize("nf", [0, 2.5, True, "4"])
+def test_finger_count_must_be_whole(data, nf):
+    data["block"]["a"]["devices"]["charge_tail"]["nf"] = nf
+    with pytest.raises(design.DesignError, match="'nf' must be a whole number"):
+        design.parse(data)
+
+
+def test_thresholds_out_of_order(data):
+    bad = copy.deepcopy(data)
+    bad["block"]["a"]["vlow"], bad["block"]["a"]["vhigh"] = 1.02, 0.98
+    with pytest.raises(design.DesignError, match="vlow 1.02 V must lie below vhigh 0.98 V"):
+        design.parse(bad)
+
+
+def test_unknown_kit_fails(data):
+    data["kit"] = "nokit"
+    with pytest.raises(design.DesignError, match="kit 'nokit' is not supported"):
+        design.parse(data)
+
+
+def test_missing_kit_fails(data):
+    del data["kit"]
+    with pytest.raises(design.DesignError, match="missing key 'kit'"):
+        design.parse(data)
+
+
+def test_design_json_loads_its_design_part(tmp_path, data):
+    import json
+
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps({"design": data, "ladder": {}}))
+    assert design.load(path).blocks["a"].pass_n.nf == data["block"]["a"]["devices"]["pass_n"]["nf"]
+    path.write_text(json.dumps({"ladder": {}}))
+    with pytest.raises(design.DesignError, match="missing key 'design'"):
+        design.load(path)
+    path.write_text("{\"design\": ")
+    with pytest.raises(design.DesignError, match="not valid JSON"):
+        design.load(path)

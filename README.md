@@ -1,0 +1,37 @@
+# kiesel-window
+
+kiesel-window sizes, draws and characterises window regulators of the FCOC kind (flexible control of output current) on SKY130. The first product, `fcoc3`, holds a 1.0 V output for a microwatt implant front end from a 1.6 V to 1.8 V harvested supply, with 0 to 20 µA of load, at most 4 µA of quiescent current and a 30 pF MIM output capacitor.
+
+The output is held by three blocks. Each block has a charge comparator that turns on its nMOS output device when VOUT falls below the block's lower threshold, and a discharge comparator that turns on its pMOS output device when VOUT rises above the upper threshold. Block A alone regulates every steady load, and blocks B and C, with wider thresholds, join only in transients.
+
+## Status
+
+`fcoc tables` sweeps nfet_01v8 and pfet_01v8 into lookup tables at every corner and temperature (`docs/devices/README.md`). `fcoc size` sizes the regulator from `specs/fcoc3.toml` and those tables into `build/fcoc3/design.json` (`docs/fcoc3/sizing.md`). The three block cells are written from Jinja2 templates and drawn with gdstk from the project's own primitives, and the ladder is written as a netlist. The core, the servo, the bias and the top cell are not built yet. Everything not built yet is listed in `signoff/pending`.
+
+| Cell | Ports | Contents |
+|---|---|---|
+| `fcoc3_block_a`, `_b`, `_c` | VDD, VSS, VOUT, VLOW, VHIGH, IBN | charge and discharge comparators, Mn in an isolated p-well, Mp in its own n-well, compensation capacitor on the discharge output |
+| `fcoc3_ladder` | taps low_c to high_c, servo, VSS | sky130_fd_pr__res_xhigh_po bars, netlist only |
+
+IBN sinks the block's bias current (62.5 nA at nominal), which the block mirrors into its tails.
+
+## Use
+
+    make            # Python environment in .venv, device tables, sizing, netlists and layouts into build/
+    make test       # build from source, unit tests, signoff run signoff/fcoc3.toml, print signoff/pending
+
+`make views` refreshes the committed netlists under `views/`, which the sign-off compares with fresh builds. `make plots` draws the device table figures under `docs/devices/`.
+
+## Tools
+
+The project needs Python 3.11 or later, ngspice, Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT` and the machine's sign-off command, `signoff`. Sign-off is `signoff run signoff/fcoc3.toml`, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+| Path | Contents |
+|---|---|
+| `fcoc/` | the package: specification, device tables, sizing, netlist writer, layout primitives and block generator |
+| `specs/` | specifications |
+| `benches/` | ngspice decks for the sign-off |
+| `signoff/` | sign-off configuration, locked limits, pending list |
+| `views/` | committed netlists, checked against fresh builds |
+| `docs/` | design notes, review table, CI budget |
+| `tests/` | unit tests, `cases/` (own inputs), `fixtures/` (from elsewhere); fault patches are not built yet |
