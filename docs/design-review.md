@@ -15,7 +15,7 @@ Each finding of the design review of the plan has a row here with the test or ru
 | DR9 | Ladder sized from sorted ratios, wired through a section-to-tap map; proof runs its threshold deck first | `fcoc.sizing.ladder` sorts the ratios, and `tests/test_ladder.py` shows that a shuffled specification gives the same lengths and that swapping V_low and V_high moves only the tap names. The wiring of sections to taps comes with the core. `fcoc proof` and the fault `threshold_swap` are open. | partly shown; proof and fault pending |
 | DR10 | Short form for every bench, CI budget measured | The block bench is one dc sweep of 33 points in 2.5 mV steps from a first guess, with no transient. `docs/ci-budget.md` holds the measured times. | shown for the block bench |
 | DR11 | All Mn share one isolated p-well; core area and hot quiescent current reported | Each block's Mn is drawn as rows in one isolated p-well. design.json reports the core area (18,275 µm² predicted) and the quiescent current at every temperature and resistor corner (3.73 µA at low resistance and 85 °C). The shared well across the blocks comes with the core. | partly shown; area row pending |
-| DR12 | One ngspice process per device, corner and temperature | `fcoc tables` runs 30 processes. Each loads the models once and solves all 48 pairs of L and body bias as separate instances on one gate and drain sweep, which `tests/test_tables.py` checks on the deck. A table is 1.3 MB, and the 30 take 24 s on 8 cores (`docs/ci-budget.md`). | shown |
+| DR12 | One ngspice process per device, corner and temperature | `fcoc tables` runs 30 processes. Each loads the models once and solves all 48 pairs of L and body bias as separate instances on one gate and drain sweep, which `tests/test_tables.py` checks on the deck. A table is 1.3 MB, 38 MB for the 30. They took 24.7 s on 8 cores when `fcoc tables` ran alone on 24 December 2026, and 31 s within the step-by-step run of `docs/ci-budget.md`. | shown |
 
 ## Cases from a second review
 
