@@ -56,6 +56,12 @@ def test_rule_startup_just_past():
         rules.startup(9.9e-9, 10e-9, "cold")
 
 
+def test_rule_startup_running_just_past():
+    rules.startup_running(49.9e-9, 50e-9, "hot")
+    with pytest.raises(core.SizingError, match="^start-up:"):
+        rules.startup_running(50.1e-9, 50e-9, "hot")
+
+
 def test_budget_that_cannot_be_met_writes_nothing(tmp_path):
     out = tmp_path / "design.json"
     with pytest.raises(core.SizingError, match="^budget:"):
@@ -151,4 +157,4 @@ def test_startup_current_against_ngspice(sized, tmp_path):
     ])
     result = runner.run([runner.Job("startup", deck)], tmp_path)[0]
     value = next(float(line.split(" = ")[1]) for line in result.log.splitlines() if line.startswith("start_na = "))
-    assert value == pytest.approx(start["dead_current_na"] * start["stack"], rel=0.02)
+    assert value == pytest.approx(start["dead_current_na"], rel=0.02)

@@ -153,16 +153,13 @@ def startup(spec, ladder, nfets, pfets):
     running = worst.greatest(pfets, lambda t: t.density(core.STARTUP_L, round(spec.vdd_max - low_top, 4),
                                                            round(spec.vdd_max - low_top, 4)))
     least_ladder = min(ladder.ladder_current(res, t) for res in RES_CORNERS for t in TEMPERATURES)
-    stack = 1
-    while running.value * width / stack > core.STARTUP_MAX_SHARE * least_ladder:
-        stack += 1
-        if stack > 8:
-            raise core.SizingError("start-up", "no stack of up to 8 devices keeps the running current "
-                                   f"below {core.STARTUP_MAX_SHARE:.0%} of the ladder current")
-    start = dead.value * width / stack
+    running_current = running.value * width
+    rules.startup_running(running_current, core.STARTUP_MAX_SHARE * least_ladder,
+                          f"{running.corner}, {running.temperature} C and {spec.vdd_max} V")
+    start = dead.value * width
     rules.startup(start, core.STARTUP_MIN, f"{dead.corner}, {dead.temperature} C and {spec.vdd_min} V")
-    return {"device": "pfet", "w": width, "l": core.STARTUP_L, "stack": stack,
+    return {"device": "pfet", "w": width, "l": core.STARTUP_L,
             "dead_current_na": round(start * 1e9, 3), "dead_worst": f"{dead.corner}, {dead.temperature} C",
-            "running_current_na": round(running.value * width / stack * 1e9, 3),
+            "running_current_na": round(running_current * 1e9, 3),
             "running_worst": f"{running.corner}, {running.temperature} C",
             "ladder_top_v": round(top, 4)}

@@ -24,3 +24,10 @@ def startup(current, minimum, where):
     if current < minimum:
         raise SizingError("start-up", f"start-up path gives {current * 1e9:.2f} nA at {where}, "
                           f"below {minimum * 1e9:.1f} nA")
+
+
+def startup_running(current, limit, where):
+    """The start-up path must stay weak beside the ladder once the ladder runs."""
+    if current > limit:
+        raise SizingError("start-up", f"start-up path still passes {current * 1e9:.2f} nA at {where} "
+                          f"with the ladder running, above {limit * 1e9:.1f} nA")
