@@ -136,6 +136,23 @@ def test_missing_table_fails(tmp_path):
         table.load_all(tmp_path, "nfet")
 
 
+def test_incomplete_set_of_tables_fails(tmp_path):
+    # the committed slices hold nfet at fs, -40 C and at tt, 27 C, so tt at -40 C and fs at 27 C are missing
+    for path in CASES.glob("nfet_*.npz"):
+        (tmp_path / path.name).write_bytes(path.read_bytes())
+    with pytest.raises(table.TableError, match="no nfet table at fs 27 C, tt -40 C"):
+        table.load_all(tmp_path, "nfet", corners=("tt", "fs"), temperatures=(-40, 27))
+    with pytest.raises(table.TableError, match="is not in the sweep"):
+        table.load_all(tmp_path, "nfet", corners=("fs",), temperatures=(-40,))
+
+
+def test_complete_set_of_tables_loads(tmp_path):
+    path = CASES / "nfet_fs_-40.npz"
+    (tmp_path / path.name).write_bytes(path.read_bytes())
+    loaded = table.load_all(tmp_path, "nfet", corners=("fs",), temperatures=(-40,))
+    assert [(made.meta["corner"], made.meta["temperature"]) for made in loaded] == [("fs", -40)]
+
+
 def test_truncated_table_fails(tmp_path):
     path = tmp_path / "nfet_tt_27.npz"
     data = (CASES / "nfet_tt_27.npz").read_bytes()

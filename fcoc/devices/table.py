@@ -165,8 +165,33 @@ def load(path):
     return made
 
 
-def load_all(folder, device):
+def load_all(folder, device, corners=None, temperatures=None):
+    """Every table of a device; a corner or temperature of the sweep that has no table fails.
+
+    A worst-case scan over an incomplete set would silently pick among the rest.
+    """
+    if corners is None or temperatures is None:
+        from . import sweep
+        corners = sweep.CORNERS if corners is None else corners
+        temperatures = sweep.TEMPERATURES if temperatures is None else temperatures
     paths = sorted(Path(folder).glob(f"{device}_*.npz"))
     if not paths:
         raise TableError(f"{folder}: no {device} tables (run fcoc tables)")
-    return [load(path) for path in paths]
+    tables = [load(path) for path in paths]
+    found = {}
+    for path, made in zip(paths, tables):
+        key = (made.meta["corner"], made.meta["temperature"])
+        if not made.meta["device"].startswith(device):
+            raise TableError(f"{path}: holds {made.meta['device']}, not {device}")
+        if key in found:
+            raise TableError(f"{path}: {device} at {key[0]}, {key[1]} C also in {found[key]}")
+        found[key] = path
+    wanted = {(corner, temperature) for corner in corners for temperature in temperatures}
+    missing = sorted(wanted - set(found))
+    if missing:
+        names = ", ".join(f"{corner} {temperature} C" for corner, temperature in missing)
+        raise TableError(f"{folder}: no {device} table at {names} (run fcoc tables)")
+    extra = sorted(set(found) - wanted)
+    if extra:
+        raise TableError(f"{found[extra[0]]}: {extra[0][0]}, {extra[0][1]} C is not in the sweep")
+    return tables
