@@ -22,7 +22,6 @@ def main(argv=None):
 
     tables = commands.add_parser("tables", help="sweep the kit's devices into lookup tables")
     tables.add_argument("--out", default="build/tables", help="output folder")
-    tables.add_argument("--width", type=float, default=2.0, help="finger width in um")
     tables.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: cores)")
     args = parser.parse_args(argv)
 
@@ -84,7 +83,7 @@ def build_tables(args):
     from .sim import raw, runner
 
     try:
-        written = sweep.build(args.out, args.width, args.jobs)
+        written = sweep.build(args.out, args.jobs)
     except (runner.SimulationError, raw.RawError, table.TableError) as error:
         print(f"fcoc: {error}", file=sys.stderr)
         return 1

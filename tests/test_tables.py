@@ -12,15 +12,45 @@ CASES = Path(__file__).parent / "cases" / "tables"
 
 @pytest.fixture(scope="module")
 def nfet():
-    return table.load(CASES / "nfet_tt_27.npz")
+    return table.load(CASES / "nfet_w2_tt_27.npz")
+
+
+@pytest.fixture(scope="module")
+def wide_nfet():
+    return table.load(CASES / "nfet_w7_tt_27.npz")
 
 
 @pytest.fixture(scope="module")
 def pfet():
-    return table.load(CASES / "pfet_tt_27.npz")
+    return table.load(CASES / "pfet_w2_tt_27.npz")
 
 
-def operating_point(device, vgs, vds, vsb, length, folder):
+def relabelled(made, **meta):
+    return table.Table(dict(made.meta, **meta), dict(made.axes), dict(made.data))
+
+
+@pytest.fixture(scope="module")
+def full_set(tmp_path_factory):
+    """Every drawn width, corner and temperature, each the committed tt, 27 C slice under a new label."""
+    folder = tmp_path_factory.mktemp("full_set")
+    for device, widths in sweep.DRAWN.items():
+        for width in widths:
+            made = table.load(CASES / sweep.file_name(device, width, "tt", 27))
+            for corner in sweep.CORNERS:
+                for temperature in sweep.TEMPERATURES:
+                    copy = relabelled(made, corner=corner, temperature=temperature)
+                    table.save(copy, folder / sweep.file_name(device, width, corner, temperature))
+    return folder
+
+
+@pytest.fixture
+def tables_dir(full_set, tmp_path):
+    folder = tmp_path / "tables"
+    shutil.copytree(full_set, folder)
+    return folder
+
+
+def operating_point(device, width, vgs, vds, vsb, length, folder):
     sign = 1 if device == "nfet" else -1
     model = sweep.MODELS[device]
     deck = "\n".join([
@@ -30,7 +60,7 @@ def operating_point(device, vgs, vds, vsb, length, folder):
         f"vg g 0 {sign * vgs}",
         f"vd d 0 {sign * vds}",
         f"vb b 0 {-sign * vsb}",
-        f"xq d g 0 b {model} w=2 l={length}",
+        f"xq d g 0 b {model} w={width} l={length}",
         ".control",
         "op",
         f"let drain = abs(@m.xq.m{model}[id])",
@@ -51,15 +81,25 @@ def operating_point(device, vgs, vds, vsb, length, folder):
     return values
 
 
-@pytest.mark.parametrize("device, vgs, vds, vsb, length", [
-    ("nfet", 0.45, 0.8, 0.2, 1.0),
-    ("pfet", 0.80, 0.7, 0.4, 0.15),
+@pytest.mark.parametrize("device, width, vgs, vds, vsb, length", [
+    ("nfet", 2.0, 0.45, 0.8, 0.2, 1.0),
+    ("nfet", 7.0, 0.45, 0.8, 0.2, 1.0),
+    ("nfet", 7.0, 0.55, 0.6, 0.0, 0.15),
+    ("pfet", 2.0, 0.80, 0.7, 0.4, 0.15),
 ])
-def test_table_point_matches_direct_operating_point(device, vgs, vds, vsb, length, tmp_path):
-    made = table.load(CASES / f"{device}_tt_27.npz")
-    direct = operating_point(device, vgs, vds, vsb, length, tmp_path)
-    assert made.density(length, vgs, vds, vsb) == pytest.approx(direct["drain"] / 2.0, rel=0.01)
-    assert made.at("gm_w", length, vgs, vds, vsb) == pytest.approx(direct["transconductance"] / 2.0, rel=0.01)
+def test_table_point_matches_direct_operating_point(device, width, vgs, vds, vsb, length, tmp_path):
+    made = table.load(CASES / sweep.file_name(device, width, "tt", 27))
+    assert made.meta["width"] == width
+    direct = operating_point(device, width, vgs, vds, vsb, length, tmp_path)
+    assert made.density(length, vgs, vds, vsb) == pytest.approx(direct["drain"] / width, rel=0.01)
+    assert made.at("gm_w", length, vgs, vds, vsb) == pytest.approx(direct["transconductance"] / width, rel=0.01)
+
+
+def test_wide_finger_is_denser_when_cold():
+    # the kit bins nfet_01v8 by width, so the 7 um tables are not a scaled copy of the 2 um ones
+    narrow = table.load(CASES / "nfet_w2_fs_-40.npz")
+    wide = table.load(CASES / "nfet_w7_fs_-40.npz")
+    assert wide.density(0.15, 0.55, 0.6) > 2 * narrow.density(0.15, 0.55, 0.6)
 
 
 def test_interpolation_between_points(nfet):
@@ -70,14 +110,14 @@ def test_interpolation_between_points(nfet):
     assert middle == pytest.approx(np.sqrt(low * high), rel=1e-6)
 
 
-def test_vgs_for_inverts_density(nfet, pfet):
-    for made in (nfet, pfet):
+def test_vgs_for_inverts_density(nfet, wide_nfet, pfet):
+    for made in (nfet, wide_nfet, pfet):
         vgs = made.vgs_for(10e-9, 1.0, 0.8)
         assert made.density(1.0, vgs, 0.8) == pytest.approx(10e-9, rel=1e-3)
 
 
-def test_weak_inversion_reached(nfet, pfet):
-    for made in (nfet, pfet):
+def test_weak_inversion_reached(nfet, wide_nfet, pfet):
+    for made in (nfet, wide_nfet, pfet):
         assert made.data["id_w"][:, 0, :, 0].min() < 1e-12
         assert 20 < made.gm_id(1.0, made.vgs_for(1e-9, 1.0, 0.8), 0.8) < 40
 
@@ -123,46 +163,170 @@ def test_worst_case_picks_right_in_both_orders(nfet, order):
     assert worst.greatest(tables, lambda made: made.density(1.0, 0.5, 0.8)).corner == "beta"
 
 
-def test_worst_case_over_committed_slices():
-    tables = [table.load(path) for path in sorted(CASES.glob("nfet_*.npz"))]
+@pytest.mark.parametrize("width", [2.0, 7.0])
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_case_over_committed_slices(width, order):
+    tables = [table.load(path) for path in sorted(CASES.glob(f"nfet_w{width:g}_*.npz"))][::order]
+    assert len(tables) == 2
     pick = worst.least_density(tables, 0.15, 0.55, 0.6)
     assert (pick.corner, pick.temperature) == ("fs", -40)
+    pick = worst.greatest(tables, lambda made: made.density(0.15, 0.55, 0.6))
+    assert (pick.corner, pick.temperature) == ("tt", 27)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_case_across_widths_fails(nfet, wide_nfet, pfet, order):
+    with pytest.raises(table.TableError, match="mixed tables"):
+        worst.least_density([nfet, wide_nfet][::order], 1.0, 0.5, 0.8)
+    with pytest.raises(table.TableError, match="mixed tables"):
+        worst.greatest([nfet, pfet][::order], lambda made: made.at("vth", 1.0, 0.5, 0.8))
+
+
+@pytest.mark.parametrize("device, width", [("nfet", 2.0), ("nfet", 7.0), ("pfet", 2.0)])
+def test_load_all_returns_only_its_own_width(tables_dir, device, width):
+    loaded = table.load_all(tables_dir, device, width)
+    assert len(loaded) == len(sweep.CORNERS) * len(sweep.TEMPERATURES)
+    assert {made.meta["width"] for made in loaded} == {width}
+    assert {made.meta["device"] for made in loaded} == {device}
+    assert {(made.meta["corner"], made.meta["temperature"]) for made in loaded} == {
+        (corner, temperature) for corner in sweep.CORNERS for temperature in sweep.TEMPERATURES}
+    source = table.load(CASES / sweep.file_name(device, width, "tt", 27))
+    expected = source.density(1.0, 0.5, 0.8)
+    assert all(made.density(1.0, 0.5, 0.8) == expected for made in loaded)
+
+
+def test_widths_hold_different_tables(tables_dir):
+    narrow = table.load_all(tables_dir, "nfet", 2.0)[0]
+    wide = table.load_all(tables_dir, "nfet", 7.0)[0]
+    assert narrow.density(0.15, 0.55, 0.6) != wide.density(0.15, 0.55, 0.6)
+
+
+@pytest.mark.parametrize("device, width, drawn", [
+    ("nfet", 5.0, "2, 7"), ("nfet", 2.5, "2, 7"), ("pfet", 7.0, "2"), ("nfet", 0.0, "2, 7"),
+])
+def test_undrawn_width_fails(tables_dir, device, width, drawn):
+    message = f"no table is swept at w = {width:g} um for {device}; the generators draw {drawn}"
+    with pytest.raises(table.TableError, match=message):
+        table.check_width(device, width)
+    with pytest.raises(table.TableError, match=message):
+        table.load_all(tables_dir, device, width)
+
+
+def test_width_within_rounding_is_drawn():
+    assert table.check_width("nfet", 7) == 7.0
+    assert table.check_width("nfet", 7.0000005) == 7.0
+    assert table.check_width("pfet", "2") == 2.0
+    with pytest.raises(table.TableError, match="w = 7 um for nfet"):
+        table.check_width("nfet", 7.000002)
+    with pytest.raises(table.TableError, match="w = 2 um for nfet"):
+        table.check_width("nfet", 1.999998)
+
+
+@pytest.mark.parametrize("device, width, message", [
+    ("nfet", "seven", "'seven' is not a number"),
+    ("nfet", None, "'None' is not a number"),
+    ("diode", 2.0, "no tables are swept for diode"),
+])
+def test_garbled_width_fails(device, width, message):
+    with pytest.raises(table.TableError, match=message):
+        table.check_width(device, width)
+
+
+def test_table_at_undrawn_width_fails(tables_dir):
+    made = table.load(tables_dir / "nfet_w2_tt_27.npz")
+    table.save(relabelled(made, width=5.0), tables_dir / "nfet_w5_tt_27.npz")
+    for width in (2.0, 7.0):
+        with pytest.raises(table.TableError, match="nfet_w5_tt_27.npz: no table is swept at w = 5 um for nfet"):
+            table.load_all(tables_dir, "nfet", width)
+    assert len(table.load_all(tables_dir, "pfet", 2.0)) == 15
+
+
+def test_missing_width_fails(tables_dir):
+    for path in tables_dir.glob("nfet_w7_*.npz"):
+        path.unlink()
+    assert len(table.load_all(tables_dir, "nfet", 2.0)) == 15
+    with pytest.raises(table.TableError, match="no nfet tables at w = 7 um"):
+        table.load_all(tables_dir, "nfet", 7.0)
+
+
+def test_one_missing_table_at_a_width_fails(tables_dir):
+    (tables_dir / "nfet_w7_ss_85.npz").unlink()
+    assert len(table.load_all(tables_dir, "nfet", 2.0)) == 15
+    with pytest.raises(table.TableError, match="no nfet table at w = 7 um, ss 85 C"):
+        table.load_all(tables_dir, "nfet", 7.0)
+
+
+@pytest.mark.parametrize("named, stored", [(2.0, 7.0), (7.0, 2.0)])
+def test_meta_width_differs_from_name_fails(tables_dir, named, stored):
+    target = tables_dir / sweep.file_name("nfet", named, "fs", -40)
+    target.write_bytes((tables_dir / sweep.file_name("nfet", stored, "fs", -40)).read_bytes())
+    with pytest.raises(table.TableError, match=f"swept at w = {stored:g} um, the name says {named:g} um"):
+        table.load_all(tables_dir, "nfet", named)
+
+
+def test_meta_corner_differs_from_name_fails(tables_dir):
+    (tables_dir / "nfet_w2_ss_27.npz").write_bytes((tables_dir / "nfet_w2_tt_27.npz").read_bytes())
+    with pytest.raises(table.TableError, match="holds tt, 27 C, the name says ss, 27 C"):
+        table.load_all(tables_dir, "nfet", 2.0)
+
+
+def test_meta_device_differs_from_name_fails(tables_dir):
+    (tables_dir / "nfet_w2_tt_27.npz").write_bytes((tables_dir / "pfet_w2_tt_27.npz").read_bytes())
+    with pytest.raises(table.TableError, match="holds pfet, not nfet"):
+        table.load_all(tables_dir, "nfet", 2.0)
+
+
+def test_duplicate_table_fails(tables_dir):
+    (tables_dir / "nfet_w7.0_tt_27.npz").write_bytes((tables_dir / "nfet_w7_tt_27.npz").read_bytes())
+    with pytest.raises(table.TableError, match="7 um, tt, 27 C also in"):
+        table.load_all(tables_dir, "nfet", 7.0)
+
+
+@pytest.mark.parametrize("name", ["nfet_tt_27.npz", "nfet_w2_tt_27.part.npz", "nfet_wide_tt_27.npz"])
+def test_unexpected_table_name_fails(tables_dir, name):
+    (tables_dir / name).write_bytes((tables_dir / "nfet_w2_tt_27.npz").read_bytes())
+    with pytest.raises(table.TableError, match=r"not named nfet_w\{width\}_\{corner\}_\{temperature\}\.npz"):
+        table.load_all(tables_dir, "nfet", 2.0)
 
 
 def test_missing_table_fails(tmp_path):
     with pytest.raises(table.TableError, match="no such table"):
-        table.load(tmp_path / "nfet_tt_27.npz")
+        table.load(tmp_path / "nfet_w2_tt_27.npz")
     with pytest.raises(table.TableError, match="no nfet tables"):
-        table.load_all(tmp_path, "nfet")
+        table.load_all(tmp_path, "nfet", 2.0)
 
 
 def test_incomplete_set_of_tables_fails(tmp_path):
     # the committed slices hold nfet at fs, -40 C and at tt, 27 C, so tt at -40 C and fs at 27 C are missing
     for path in CASES.glob("nfet_*.npz"):
         (tmp_path / path.name).write_bytes(path.read_bytes())
-    with pytest.raises(table.TableError, match="no nfet table at fs 27 C, tt -40 C"):
-        table.load_all(tmp_path, "nfet", corners=("tt", "fs"), temperatures=(-40, 27))
-    with pytest.raises(table.TableError, match="is not in the sweep"):
-        table.load_all(tmp_path, "nfet", corners=("fs",), temperatures=(-40,))
+    for width in (2.0, 7.0):
+        with pytest.raises(table.TableError, match=f"no nfet table at w = {width:g} um, fs 27 C, tt -40 C"):
+            table.load_all(tmp_path, "nfet", width, corners=("tt", "fs"), temperatures=(-40, 27))
+        with pytest.raises(table.TableError, match="is not in the sweep"):
+            table.load_all(tmp_path, "nfet", width, corners=("fs",), temperatures=(-40,))
 
 
 def test_complete_set_of_tables_loads(tmp_path):
-    path = CASES / "nfet_fs_-40.npz"
-    (tmp_path / path.name).write_bytes(path.read_bytes())
-    loaded = table.load_all(tmp_path, "nfet", corners=("fs",), temperatures=(-40,))
-    assert [(made.meta["corner"], made.meta["temperature"]) for made in loaded] == [("fs", -40)]
+    for width in (2.0, 7.0):
+        path = CASES / sweep.file_name("nfet", width, "fs", -40)
+        (tmp_path / path.name).write_bytes(path.read_bytes())
+    for width in (2.0, 7.0):
+        loaded = table.load_all(tmp_path, "nfet", width, corners=("fs",), temperatures=(-40,))
+        assert [(made.meta["corner"], made.meta["temperature"], made.meta["width"]) for made in loaded] == [
+            ("fs", -40, width)]
 
 
 def test_truncated_table_fails(tmp_path):
-    path = tmp_path / "nfet_tt_27.npz"
-    data = (CASES / "nfet_tt_27.npz").read_bytes()
+    path = tmp_path / "nfet_w2_tt_27.npz"
+    data = (CASES / "nfet_w2_tt_27.npz").read_bytes()
     path.write_bytes(data[: len(data) // 2])
     with pytest.raises(table.TableError, match="not a readable table"):
         table.load(path)
 
 
 def test_garbled_table_fails(tmp_path):
-    path = tmp_path / "nfet_tt_27.npz"
+    path = tmp_path / "nfet_w2_tt_27.npz"
     path.write_bytes(b"this is not a table\n" * 20)
     with pytest.raises(table.TableError, match="not a readable table"):
         table.load(path)
@@ -173,6 +337,10 @@ def test_garbled_table_fails(tmp_path):
     (lambda made: made.data.__setitem__("id_w", made.data["id_w"][:, :, :, :-1]), "shape"),
     (lambda made: made.data["vth"].__setitem__((0, 0, 0, 0), np.nan), "not finite"),
     (lambda made: made.meta.pop("corner"), "metadata lacks 'corner'"),
+    (lambda made: made.meta.pop("width"), "metadata lacks 'width'"),
+    (lambda made: made.meta.__setitem__("width", "7"), "width '7' is not a positive number"),
+    (lambda made: made.meta.__setitem__("width", 0.0), "width 0.0 is not a positive number"),
+    (lambda made: made.meta.__setitem__("width", True), "width True is not a positive number"),
     (lambda made: made.axes.__setitem__("vgs", made.axes["vgs"][::-1]), "rising"),
 ])
 def test_damaged_contents_fail(nfet, tmp_path, damage, message):
@@ -192,12 +360,53 @@ def test_save_and_load_round_trip(nfet, tmp_path):
     assert again.density(1.0, 0.5, 0.8) == pytest.approx(nfet.density(1.0, 0.5, 0.8), rel=1e-6)
 
 
-def test_one_model_load_per_table():
-    deck = sweep.deck("nfet", "ss", -40, 2.0)
+@pytest.mark.parametrize("width", [2.0, 7.0])
+def test_one_model_load_per_table(width):
+    deck = sweep.deck("nfet", "ss", -40, width)
     assert deck.count(".lib ") == 1
     instances = [line for line in deck.splitlines() if line.startswith("xm")]
     assert len(instances) == len(sweep.GRID["l"]) * len(sweep.GRID["vsb"])
-    assert all("w=2.0" in line for line in instances)
+    assert all(f"w={width}" in line for line in instances)
+
+
+def test_table_names():
+    assert sweep.file_name("nfet", 7.0, "fs", -40) == "nfet_w7_fs_-40.npz"
+    assert sweep.file_name("pfet", 2.0, "tt", 27) == "pfet_w2_tt_27.npz"
+    assert table.parse_name(Path("nfet_w7_fs_-40.npz"), "nfet") == (7.0, "fs", -40)
+
+
+class Stop(Exception):
+    pass
+
+
+def test_build_sweeps_every_drawn_width(monkeypatch, tmp_path):
+    seen = []
+
+    def record(jobs, root, workers=None):
+        seen.extend(jobs)
+        raise Stop
+
+    monkeypatch.setattr(sweep.runner, "run", record)
+    with pytest.raises(Stop):
+        sweep.build(tmp_path, workers=3)
+    expected = {sweep.job_name(device, width, corner, temperature)
+                for device, widths in sweep.DRAWN.items() for width in widths
+                for corner in sweep.CORNERS for temperature in sweep.TEMPERATURES}
+    assert len(seen) == len(expected) == 45
+    assert {job.name for job in seen} == expected
+    for job in seen:
+        width = float(job.name.split("_")[1][1:])
+        instances = [line for line in job.deck.splitlines() if line.startswith("xm")]
+        assert instances and all(f" w={width} " in line for line in instances)
+
+
+def test_build_refuses_an_undrawn_width(monkeypatch, tmp_path):
+    def refuse(*args, **kwargs):
+        pytest.fail("ngspice was started for a width that is not drawn")
+
+    monkeypatch.setattr(sweep.runner, "run", refuse)
+    with pytest.raises(table.TableError, match="w = 5 um for nfet"):
+        sweep.build(tmp_path, drawn={"nfet": (5.0,)})
 
 
 def test_truncated_raw_fails(tmp_path):

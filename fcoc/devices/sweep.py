@@ -11,6 +11,9 @@ MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 27, 85)
 
+# finger widths in um that the generators draw
+DRAWN = {"nfet": (2.0, 7.0), "pfet": (2.0,)}
+
 GRID = {
     "l": (0.15, 0.18, 0.25, 0.35, 0.5, 1.0, 2.0, 4.0),
     "vsb": tuple(round(0.2 * i, 3) for i in range(6)),
@@ -70,8 +73,12 @@ def deck(device, corner, temperature, width):
     return "\n".join(lines)
 
 
-def job_name(device, corner, temperature):
-    return f"{device}_{corner}_{temperature}"
+def job_name(device, width, corner, temperature):
+    return f"{device}_w{width:g}_{corner}_{temperature}"
+
+
+def file_name(device, width, corner, temperature):
+    return f"{job_name(device, width, corner, temperature)}.npz"
 
 
 def collect(device, corner, temperature, width, raw_path):
@@ -116,21 +123,24 @@ def collect(device, corner, temperature, width, raw_path):
     return table.Table(meta, {axis: np.array(values) for axis, values in GRID.items()}, data)
 
 
-def build(out_dir, width, workers=None, devices=("nfet", "pfet"), corners=CORNERS, temperatures=TEMPERATURES):
+def build(out_dir, workers=None, drawn=None, corners=CORNERS, temperatures=TEMPERATURES):
     out_dir = Path(out_dir)
     runs = out_dir / "runs"
+    drawn = DRAWN if drawn is None else drawn
     jobs = []
-    for device in devices:
-        for corner in corners:
-            for temperature in temperatures:
-                name = job_name(device, corner, temperature)
-                jobs.append((runner.Job(name, deck(device, corner, temperature, width), ("sweep.raw",)),
-                             device, corner, temperature))
+    for device, widths in drawn.items():
+        for width in widths:
+            table.check_width(device, width)
+            for corner in corners:
+                for temperature in temperatures:
+                    job = runner.Job(job_name(device, width, corner, temperature),
+                                     deck(device, corner, temperature, width), ("sweep.raw",))
+                    jobs.append((job, device, width, corner, temperature))
     results = runner.run([job for job, *_ in jobs], runs, workers)
     written = []
-    for (job, device, corner, temperature), result in zip(jobs, results):
+    for (job, device, width, corner, temperature), result in zip(jobs, results):
         made = collect(device, corner, temperature, width, result.folder / "sweep.raw")
-        path = out_dir / f"{job.name}.npz"
+        path = out_dir / file_name(device, width, corner, temperature)
         table.save(made, path)
         (result.folder / "sweep.raw").unlink()
         written.append(path)

@@ -1,4 +1,6 @@
 import json
+import math
+import re
 import zipfile
 from dataclasses import dataclass
 from pathlib import Path
@@ -32,7 +34,8 @@ class Table:
 
     @property
     def name(self):
-        return f"{self.meta['device']} {self.meta['corner']} {self.meta['temperature']} C"
+        meta = self.meta
+        return f"{meta['device']} {meta['width']:g} um {meta['corner']} {meta['temperature']} C"
 
     def _inside(self, axis, value):
         grid = self.axes[axis]
@@ -110,6 +113,9 @@ def check(made, source):
     missing = [key for key in META if key not in made.meta]
     if missing:
         raise TableError(f"{source}: metadata lacks '{missing[0]}'")
+    width = made.meta["width"]
+    if isinstance(width, bool) or not isinstance(width, (int, float)) or not math.isfinite(width) or width <= 0:
+        raise TableError(f"{source}: width {width!r} is not a positive number of um")
     for axis in AXES:
         grid = made.axes.get(axis)
         if grid is None:
@@ -165,32 +171,84 @@ def load(path):
     return made
 
 
-def load_all(folder, device, corners=None, temperatures=None):
-    """Every table of a device; a corner or temperature of the sweep that has no table fails.
+def same_width(first, second):
+    return math.isclose(first, second, rel_tol=0, abs_tol=1e-6)
+
+
+def check_width(device, width):
+    """The drawn width that matches width, or TableError when no table is swept there."""
+    from .sweep import DRAWN
+
+    if device not in DRAWN:
+        raise TableError(f"no tables are swept for {device}; the kinds are {', '.join(DRAWN)}")
+    drawn = ", ".join(f"{value:g}" for value in DRAWN[device])
+    try:
+        width = float(width)
+    except (TypeError, ValueError):
+        raise TableError(f"{device} finger width '{width}' is not a number; the generators draw {drawn}") from None
+    for value in DRAWN[device]:
+        if same_width(width, value):
+            return value
+    raise TableError(f"no table is swept at w = {width:g} um for {device}; the generators draw {drawn}")
+
+
+def parse_name(path, device):
+    match = re.fullmatch(rf"{re.escape(device)}_w(\d+(?:\.\d+)?)_([a-z]+)_(-?\d+)\.npz", Path(path).name)
+    if match is None:
+        raise TableError(f"{path}: not named {device}_w{{width}}_{{corner}}_{{temperature}}.npz "
+                         "(remove it and run fcoc tables)")
+    return float(match[1]), match[2], int(match[3])
+
+
+def load_all(folder, device, width, corners=None, temperatures=None):
+    """Every table of a device at one drawn finger width; a corner or temperature without a table fails.
 
     A worst-case scan over an incomplete set would silently pick among the rest.
     """
-    if corners is None or temperatures is None:
-        from . import sweep
-        corners = sweep.CORNERS if corners is None else corners
-        temperatures = sweep.TEMPERATURES if temperatures is None else temperatures
-    paths = sorted(Path(folder).glob(f"{device}_*.npz"))
-    if not paths:
+    from . import sweep
+
+    width = check_width(device, width)
+    corners = sweep.CORNERS if corners is None else corners
+    temperatures = sweep.TEMPERATURES if temperatures is None else temperatures
+    everything = sorted(Path(folder).glob(f"{device}_*.npz"))
+    if not everything:
         raise TableError(f"{folder}: no {device} tables (run fcoc tables)")
-    tables = [load(path) for path in paths]
+
+    # a stray table of an undrawn width means the folder is stale against the generators
+    paths = []
+    for path in everything:
+        named_width, named_corner, named_temperature = parse_name(path, device)
+        try:
+            check_width(device, named_width)
+        except TableError as error:
+            raise TableError(f"{path}: {error} (remove it and run fcoc tables)") from None
+        if same_width(named_width, width):
+            paths.append((path, named_corner, named_temperature))
+    if not paths:
+        raise TableError(f"{folder}: no {device} tables at w = {width:g} um (run fcoc tables)")
+
+    tables = []
     found = {}
-    for path, made in zip(paths, tables):
-        key = (made.meta["corner"], made.meta["temperature"])
-        if not made.meta["device"].startswith(device):
+    for path, named_corner, named_temperature in paths:
+        made = load(path)
+        if made.meta["device"] != device:
             raise TableError(f"{path}: holds {made.meta['device']}, not {device}")
+        if not same_width(made.meta["width"], width):
+            raise TableError(f"{path}: swept at w = {made.meta['width']:g} um, the name says {width:g} um")
+        key = (made.meta["corner"], made.meta["temperature"])
+        if key != (named_corner, named_temperature):
+            raise TableError(f"{path}: holds {key[0]}, {key[1]} C, "
+                             f"the name says {named_corner}, {named_temperature} C")
         if key in found:
-            raise TableError(f"{path}: {device} at {key[0]}, {key[1]} C also in {found[key]}")
+            raise TableError(f"{path}: {device} at w = {width:g} um, {key[0]}, {key[1]} C also in {found[key]}")
         found[key] = path
+        tables.append(made)
+
     wanted = {(corner, temperature) for corner in corners for temperature in temperatures}
     missing = sorted(wanted - set(found))
     if missing:
         names = ", ".join(f"{corner} {temperature} C" for corner, temperature in missing)
-        raise TableError(f"{folder}: no {device} table at {names} (run fcoc tables)")
+        raise TableError(f"{folder}: no {device} table at w = {width:g} um, {names} (run fcoc tables)")
     extra = sorted(set(found) - wanted)
     if extra:
         raise TableError(f"{found[extra[0]]}: {extra[0][0]}, {extra[0][1]} C is not in the sweep")

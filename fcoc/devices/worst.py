@@ -1,5 +1,7 @@
 from dataclasses import dataclass
 
+from .table import TableError, same_width
+
 
 @dataclass(frozen=True)
 class Pick:
@@ -14,6 +16,13 @@ class Pick:
 def _scan(tables, figure, pick):
     if not tables:
         raise ValueError("no tables to scan")
+
+    # densities are per um of finger, so a scan across widths would compare different devices
+    first = tables[0]
+    for made in tables[1:]:
+        if made.meta["device"] != first.meta["device"] or not same_width(made.meta["width"], first.meta["width"]):
+            raise TableError(f"worst case over mixed tables: {first.name} and {made.name}")
+
     found = [Pick(figure(made), made.meta["corner"], made.meta["temperature"]) for made in tables]
     return pick(found, key=lambda item: item.value)
 

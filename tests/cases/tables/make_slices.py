@@ -7,9 +7,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
-from fcoc.devices import table  # noqa: E402
+from fcoc.devices import sweep, table  # noqa: E402
 
-SLICES = [("nfet", "tt", 27), ("nfet", "fs", -40), ("pfet", "tt", 27), ("pfet", "sf", -40)]
+SLICES = [
+    ("nfet", 2.0, "tt", 27), ("nfet", 2.0, "fs", -40),
+    ("nfet", 7.0, "tt", 27), ("nfet", 7.0, "fs", -40),
+    ("pfet", 2.0, "tt", 27), ("pfet", 2.0, "sf", -40),
+]
 KEEP = {"l": (0.15, 1.0), "vsb": (0.0, 0.2, 0.4), "vds": (0.6, 0.7, 0.8, 0.9)}
 
 
@@ -23,9 +27,13 @@ def cut(made):
 
 
 def main(source, target):
-    for device, corner, temperature in SLICES:
-        name = f"{device}_{corner}_{temperature}.npz"
-        table.save(cut(table.load(Path(source) / name)), Path(target) / name)
+    for device, width, corner, temperature in SLICES:
+        name = sweep.file_name(device, width, corner, temperature)
+        made = table.load(Path(source) / name)
+        found = (made.meta["device"], made.meta["width"], made.meta["corner"], made.meta["temperature"])
+        if found != (device, width, corner, temperature):
+            raise SystemExit(f"{Path(source) / name}: holds {found}")
+        table.save(cut(made), Path(target) / name)
         print(Path(target) / name)
 
 
