@@ -18,7 +18,9 @@ all: tables size netlist layout
 
 tables: $(TABLES)
 
+# tables of an earlier width or name would stay behind and make load_all fail
 $(TABLES): fcoc/devices/sweep.py fcoc/devices/table.py fcoc/sim/runner.py fcoc/sim/raw.py $(BIN)/fcoc
+	rm -f build/tables/*.npz
 	$(BIN)/fcoc tables --out build/tables
 	touch $@
 
@@ -58,7 +60,7 @@ clean:
 	rm -rf build
 
 plots: $(TABLES) $(VENV)/.plot
-	$(BIN)/python -m fcoc.devices.plots build/tables docs/devices
+	$(BIN)/python -m fcoc.devices.plots build/tables doc/devices
 
 $(VENV)/.plot: pyproject.toml $(BIN)/fcoc
 	$(BIN)/pip install --quiet -e '.[plot]'

@@ -1,0 +1,116 @@
+Review findings and their tests
+===============================
+
+The table holds every finding of the design review of the plan (DR1 to DR17) and the three cases of a second review (R1 to R3), each with the fix as built and the test or run that covers it. The fixes of DR13 to DR17 are not built yet, so their rows give the fix in the plan. DR13 to DR17 carry the severity that the review gave them, and every other row carries the severity that its failing case implies. Where a part is not built, the row names the step of the plan's order of work that brings it, and the open item stands in ``signoff/pending``.
+
+Figures in the failing case column are those of the reviews' own checks. Figures in the fix column come from run S of ``doc/fcoc3/sizing.md`` (``fcoc tables`` then ``fcoc size specs/fcoc3.toml``, 24 December 2026) unless another run is named. The second review raised its cases by reading the plan and the specification, and checked each with the shortest simulation that would show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR1
+     - A 0.2 V/µs VDD step at 20 µA drives Cgd(Mn,A)·dVDD/dt into the gate of Mn,A. The sinking error of charge A then fails the 40 mV line row.
+     - serious
+     - ``fcoc.sizing.rules.cgd`` holds Cgd(Mn,A) × 0.2 V/µs at most one third of charge A's tail. The sizing takes the largest Cgd of the tables and the least tail over temperature and resistor corners, and raised charge A's tail to nine units (412 nA least against 127 nA).
+     - ``tests/test_sizing.py::test_rule_cgd_just_past`` and ``test_design_rules_hold``. The line row at 20 µA at every corner comes with the supply bench of step 3 (``fcoc3:spec:line`` in ``signoff/pending``).
+   * - DR2
+     - The corner names do not order the devices (nfet_01v8 at −40 °C is weakest at fs, not ss). An Mn,A sized at ss with less than 1.7 times margin hands the load to block B at fs and fails the ripple row.
+     - serious
+     - ``fcoc.devices.worst`` scans every table for the least current or the largest gate voltage, and no corner is named in the code. The tables are swept at the 2 µm finger width of the generators.
+     - ``tests/test_tables.py::test_worst_case_picks_right_in_both_orders`` (unequal tables in both orders), ``test_worst_case_over_committed_slices`` (fs at −40 °C as the least nfet current at Vgs = 0.55 V) and ``tests/test_sizing.py::test_worst_corner_comes_from_the_scan``. The ripple row at fs comes with the tri bench of step 2c (``fcoc3:spec:ripple`` in ``signoff/pending``).
+   * - DR3
+     - Under mismatch V_high,A can fall below V_low,A. Mn,A and Mp,A then conduct together and tens of µA flow from VDD to VSS, while VOUT looks right. No check sees it, because the mismatch rows judge VOUT only.
+     - serious
+     - The comparator input pairs are L = 2 µm with two fingers, which holds 3σ of the difference of block A's two offsets within half of the dead band (``doc/fcoc3/sizing.md``). The quiescent row over mismatch and the proof of the order by section are not built.
+     - The quiescent_mc row over 30 samples with the dc bench of step 2c (``fcoc3:spec:quiescent_mc``), and the order by section over 30 seeds in ``fcoc proof`` of step 3 (``proof:thresholds``), both in ``signoff/pending``.
+   * - DR4
+     - The servo pins the ratio-1 tap to VSET, so a short across one ladder section or one bar of the bottom section moves V_low,A by at most 15 mV. The planted short then passes the window row.
+     - moderate
+     - None built, because the ladder is not drawn yet. The faults ``ladder_short_lvs`` and ``ladder_short_window`` are listed in ``signoff/fcoc3.toml`` with the whole bottom section strapped from the V_low,C tap to VSS.
+     - The faults ``fcoc3:faults:ladder_short_lvs`` (against LVS) and ``fcoc3:faults:ladder_short_window`` (against the window row at 20 µA) of step 4, in ``signoff/pending``.
+   * - DR5
+     - The datasheet step read sign-off results that a clean build does not have, so ``make`` would fail on every clean clone or read a stale run.
+     - moderate
+     - ``make`` stops after the netlists and layouts and reads no sign-off result. ``make datasheet`` is not built.
+     - A test of ``make datasheet`` on a missing report, with the datasheet of step 5 (``handover:datasheet`` in ``signoff/pending``).
+   * - DR6
+     - The pfet_01v8 loads need about 1 V of Vsg at ss and −40 °C, so an nMOS pair with inputs near 1.0 V keeps almost no Vds at VDD = 1.6 V. The servo and the discharge comparators stop working when cold, and all thresholds move.
+     - serious
+     - ``fcoc.sizing.rules.headroom`` checks the input pair and tail of every comparator at 1.6 V over the 15 tables and three resistor corners. The least is 192 mV against 80 mV (block C discharge pair, sf, −40 °C, low resistance).
+     - ``tests/test_sizing.py::test_rule_headroom_just_past`` and ``test_headroom_picks_the_tighter_corner_in_both_orders``. The block bench on the extracted netlist (``signoff sim signoff/fcoc3.toml block``, rows block_trip_charge and block_trip_discharge at 42 points) shows both comparators of block A switching when cold. The window and sink rows at the cold corners come with steps 2c and 3 (``fcoc3:spec:vout_noload``, ``fcoc3:spec:vout_fullload`` and ``fcoc3:spec:sink`` in ``signoff/pending``).
+   * - DR7
+     - The margin of Mn,A was held under four only so that the quarter-width fault would be caught, which makes the design weaker for the sake of a fault.
+     - minor
+     - Mn,A is sized from the load at fs and −40 °C with a margin of 1.25. ``design.json`` predicts VOUT = 0.934 V at 20 µA with a quarter-width Mn,A, below V_low,B, so the ripple row should catch ``mn_a_quarter``.
+     - ``tests/test_sizing.py::test_mn_a_carries_the_load_at_the_worst_corner`` and ``test_quarter_width_hands_the_load_to_block_b``. The fault against the ripple row comes with step 4 (``fcoc3:faults:mn_a_quarter`` in ``signoff/pending``).
+   * - DR8
+     - The bias loop can rest at zero current, and a bench that starts from an operating point can be solved into the live state. A regulator that stays dead after power-up could then sign off.
+     - serious
+     - The sizing's start-up rule asks for at least 10 nA through the start-up path at 1.6 V at every cold corner (4.3 µA predicted). The dc bench that powers up from VDD = 0 with every node at zero is not built, nor is the bias block.
+     - ``tests/test_sizing.py::test_rule_startup_just_past`` and ``test_startup_current_against_ngspice``. The dc rows at every corner and sample come with the dc bench of step 2c (``fcoc3:spec:vout_noload``, ``fcoc3:spec:vout_fullload``, ``fcoc3:spec:quiescent`` and their ``_mc`` rows in ``signoff/pending``).
+   * - DR9
+     - With the tap order taken from the specification, swapped V_low and V_high give negative segment lengths. The sizing stops, no netlist is written and the proof compares nothing, which the sign-off counts as no catch.
+     - moderate
+     - ``fcoc.sizing.ladder`` sorts the ratios and gives each tap the name of the section that reads it. The wiring of sections to taps comes with the core, and ``fcoc proof`` is not built.
+     - ``tests/test_ladder.py::test_order_of_specification_never_reaches_lengths`` and ``test_swapped_names_move_the_map_not_the_lengths``. The fault against ``fcoc proof`` comes with step 3 (``fcoc3:faults:threshold_swap`` and ``proof:thresholds`` in ``signoff/pending``).
+   * - DR10
+     - No bench had a short form. With every bench at 30 corner points, the dc bench also at 180 mismatch points and the faults re-running rows, CI would not end within 60 minutes on 2 cores.
+     - serious
+     - The block bench is one dc sweep of 33 points in 2.5 mV steps from a first guess, with no transient. The other benches are not built.
+     - ``doc/ci-budget.md``, measured on 8 cores and under ``taskset -c 0,1``, for the block bench. The short forms of the other benches come with them in steps 2c and 3.
+   * - DR11
+     - With 0.1 V of headroom below VDD, Mn,A comes out 3000 µm to 6000 µm wide, and three separate deep n-well islands with their spacings take over half of the 20,000 µm² area.
+     - moderate
+     - Each block's Mn is drawn as rows in one isolated p-well. ``design.json`` reports the core area (18,275 µm² predicted) and the quiescent current at every temperature and resistor corner (3.73 µA at low resistance and 85 °C). The shared well across the blocks comes with the core.
+     - ``tests/test_sizing.py::test_design_rules_hold`` holds the highest predicted quiescent current within 4 µA. The area row comes with the core layout of step 4 (``fcoc3:spec:area`` in ``signoff/pending``).
+   * - DR12
+     - One ngspice process per pair of L and Vbs over 30 tables would load the models thousands of times, and a fine grid gives tens of MB a table.
+     - moderate
+     - ``fcoc tables`` runs 30 processes, one per device, corner and temperature. Each loads the models once and solves all 48 pairs of L and body bias as separate instances on one gate and drain sweep. A table is 1.3 MB, 38 MB for the 30.
+     - ``tests/test_tables.py::test_one_model_load_per_table`` on the deck. The 30 runs took 24.7 s on 8 cores when ``fcoc tables`` ran alone on 24 December 2026, and 31 s on 8 cores and 117 s under ``taskset -c 0,1`` in the step-by-step run of ``doc/ci-budget.md``.
+   * - DR13
+     - The charge loop cannot be made linear and damped down to zero load. Near zero load the ripple is set by the comparator's gm over the gate capacitance of Mn,A as the gate follows the load through zero. The refuted part is the small-signal limit on the tail (at most 43 nA for 45° at 0.2 µA), because the ripple fell as the tail rose.
+     - serious, partly refuted
+     - Light load is designed on gm/C_gate. The levers are a smaller gate capacitance for the same drive (the finger width of DR16), a gate drive that grows with the error and more charge tail, paid for by a new split of the quiescent budget. The sizing states I_nl, and the proof holds 45° of phase margin above it by ac and shows the settled cycle at 0 µA and 0.2 µA by transient.
+     - ``benches/block_transient.sp`` on the extracted ``fcoc3_block_a`` at the 42 points of ``signoff/fcoc3.toml``, rows block_ripple, block_line_0ua, block_line_200na, block_line_20ua, block_sink_peak and block_sink_settle. The loop runs of ``fcoc proof`` come with step 3 (``proof:thresholds`` in ``signoff/pending``).
+   * - DR14
+     - The discharge stage cannot slew fast enough for the sink row. ``gate_p`` rests at VDD and must fall about 1.2 V, so 10 µA pushed into block A as a step lifts VOUT above 1.2 V.
+     - serious
+     - ``gate_p`` rests just above the turn-off of Mp,k, and its pull-down grows with the overdrive.
+     - ``benches/block_transient.sp`` on the extracted ``fcoc3_block_a`` at the 42 points of ``signoff/fcoc3.toml``, rows block_ripple, block_line_0ua, block_line_200na, block_line_20ua, block_sink_peak and block_sink_settle. The inject bench on ``fcoc3`` comes with step 3 (``fcoc3:spec:sink`` in ``signoff/pending``).
+   * - DR15
+     - The CI budget left out the proof and assumed 8 cores. A deck that loads the models through the ngspice library spends 13 s before any analysis, so a proof of several hundred such runs would cost minutes of all cores in loading alone.
+     - serious
+     - The budget is planned and measured on 2 cores (60 minutes), with 20 minutes the target on 8. Every deck of the tool includes the models as the sign-off's decks do, and the proof runs one ngspice process per corner that loops over loads, loops and seeds. ``doc/ci-budget.md`` lists every CI step, the proof included.
+     - ``doc/ci-budget.md``, measured on 8 cores and under ``taskset -c 0,1``.
+   * - DR16
+     - Widening the output fingers late undoes the damping designed on 2 µm fingers, because the nfet_01v8 model is binned by width. Mn,A and its gate capacitance would shrink 2 to 3 times and every loop figure would move after the ripple rows were met.
+     - serious
+     - The finger width of the output devices is chosen first, the tables are swept at every drawn width, and the blocks are re-sized and redrawn at it before their damping is designed.
+     - ``benches/block_transient.sp`` on the extracted ``fcoc3_block_a`` at the 42 points of ``signoff/fcoc3.toml``, rows block_ripple, block_line_0ua, block_line_200na, block_line_20ua, block_sink_peak and block_sink_settle, and the table tests in ``tests/test_tables.py``.
+   * - DR17
+     - A start-up pull-up that is always on but weak in operation must be long and slow. Holding it to 1 % of the ladder current takes about 36 long pfet_01v8 in series with some 12 pF of gate, and the start-up acts only after about 0.6 ms.
+     - moderate
+     - The pull-up is a short pMOS in series with a pMOS switch that a bias copy turns off, so the path draws almost nothing in operation and acts within microseconds.
+     - The start-up cell comes with step 2b. Power-up at ss, −40 °C, 1.6 V and at ff, 85 °C, 1.8 V with the start-up gate's delay in ``fcoc proof``, and the startup bench, come with step 3 (``proof:thresholds`` in ``signoff/pending``).
+   * - R1
+     - The discharge loop of block A can oscillate, and a constant injected current from an operating point would hide it. The case held. Block A alone on 30 pF with 10 µA pushed in as a step runs into a limit cycle of 285 mV peak to peak at tt and 27 °C (run I of ``doc/fcoc3/sizing.md``).
+     - serious
+     - A 0.3 pF MOS capacitor from ``gate_p`` to VDD in every block, sized by the sizing step from the tables. A phase-margin check over loads and sunk currents at every corner and the inject bench's step are not built.
+     - ``tests/test_block_stability.py::test_injected_current_settles`` and ``test_without_the_capacitor_the_loop_cycles``. The phase-margin check in ``fcoc proof`` and the inject bench's step come with step 3 (``proof:thresholds`` and ``fcoc3:spec:sink`` in ``signoff/pending``).
+   * - R2
+     - Every bias current follows the ladder resistor, whose corners were never sized or simulated. The case held. The model's resistor corners and temperature coefficient move the ladder current, and every bias copy with it, from 0.37 µA to 0.68 µA.
+     - moderate
+     - The sizing predicts every figure at the three resistor corners, and takes the least tail for DR1 and the highest current for the budget. ``signoff/fcoc3.toml`` adds tt corners with high and with low resistance and capacitance, so every row is held there too.
+     - ``tests/test_ladder.py::test_resistor_corners_move_current_not_ratios``, and every row of ``signoff run signoff/fcoc3.toml`` at the corners tt_res_high and tt_res_low. The proof runs at the resistor corners come with step 3 (``proof:thresholds`` and ``proof:quiescent`` in ``signoff/pending``).
+   * - R3
+     - Power-up is shown only with a 100 µs ramp, which can start a dead bias loop by coupling through gate capacitances. The case held for the plan, and the part is not built.
+     - serious
+     - The sizing's start-up rule asks for a stated minimum (10 nA at 1.6 V at every cold corner, with 4.3 µA predicted) and a running current below 10 % of the least ladder current. The slow power-up and the comparison with the worst opposing leakage come with the bias block and ``fcoc proof``.
+     - ``tests/test_sizing.py::test_rule_startup_just_past``, ``test_rule_startup_running_just_past`` and ``test_startup_current_against_ngspice``. The 100 ms power-up at every corner and temperature in ``fcoc proof`` comes with step 3 (``proof:thresholds`` in ``signoff/pending``).

@@ -6,7 +6,7 @@ The output is held by three blocks. Each block has a charge comparator that turn
 
 ## Status
 
-`fcoc tables` sweeps nfet_01v8 and pfet_01v8 into lookup tables at every corner and temperature (`docs/devices/README.md`). `fcoc size` sizes the regulator from `specs/fcoc3.toml` and those tables into `build/fcoc3/design.json` (`docs/fcoc3/sizing.md`). The three block cells are written from Jinja2 templates and drawn with gdstk from the project's own primitives, and the ladder is written as a netlist. The core, the servo, the bias and the top cell are not built yet. Everything not built yet is listed in `signoff/pending`.
+`fcoc tables` sweeps nfet_01v8 and pfet_01v8 into lookup tables at every corner and temperature (`doc/devices/README.md`). `fcoc size` sizes the regulator from `specs/fcoc3.toml` and those tables into `build/fcoc3/design.json` (`doc/fcoc3/sizing.md`). The three block cells are written from Jinja2 templates and drawn with gdstk from the project's own primitives, and the ladder is written as a netlist. The core, the servo, the bias and the top cell are not built yet. Everything not built yet is listed in `signoff/pending`.
 
 | Cell | Ports | Contents |
 |---|---|---|
@@ -20,7 +20,7 @@ IBN sinks the block's bias current (62.5 nA at nominal), which the block mirrors
     make            # Python environment in .venv, device tables, sizing, netlists and layouts into build/
     make test       # build from source, unit tests, signoff run signoff/fcoc3.toml, print signoff/pending
 
-`make views` refreshes the committed netlists under `views/`, which the sign-off compares with fresh builds. `make plots` draws the device table figures under `docs/devices/`.
+`make views` refreshes the committed netlists under `views/`, which the sign-off compares with fresh builds. `make plots` draws the device table figures under `doc/devices/`.
 
 ## Tools
 
@@ -33,5 +33,5 @@ The project needs Python 3.11 or later, ngspice, Magic, Netgen, KLayout, the SKY
 | `benches/` | ngspice decks for the sign-off |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `views/` | committed netlists, checked against fresh builds |
-| `docs/` | design notes, review table, CI budget |
+| `doc/` | datasheets (not built yet), studies and reports, the review table `doc/design_review.rst` and the CI budget `doc/ci-budget.md` |
 | `tests/` | unit tests, `cases/` (own inputs), `fixtures/` (from elsewhere); fault patches are not built yet |

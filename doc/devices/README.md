@@ -29,7 +29,7 @@ Every figure and number on this page comes from run T.
 
 `make plots` runs `fcoc tables` if the tables are out of date and then draws the figures with
 
-    .venv/bin/python -m fcoc.devices.plots build/tables docs/devices
+    .venv/bin/python -m fcoc.devices.plots build/tables doc/devices
 
 The script needs matplotlib, from the project's `plot` extra. It loads all 30 tables before it draws anything and stops with the name of the first missing table. Every figure shows Vds = 0.8 V and Vsb = 0, with L = 0.15 µm on the left and L = 1 µm on the right. Colour gives the corner and line style the temperature. The gm/ID figures leave out points below 1 pA/µm, where the current is leakage.
 

@@ -2,7 +2,7 @@
 
 Block A keeps VOUT inside a window from VLOW = 0.98 V to VHIGH = 1.02 V. Below VLOW the charge comparator, a five-transistor OTA with an nfet input pair and a pfet mirror load, raises `gate_n`, and the pass nfet Mn,A (XN) sources current from VDD into VOUT. Above VHIGH the discharge comparator, a current-mirror OTA, pulls `gate_p` low, and the pass pfet Mp,A (XP) sinks current from VOUT to VSS. Between the two thresholds both pass devices are off. A 62.5 nA reference current enters at IBN into the diode XB0, and every bias current in the block is a multiple of it.
 
-The sizes below are the first hand sizing. The product is now sized by `fcoc size` (`docs/fcoc3/sizing.md`), and the hand record is kept as a test input in `tests/cases/design_record.toml`, where the compensation capacitor of the sizing step was added later. The bench figures on this page were made with the hand sizes and the first form of the block bench, which swept VOUT in 0.5 mV steps.
+The sizes below are the first hand sizing. The product is now sized by `fcoc size` (`doc/fcoc3/sizing.md`), and the hand record is kept as a test input in `tests/cases/design_record.toml`, where the compensation capacitor of the sizing step was added later. The bench figures on this page were made with the hand sizes and the first form of the block bench, which swept VOUT in 0.5 mV steps.
 
 ## Devices
 
