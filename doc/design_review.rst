@@ -1,9 +1,9 @@
 Review findings and their tests
 ===============================
 
-The table holds every finding of the design review of the plan (DR1 to DR17) and the three cases of a second review (R1 to R3), each with the fix as built and the test or run that covers it. The fixes of DR13 to DR17 are not built yet, so their rows give the fix in the plan. DR13 to DR17 carry the severity that the review gave them, and every other row carries the severity that its failing case implies. Where a part is not built, the row names the step of the plan's order of work that brings it, and the open item stands in ``signoff/pending``.
+The table holds every finding of the design review of the plan (DR1 to DR17) and the three cases of a second review (R1 to R3), each with the fix as built and the test or run that covers it. The fixes of DR13, DR14 and DR16 are built, and DR15 and DR17 give the fix in the plan. DR13 to DR17 carry the severity that the review gave them, and every other row carries the severity that its failing case implies. Rows N1 to N7 are the failing cases found while the light-load and discharge changes were built and checked. Where a part is not built, the row names the step of the plan's order of work that brings it, and the open item stands in ``signoff/pending``.
 
-Figures in the failing case column are those of the reviews' own checks. Figures in the fix column come from run S of ``doc/fcoc3/sizing.md`` (``fcoc tables`` then ``fcoc size specs/fcoc3.toml``, 24 December 2026) unless another run is named. The second review raised its cases by reading the plan and the specification, and checked each with the shortest simulation that would show it.
+Figures in the failing case column are those of the reviews' own checks. Figures in the fix column come from run S of ``doc/fcoc3/sizing.md`` (``fcoc tables`` then ``fcoc size specs/fcoc3.toml``, 25 December 2026) unless another run is named. Runs named T, D, F and E are those of ``doc/fcoc3/light-load.md``. The second review raised its cases by reading the plan and the specification, and checked each with the shortest simulation that would show it.
 
 .. list-table::
    :header-rows: 1
@@ -17,13 +17,13 @@ Figures in the failing case column are those of the reviews' own checks. Figures
    * - DR1
      - A 0.2 V/µs VDD step at 20 µA drives Cgd(Mn,A)·dVDD/dt into the gate of Mn,A. The sinking error of charge A then fails the 40 mV line row.
      - serious
-     - ``fcoc.sizing.rules.cgd`` holds Cgd(Mn,A) × 0.2 V/µs at most one third of charge A's tail. The sizing takes the largest Cgd of the tables and the least tail over temperature and resistor corners, and raised charge A's tail to nine units (412 nA least against 127 nA).
+     - ``fcoc.sizing.rules.cgd`` holds Cgd(Mn,A) × 0.2 V/µs at most one third of charge A's tail. The sizing takes the largest Cgd of the tables and the least tail over temperature and resistor corners, With Mn,A in 7 µm fingers its Cgd is 0.211 pF, so the rule asks for 126 nA. Charge A's tail of 14 units, set by gm/C_gate (DR13), gives 641 nA least.
      - ``tests/test_sizing.py::test_rule_cgd_just_past`` and ``test_design_rules_hold``. The line row at 20 µA at every corner comes with the supply bench of step 3 (``fcoc3:spec:line`` in ``signoff/pending``).
    * - DR2
      - The corner names do not order the devices (nfet_01v8 at −40 °C is weakest at fs, not ss). An Mn,A sized at ss with less than 1.7 times margin hands the load to block B at fs and fails the ripple row.
      - serious
-     - ``fcoc.devices.worst`` scans every table for the least current or the largest gate voltage, and no corner is named in the code. The tables are swept at the 2 µm finger width of the generators.
-     - ``tests/test_tables.py::test_worst_case_picks_right_in_both_orders`` (unequal tables in both orders), ``test_worst_case_over_committed_slices`` (fs at −40 °C as the least nfet current at Vgs = 0.55 V) and ``tests/test_sizing.py::test_worst_corner_comes_from_the_scan``. The ripple row at fs comes with the tri bench of step 2c (``fcoc3:spec:ripple`` in ``signoff/pending``).
+     - ``fcoc.devices.worst`` scans every table for the least current or the largest gate voltage, and no corner is named in the code. The tables are swept at every finger width that the generators draw (DR16).
+     - ``tests/test_tables.py::test_worst_case_picks_right_in_both_orders`` (unequal tables in both orders), ``test_worst_case_over_committed_slices`` (fs at −40 °C as the least nfet current at Vgs = 0.55 V, at both widths and in both orders) and ``tests/test_sizing.py::test_worst_corner_comes_from_the_scan``. The ripple row at fs comes with the tri bench of step 2c (``fcoc3:spec:ripple`` in ``signoff/pending``).
    * - DR3
      - Under mismatch V_high,A can fall below V_low,A. Mn,A and Mp,A then conduct together and tens of µA flow from VDD to VSS, while VOUT looks right. No check sees it, because the mismatch rows judge VOUT only.
      - serious
@@ -62,12 +62,12 @@ Figures in the failing case column are those of the reviews' own checks. Figures
    * - DR10
      - No bench had a short form. With every bench at 30 corner points, the dc bench also at 180 mismatch points and the faults re-running rows, CI would not end within 60 minutes on 2 cores.
      - serious
-     - The block bench is one dc sweep of 33 points in 2.5 mV steps from a first guess, with no transient. The other benches are not built.
-     - ``doc/ci-budget.md``, measured on 8 cores and under ``taskset -c 0,1``, for the block bench. The short forms of the other benches come with them in steps 2c and 3.
+     - The trip bench is one dc sweep of 33 points in 2.5 mV steps from a first guess. The block bench runs its five transients in one ngspice process, so the extracted block is expanded once a point. The other benches are not built.
+     - ``doc/ci-budget.md``, measured on 8 cores and under ``taskset -c 0,1``, for both block benches and the fault ``gate_p_capacitor``. The short forms of the other benches come with them in steps 2c and 3.
    * - DR11
      - With 0.1 V of headroom below VDD, Mn,A comes out 3000 µm to 6000 µm wide, and three separate deep n-well islands with their spacings take over half of the 20,000 µm² area.
      - moderate
-     - Each block's Mn is drawn as rows in one isolated p-well. ``design.json`` reports the core area (18,275 µm² predicted) and the quiescent current at every temperature and resistor corner (3.73 µA at low resistance and 85 °C). The shared well across the blocks comes with the core.
+     - Each block's Mn is drawn as rows in one isolated p-well. ``design.json`` reports the core area and the quiescent current at every temperature and resistor corner (3.99 µA at low resistance and 85 °C). Mn,A in 7 µm fingers is 826 µm wide. The shared well across the blocks comes with the core.
      - ``tests/test_sizing.py::test_design_rules_hold`` holds the highest predicted quiescent current within 4 µA. The area row comes with the core layout of step 4 (``fcoc3:spec:area`` in ``signoff/pending``).
    * - DR12
      - One ngspice process per pair of L and Vbs over 30 tables would load the models thousands of times, and a fine grid gives tens of MB a table.
@@ -77,13 +77,13 @@ Figures in the failing case column are those of the reviews' own checks. Figures
    * - DR13
      - The charge loop cannot be made linear and damped down to zero load. Near zero load the ripple is set by the comparator's gm over the gate capacitance of Mn,A as the gate follows the load through zero. The refuted part is the small-signal limit on the tail (at most 43 nA for 45° at 0.2 µA), because the ripple fell as the tail rose.
      - serious, partly refuted
-     - Light load is designed on gm/C_gate. The levers are a smaller gate capacitance for the same drive (the finger width of DR16), a gate drive that grows with the error and more charge tail, paid for by a new split of the quiescent budget. The sizing states I_nl, and the proof holds 45° of phase margin above it by ac and shows the settled cycle at 0 µA and 0.2 µA by transient.
-     - ``benches/block_transient.sp`` on the extracted ``fcoc3_block_a`` at the 42 points of ``signoff/fcoc3.toml``, rows block_ripple, block_line_0ua, block_line_200na, block_line_20ua, block_sink_peak and block_sink_settle. The loop runs of ``fcoc proof`` come with step 3 (``proof:thresholds`` in ``signoff/pending``).
+     - Light load is designed on gm/C_gate. Mn is drawn in 7 µm fingers (DR16), and charge A's tail is raised until the least gm over the largest capacitance on ``gate_n`` reaches 3.7e6 /s, the figure that gives 10 mV in runs T1 to T3. Blocks B and C pay for it with one-finger adaptive tails and, for C, a one-unit charge tail. A capacitor on ``gate_n`` holds 45° of margin from I_nl = 15 µA to 20 µA at every corner. A gate drive that grows with the error (class AB) is not built. Run E1 gives at most 9.99 mV of ripple (sf, 27 °C, 1.8 V) against 25.3 mV before.
+     - ``benches/block_transient.sp`` on the extracted ``fcoc3_block_a`` at the 42 points of ``signoff/fcoc3.toml``, rows block_ripple, block_line_0ua, block_line_200na, block_line_20ua, block_sink_peak and block_sink_settle. ``tests/test_sizing.py::test_rule_gm_over_gate_just_past`` and ``test_rule_phase_margin_just_past``, and ``tests/test_charge_loop_ac.py`` (model against an ac run of the schematic at 5, 15 and 20 µA). The loop runs of ``fcoc proof`` come with step 3 (``proof:thresholds`` in ``signoff/pending``).
    * - DR14
      - The discharge stage cannot slew fast enough for the sink row. ``gate_p`` rests at VDD and must fall about 1.2 V, so 10 µA pushed into block A as a step lifts VOUT above 1.2 V.
      - serious
-     - ``gate_p`` rests just above the turn-off of Mp,k, and its pull-down grows with the overdrive.
-     - ``benches/block_transient.sp`` on the extracted ``fcoc3_block_a`` at the 42 points of ``signoff/fcoc3.toml``, rows block_ripple, block_line_0ua, block_line_200na, block_line_20ua, block_sink_peak and block_sink_settle. The inject bench on ``fcoc3`` comes with step 3 (``fcoc3:spec:sink`` in ``signoff/pending``).
+     - A clamp (XR1 to XR3) holds ``gate_p`` 0.1 V to 0.25 V above VOUT at rest, and an adaptive tail (XDA) makes the pull-down grow with the overdrive. The capacitor on ``gate_p`` is three fingers, set from the block bench (runs D2 to D4). Run E1 gives a peak of at most 1.185 V (ss, 85 °C, 1.8 V) against 1.272 V before.
+     - ``benches/block_transient.sp`` on the extracted ``fcoc3_block_a`` at the 42 points of ``signoff/fcoc3.toml``, rows block_sink_peak and block_sink_settle, ``tests/test_sizing.py::test_rule_rest_level_just_past_either_end`` and ``test_rule_leakage_just_past``, and ``tests/test_block_trip.py::test_predicted_gate_p_rest_matches_the_operating_point``. The inject bench on ``fcoc3`` comes with step 3 (``fcoc3:spec:sink`` in ``signoff/pending``).
    * - DR15
      - The CI budget left out the proof and assumed 8 cores. A deck that loads the models through the ngspice library spends 13 s before any analysis, so a proof of several hundred such runs would cost minutes of all cores in loading alone.
      - serious
@@ -92,8 +92,8 @@ Figures in the failing case column are those of the reviews' own checks. Figures
    * - DR16
      - Widening the output fingers late undoes the damping designed on 2 µm fingers, because the nfet_01v8 model is binned by width. Mn,A and its gate capacitance would shrink 2 to 3 times and every loop figure would move after the ripple rows were met.
      - serious
-     - The finger width of the output devices is chosen first, the tables are swept at every drawn width, and the blocks are re-sized and redrawn at it before their damping is designed.
-     - ``benches/block_transient.sp`` on the extracted ``fcoc3_block_a`` at the 42 points of ``signoff/fcoc3.toml``, rows block_ripple, block_line_0ua, block_line_200na, block_line_20ua, block_sink_peak and block_sink_settle, and the table tests in ``tests/test_tables.py``.
+     - Mn is drawn in 7 µm fingers and every other device in 2 µm fingers. The tables are swept at both nfet widths, the sizing refuses a width without tables, and the blocks were re-sized and redrawn at 7 µm before their loops were designed.
+     - ``benches/block_transient.sp`` on the extracted ``fcoc3_block_a`` at the 42 points of ``signoff/fcoc3.toml``, all six block rows, ``tests/test_tables.py::test_undrawn_width_fails``, ``test_missing_width_fails``, ``test_meta_width_differs_from_name_fails`` and ``test_wide_finger_is_denser_when_cold``, and ``tests/test_sizing.py::test_sizing_refuses_an_undrawn_finger_width``.
    * - DR17
      - A start-up pull-up that is always on but weak in operation must be long and slow. Holding it to 1 % of the ladder current takes about 36 long pfet_01v8 in series with some 12 pF of gate, and the start-up acts only after about 0.6 ms.
      - moderate
@@ -102,8 +102,8 @@ Figures in the failing case column are those of the reviews' own checks. Figures
    * - R1
      - The discharge loop of block A can oscillate, and a constant injected current from an operating point would hide it. The case held. Block A alone on 30 pF with 10 µA pushed in as a step runs into a limit cycle of 285 mV peak to peak at tt and 27 °C (run I of ``doc/fcoc3/sizing.md``).
      - serious
-     - A 0.3 pF MOS capacitor from ``gate_p`` to VDD in every block, sized by the sizing step from the tables. A phase-margin check over loads and sunk currents at every corner and the inject bench's step are not built.
-     - ``tests/test_block_stability.py::test_injected_current_settles`` and ``test_without_the_capacitor_the_loop_cycles``. The phase-margin check in ``fcoc proof`` and the inject bench's step come with step 3 (``proof:thresholds`` and ``fcoc3:spec:sink`` in ``signoff/pending``).
+     - A MOS capacitor from ``gate_p`` to VDD in every block, three fingers at L = 4 µm since the clamp and adaptive tail of DR14, set from the block bench. The small-signal margin at 10 µA sunk is 12.5° (N2). One finger oscillates and is planted as the fault ``gate_p_capacitor``.
+     - Row block_sink_settle at 42 points, the fault ``gate_p_capacitor`` against it (run F1), ``tests/test_block_stability.py::test_injected_current_settles`` and ``test_without_the_capacitor_the_loop_cycles``, and ``tests/test_discharge_loop_ac.py``. The inject bench's step on ``fcoc3`` comes with step 3 (``fcoc3:spec:sink`` in ``signoff/pending``).
    * - R2
      - Every bias current follows the ladder resistor, whose corners were never sized or simulated. The case held. The model's resistor corners and temperature coefficient move the ladder current, and every bias copy with it, from 0.37 µA to 0.68 µA.
      - moderate

@@ -18,10 +18,15 @@ ROLES = {
     "charge_input": "nfet",
     "charge_load": "pfet",
     "charge_tail": "nfet",
+    "charge_compensation": "nfet",
     "discharge_input": "nfet",
     "discharge_load": "pfet",
     "discharge_mirror": "nfet",
     "discharge_tail": "nfet",
+    "discharge_adapt": "nfet",
+    "clamp_diode": "pfet",
+    "clamp": "pfet",
+    "clamp_bias": "nfet",
     "pass_n": "nfet",
     "pass_p": "pfet",
     "compensation": "pfet",
@@ -106,7 +111,7 @@ def check_size(kind, w, l, where):
 def device(role, table, finger_width, where):
     if not isinstance(table, dict):
         raise DesignError(f"{where}: expected a table, got {table!r}")
-    unknown = set(table) - {"kind", "l", "nf"}
+    unknown = set(table) - {"kind", "l", "nf", "w"}
     if unknown:
         raise DesignError(f"{where}: unknown key '{sorted(unknown)[0]}'")
     kind = table.get("kind")
@@ -116,8 +121,9 @@ def device(role, table, finger_width, where):
     nf = table.get("nf")
     if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
         raise DesignError(f"{where}: 'nf' must be a whole number of fingers, not {nf!r}")
-    check_size(kind, finger_width, l, where)
-    return Device(role, kind, finger_width, l, nf)
+    w = number(table, "w", where) if "w" in table else finger_width
+    check_size(kind, w, l, where)
+    return Device(role, kind, w, l, nf)
 
 
 def parse(data, source="<design>"):

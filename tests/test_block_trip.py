@@ -96,7 +96,8 @@ def operating_point_control(vlow):
         f"let load_gds = {charge_load}[gds]",
         "let load_c_v = v(xdut.load_c)",
         "let vdd_v = v(vdd)",
-        "print input_gm input_gds load_gds load_c_v vdd_v",
+        "let gate_p_v = v(xdut.gate_p)",
+        "print input_gm input_gds load_gds load_c_v vdd_v gate_p_v",
         ".endc",
     ])
 
@@ -209,9 +210,45 @@ def test_predicted_offsets_match_the_bench(runs):
 
 
 def test_predicted_block_current_matches_the_bench(runs):
+    from fcoc.devices import table
+    from fcoc.sizing import core, predict
+
+    # the bench holds VOUT at 1.0 V, where the discharge pair's VOUT side carries more than at rest
     data, _, _ = design_record()
-    units = data["blocks"]["a"]["units"]
-    predicted = sum(units.values()) * data["design"]["block"]["a"]["bias_na"] * 1e-3
+    report = data["blocks"]["a"]
+    devices = data["design"]["block"]["a"]["devices"]
+    unit = data["design"]["block"]["a"]["bias_na"] * 1e-9
+    nfet = table.load(ROOT / "build" / "tables" / f"nfet_w{core.FINGER:g}_{CORNER}_{TEMP}.npz")
+    share = core.rest_share([nfet], 1.0, 1.02, report["units"]["discharge_tail"] * unit,
+                            devices["discharge_input"]["nf"] * core.FINGER)[0]
+
+    # the clamp's bias comes from VOUT, which the bench forces, so iblock_ua leaves it out
+    predicted = (predict.block_units(report, share) - report["units"]["clamp_bias"]) * unit * 1e6
     returncode, stdout, stderr = runs["results"]["bench"]
     assert returncode == 0, stderr
     assert parse_figures(stdout, BENCH_FIGURES)["iblock_ua"] == pytest.approx(predicted, rel=0.1)
+
+
+def test_predicted_gate_p_rest_matches_the_operating_point(runs):
+    import types
+
+    from fcoc.devices import table
+    from fcoc.sizing import core
+
+    # the clamp holds gate_p about 0.17 V above VOUT, so 40 mV catches half or twice that lift
+    returncode, stdout, stderr = runs["results"]["operating_point"]
+    assert returncode == 0, stderr
+    simulated = parse_figures(stdout, ("gate_p_v",))["gate_p_v"]
+    data, _, _ = design_record()
+    block = runs["block"]
+    units = data["blocks"]["a"]["units"]
+    folder = ROOT / "build" / "tables"
+    tables = [(table.load(folder / f"nfet_w2_{CORNER}_{TEMP}.npz"), table.load(folder / f"pfet_w2_{CORNER}_{TEMP}.npz"),
+               table.load(folder / f"nfet_w7_{CORNER}_{TEMP}.npz"))]
+    factors = {("high", TEMP): 1.0, ("low", TEMP): 1.0}
+    rows = core.clamp_rest(tables, types.SimpleNamespace(vdd_max=VDD), factors, block.vlow, block.bias_na * 1e-9,
+                           units["clamp_bias"], units["discharge_tail"] / 2, block.pass_p.total_width)
+    predicted = rows[0]["rest"]
+    assert simulated > block.vlow
+    print(f"gate_p rest: simulated {simulated:.4f} V, predicted {predicted:.4f} V")
+    assert abs(predicted - simulated) < 0.04, f"gate_p rests at {simulated:.4f} V, predicted {predicted:.4f} V"

@@ -125,3 +125,18 @@ def test_design_json_loads_its_design_part(tmp_path, data):
     path.write_text("{\"design\": ")
     with pytest.raises(design.DesignError, match="not valid JSON"):
         design.load(path)
+
+
+def test_device_width_overrides_the_finger(data):
+    data["block"]["a"]["devices"]["pass_n"]["w"] = 7.0
+    block = design.parse(data).blocks["a"]
+    assert block.pass_n.w == 7.0
+    assert block.pass_n.total_width == pytest.approx(4900)
+    assert block.pass_p.w == data["finger_width"]
+
+
+@pytest.mark.parametrize("width, message", [("wide", "'w' must be a number"), (float("nan"), "'w' must be finite")])
+def test_garbled_device_width_fails(data, width, message):
+    data["block"]["a"]["devices"]["pass_n"]["w"] = width
+    with pytest.raises(design.DesignError, match=message):
+        design.parse(data)

@@ -6,7 +6,7 @@ import pytest
 
 from fcoc import sizing, spec
 from fcoc.devices import table
-from fcoc.sizing import core, ladder, rules
+from fcoc.sizing import core, ladder, loops, rules
 
 ROOT = Path(__file__).parent.parent
 TABLES = ROOT / "build" / "tables"
@@ -115,8 +115,8 @@ def scaled(made, corner, factor):
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_headroom_picks_the_tighter_corner_in_both_orders(order):
-    nfet = table.load(TABLES / "nfet_tt_27.npz")
-    pfet = table.load(TABLES / "pfet_tt_27.npz")
+    nfet = table.load(TABLES / "nfet_w2_tt_27.npz")
+    pfet = table.load(TABLES / "pfet_w2_tt_27.npz")
 
     # a weaker pfet needs more Vsg and leaves less room for the pair
     nfets = [scaled(nfet, "one", 1.0), scaled(nfet, "two", 1.0)]
@@ -158,3 +158,133 @@ def test_startup_current_against_ngspice(sized, tmp_path):
     result = runner.run([runner.Job("startup", deck)], tmp_path)[0]
     value = next(float(line.split(" = ")[1]) for line in result.log.splitlines() if line.startswith("start_na = "))
     assert value == pytest.approx(start["dead_current_na"], rel=0.02)
+
+
+def test_rule_gm_over_gate_just_past():
+    rules.gm_over_gate(3.701e6, 3.7e6, "block a")
+    with pytest.raises(core.SizingError, match="^gm/C_gate: block a gives 3.699e"):
+        rules.gm_over_gate(3.699e6, 3.7e6, "block a")
+
+
+def test_rule_phase_margin_just_past():
+    rules.phase_margin(45.1, 45.0, "block a charge loop")
+    with pytest.raises(core.SizingError, match="^phase margin: block a charge loop keeps 44.9 degrees"):
+        rules.phase_margin(44.9, 45.0, "block a charge loop")
+
+
+@pytest.mark.parametrize("value, passes", [(0.981, True), (1.229, True), (0.979, False), (1.231, False)])
+def test_rule_rest_level_just_past_either_end(value, passes):
+    if passes:
+        rules.rest_level(value, 0.98, 1.23, "gate_p")
+    else:
+        with pytest.raises(core.SizingError, match="^rest level: gate_p rests at"):
+            rules.rest_level(value, 0.98, 1.23, "gate_p")
+
+
+def test_rule_leakage_just_past():
+    rules.leakage(6.24e-9, 6.25e-9, "Mp")
+    with pytest.raises(core.SizingError, match="^leakage: Mp passes 6.26 nA"):
+        rules.leakage(6.26e-9, 6.25e-9, "Mp")
+
+
+def test_sizing_holds_its_new_rules(sized):
+    block = sized["blocks"]["a"]
+    charge = block["charge_loop"]
+    assert charge["gm_over_gate"] >= charge["gm_over_gate_min"] == core.GM_OVER_GATE
+    assert charge["least_margin_deg"] >= core.PHASE_MARGIN
+    assert charge["i_nl_found_ua"] <= charge["i_nl_ua"]
+    rest = block["rest"]
+    vout = sized["design"]["block"]["a"]["vlow"]
+    assert vout <= rest["gate_p_lowest_v"] <= rest["gate_p_highest_v"] <= vout + core.REST_ABOVE
+    assert block["discharge_loop"]["capacitor_fingers"] == core.DISCHARGE_CAP_FINGERS
+    assert sized["design"]["block"]["a"]["devices"]["pass_n"]["w"] == core.PASS_N_FINGER
+
+
+class Stub:
+    """A loop whose margin is given, for the least-margin scan."""
+
+    def __init__(self, crossing, margin):
+        self.figures = (crossing, margin)
+
+    def margin(self):
+        return self.figures
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_margin_picks_the_lower_in_both_orders(order):
+    points = [("wide", Stub(1e6, 61.0)), ("narrow", Stub(2e6, 44.0))][::order]
+    assert loops.least_margin(points) == (2e6, 44.0, "narrow")
+
+
+def test_unreadable_loop_fails_the_scan():
+    class Broken:
+        def margin(self):
+            raise ValueError("loop gain never falls below one")
+
+    with pytest.raises(core.SizingError, match="^phase margin: cold: loop gain never falls below one"):
+        loops.least_margin([("warm", Stub(1e6, 50.0)), ("cold", Broken())])
+    with pytest.raises(core.SizingError, match="no corner to check"):
+        loops.least_margin([])
+
+
+@pytest.fixture(scope="module")
+def corner_set():
+    nfet = table.load(TABLES / "nfet_w2_tt_27.npz")
+    pfet = table.load(TABLES / "pfet_w2_tt_27.npz")
+    wide = table.load(TABLES / "nfet_w7_tt_27.npz")
+    return nfet, pfet, wide
+
+
+def scaled_quantity(made, corner, quantity, factor):
+    data = {q: made.data[q] * (factor if q == quantity else 1.0) for q in table.QUANTITIES}
+    return table.Table(dict(made.meta, corner=corner), dict(made.axes), data)
+
+
+SIZES = {"finger": 2.0, "pass_finger": 7.0, "input_nf": 2, "input_l": 2.0, "load_nf": 7, "load_l": 0.5,
+         "pass_nf": 118, "pass_l": 0.15, "cap_nf": 9, "cap_l": 4.0}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gate_capacitance_picks_the_larger_in_both_orders(corner_set, order):
+    nfet, pfet, wide = corner_set
+    tables = [(scaled_quantity(nfet, "one", "cgg_w", 1.0), pfet, wide),
+              (scaled_quantity(nfet, "two", "cgg_w", 1.5), pfet, wide)][::order]
+    assert core.gate_capacitance(tables, SIZES, 1.6, 0.97)[1] == "two"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_gm_picks_the_weaker_in_both_orders(corner_set, order):
+    nfet, pfet, wide = corner_set
+    tables = [(scaled_quantity(nfet, "one", "gm_w", 1.0), pfet, wide),
+              (scaled_quantity(nfet, "two", "gm_w", 0.5), pfet, wide)][::order]
+    assert core.least_gm(tables, SIZES, 0.97, 250e-9)[1] == "two"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rest_share_picks_the_larger_in_both_orders(order):
+    # the pair's slope differs with temperature, so the two corners give unequal shares
+    warm = table.load(TABLES / "nfet_w2_tt_27.npz")
+    cold = table.load(TABLES / "nfet_w2_fs_-40.npz")
+    alone = {made.meta["temperature"]: core.rest_share([made], 0.98, 1.02, 125e-9, 4.0)[0] for made in (warm, cold)}
+    assert alone[27] != alone[-40]
+    picked = core.rest_share([warm, cold][::order], 0.98, 1.02, 125e-9, 4.0)
+    assert picked[0] == max(alone.values())
+    assert picked[2] == max(alone, key=alone.get)
+    assert 0 < picked[0] < 0.5
+
+
+def test_sizing_refuses_an_undrawn_finger_width(monkeypatch):
+    monkeypatch.setattr(core, "PASS_N_FINGER", 5.0)
+    with pytest.raises(table.TableError, match="no table is swept at w = 5 um for nfet; the generators draw 2, 7"):
+        core.size(product(), TABLES)
+
+
+def test_block_units_by_hand():
+    from fcoc.sizing import predict
+
+    report = {"units": {"reference": 1, "charge_tail": 14, "discharge_tail": 2, "discharge_outputs": 2,
+                        "clamp_bias": 1.0}, "adapt_gain": 1.3}
+
+    # 1 + 14 + 4 / (1 - 1.3 x 0.3) + 1
+    assert predict.block_units(report, 0.3) == pytest.approx(22.5574, abs=1e-4)
+    assert predict.block_units(report, 0.0) == pytest.approx(20.0)

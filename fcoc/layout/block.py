@@ -110,6 +110,9 @@ def comparators(block):
         dev("discharge_input", "XD2", {"d": "load_o", "g": "VOUT", "s": "tail_d"}, False),
         dev("discharge_mirror", "XD7", {"d": "mirror_d", "g": "mirror_d", "s": "VSS"}, True),
         dev("discharge_mirror", "XD8", {"d": "gate_p", "g": "mirror_d", "s": "VSS"}, True),
+        dev("discharge_adapt", "XDA", {"d": "tail_d", "g": "mirror_d", "s": "VSS"}, True),
+        dev("charge_compensation", "XCN", {"d": "VSS", "g": "gate_n", "s": "VSS"}, True),
+        dev("clamp_bias", "XR2", {"d": "clamp_g", "g": "IBN", "s": "VSS"}, True),
     ]
     pfets = [
         dev("charge_load", "XC3", {"d": "load_c", "g": "load_c", "s": "VDD"}, True),
@@ -119,6 +122,8 @@ def comparators(block):
         dev("discharge_load", "XD5", {"d": "gate_p", "g": "load_h", "s": "VDD"}, True),
         dev("discharge_load", "XD6", {"d": "mirror_d", "g": "load_o", "s": "VDD"}, True),
         dev("compensation", "XCC", {"d": "VDD", "g": "gate_p", "s": "VDD"}, True),
+        dev("clamp_diode", "XR1", {"d": "clamp_g", "g": "clamp_g", "s": "VOUT"}, False),
+        dev("clamp", "XR3", {"d": "VSS", "g": "clamp_g", "s": "gate_p"}, False),
     ]
     output = [dev("pass_p", "XP", {"d": "VSS", "g": "gate_p", "s": "VOUT"}, True)]
     return [row("nfet", nfets, "VSS"), row("pfet", pfets, "VDD"), row("pfet", output, "VOUT")]

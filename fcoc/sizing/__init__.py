@@ -34,8 +34,9 @@ def run(spec, tables_dir, out_path):
     data = {"name": spec.name, "kit": spec.kit, "finger_width": core.FINGER, "block": blocks}
     record = design_module.parse(data, f"sizing of {spec.source}")
 
-    nfets = table.load_all(tables_dir, "nfet")
-    pfets = table.load_all(tables_dir, "pfet")
+    nfets = table.load_all(tables_dir, "nfet", core.FINGER)
+    pfets = table.load_all(tables_dir, "pfet", core.FINGER)
+    passes = table.load_all(tables_dir, "nfet", core.PASS_N_FINGER)
     quiescent = predict.quiescent(spec, ladder, blocks, report)
     highest = max(quiescent, key=lambda row: row["iq_ua"])
     rules.budget(highest["iq_ua"] * 1e-6, spec.quiescent_max, f"res {highest['res']}, {highest['temperature']} C")
@@ -55,6 +56,8 @@ def run(spec, tables_dir, out_path):
             "regulation_error_v": core.REGULATION_ERROR, "sink_gate_v": core.SINK_GATE,
             "cgd_share": core.CGD_SHARE, "slew_v_per_us": core.SLEW * 1e-6,
             "headroom_vt": core.HEADROOM_VT, "dead_band_share": core.DEAD_BAND_SHARE,
+            "pass_n_finger": core.PASS_N_FINGER, "phase_margin_deg": core.PHASE_MARGIN, "i_nl_ua": core.I_NL * 1e6,
+            "gm_over_gate_min": core.GM_OVER_GATE, "rest_above_v": core.REST_ABOVE,
         },
         "blocks": report["blocks"],
         "startup": predict.startup(spec, ladder, nfets, pfets),
@@ -62,7 +65,7 @@ def run(spec, tables_dir, out_path):
                       "nominal_ua": next(r["iq_ua"] for r in quiescent if r["res"] == "nom" and r["temperature"] == 27),
                       "target_ua": spec.quiescent_target * 1e6},
         "thresholds": predict.thresholds(spec, ladder, blocks, report, nfets, pfets),
-        "quarter_width": predict.quarter_width(spec, blocks, nfets),
+        "quarter_width": predict.quarter_width(spec, blocks, passes),
         "area": core_area(record, ladder),
     }
     out_path = Path(out_path)

@@ -113,12 +113,21 @@ def thresholds(spec, ladder, blocks, report, nfets, pfets):
     return rows
 
 
+def block_units(block_report, share):
+    """Supply current of one block in reference units, with the VOUT side of the discharge pair at share.
+
+    The adaptive tail lifts the discharge tail and its outputs by 1 / (1 - gain x share).
+    """
+    units = block_report["units"]
+    lift = 1 / (1 - block_report["adapt_gain"] * share)
+    return 1 + units["charge_tail"] + (units["discharge_tail"] + units["discharge_outputs"]) * lift + units["clamp_bias"]
+
+
 def quiescent(spec, ladder, blocks, report):
     """Supply current with every comparator at its ratio of the ladder current. Leakage is left out."""
     rows = []
     unit = blocks["a"]["bias_na"] * 1e-9
-    units = sum(1 + u["charge_tail"] + u["discharge_tail"] + u["discharge_outputs"]
-                for u in (report["blocks"][name]["units"] for name in blocks))
+    units = sum(block_units(report["blocks"][name], report["blocks"][name]["rest_share"]) for name in blocks)
     for res in RES_CORNERS:
         for temperature in TEMPERATURES:
             factor = core.current_factor(ladder, res, temperature)
@@ -130,7 +139,7 @@ def quiescent(spec, ladder, blocks, report):
 
 def quarter_width(spec, blocks, nfets):
     """VOUT at full load with Mn,A a quarter as wide, at the corner with the least current."""
-    width = blocks["a"]["devices"]["pass_n"]["nf"] * FINGER / 4
+    width = blocks["a"]["devices"]["pass_n"]["nf"] * core.PASS_N_FINGER / 4
     vout = spec.low[0] * spec.vset - core.REGULATION_ERROR
     for _ in range(4):
         vds = round(spec.vdd_min - vout, 4)

@@ -1,4 +1,7 @@
-from .core import SizingError
+class SizingError(ValueError):
+    def __init__(self, rule, message):
+        super().__init__(f"{rule}: {message}")
+        self.rule = rule
 
 
 def cgd(capacitance, slew, tail, share):
@@ -31,3 +34,25 @@ def startup_running(current, limit, where):
     if current > limit:
         raise SizingError("start-up", f"start-up path still passes {current * 1e9:.2f} nA at {where} "
                           f"with the ladder running, above {limit * 1e9:.1f} nA")
+
+
+def gm_over_gate(value, minimum, where):
+    """Charge loop at light load: the comparator must move its gate fast enough for the ripple target."""
+    if value < minimum:
+        raise SizingError("gm/C_gate", f"{where} gives {value:.4g} /s, below {minimum:.4g} /s")
+
+
+def phase_margin(margin, minimum, where):
+    if margin < minimum:
+        raise SizingError("phase margin", f"{where} keeps {margin:.1f} degrees, below {minimum:.1f}")
+
+
+def rest_level(value, low, high, where):
+    """A comparator output at rest lies between low and high (volts)."""
+    if not low <= value <= high:
+        raise SizingError("rest level", f"{where} rests at {value:.3f} V, outside {low:.3f} V to {high:.3f} V")
+
+
+def leakage(current, limit, where):
+    if current > limit:
+        raise SizingError("leakage", f"{where} passes {current * 1e9:.3g} nA at rest, above {limit * 1e9:.3g} nA")

@@ -11,8 +11,9 @@
 {{ mos("XC2", "gate_n VOUT tail_c VSS", d.charge_input) }}
 {{ mos("XC3", "load_c load_c VDD VDD", d.charge_load) }}
 {{ mos("XC4", "gate_n load_c VDD VDD", d.charge_load) }}
+{{ mos("XCN", "VSS gate_n VSS VSS", d.charge_compensation) }}
 
-* discharge comparator
+* discharge comparator, its tail lifted by a copy of the VOUT side
 {{ mos("XD1", "load_h VHIGH tail_d VSS", d.discharge_input) }}
 {{ mos("XD2", "load_o VOUT tail_d VSS", d.discharge_input) }}
 {{ mos("XD3", "load_h load_h VDD VDD", d.discharge_load) }}
@@ -21,7 +22,13 @@
 {{ mos("XD6", "mirror_d load_o VDD VDD", d.discharge_load) }}
 {{ mos("XD7", "mirror_d mirror_d VSS VSS", d.discharge_mirror) }}
 {{ mos("XD8", "gate_p mirror_d VSS VSS", d.discharge_mirror) }}
+{{ mos("XDA", "tail_d mirror_d VSS VSS", d.discharge_adapt) }}
 {{ mos("XCC", "VDD gate_p VDD VDD", d.compensation) }}
+
+* gate_p clamp, resting just above VOUT
+{{ mos("XR1", "clamp_g clamp_g VOUT VDD", d.clamp_diode) }}
+{{ mos("XR2", "clamp_g IBN VSS VSS", d.clamp_bias) }}
+{{ mos("XR3", "VSS clamp_g gate_p VDD", d.clamp) }}
 
 * output devices
 {{ mos("XN", "VDD gate_n VOUT VOUT", d.pass_n) }}

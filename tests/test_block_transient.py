@@ -1,0 +1,127 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+import fcoc.design
+import fcoc.netlist
+
+ROOT = Path(__file__).resolve().parent.parent
+RECORD = ROOT / "build" / "fcoc3" / "design.json"
+BENCH = ROOT / "benches" / "block_transient.sp"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+MODELS = [
+    "continuous/parameters_fet_tt.spice",
+    "continuous/parameters_res_nom.spice",
+    "continuous/parameters_cap_nom.spice",
+    "continuous/models_global.spice",
+    "continuous/models_fet.spice",
+    "continuous/models_bjt.spice",
+    "continuous/models_diodes.spice",
+    "continuous/models_resistors.spice",
+    "continuous/models_capacitors.spice",
+    "corners/tt.spice",
+    "corners/tt/specialized_cells.spice",
+    "rescap/res_typical__cap_typical.spice",
+    "rescap/res_typical__cap_typical__lin.spice",
+]
+SWITCHES = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1"]
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+FIGURES = ("ripple_mv", "line_0ua_mv", "line_200na_mv", "line_20ua_mv", "vout_peak_v", "sink_settle_mv")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def parse_figures(text):
+    """Every figure exactly once as 'name = number'; a missing, doubled or garbled one fails."""
+    found = {}
+    for name in FIGURES:
+        lines = re.findall(rf"(?m)^{name} = (.*)$", text)
+        if len(lines) != 1:
+            raise ValueError(f"{name}: printed {len(lines)} times")
+        if not re.fullmatch(NUMBER, lines[0].strip()):
+            raise ValueError(f"{name}: '{lines[0]}' is not a number")
+        found[name] = float(lines[0])
+    return found
+
+
+def deck(bench_text, netlist_path, vdd):
+    title, body = bench_text.split("\n", 1)
+    lines = [title]
+    lines += [f".param {switch}" for switch in SWITCHES]
+    lines += [f".include {KIT / name}" for name in MODELS]
+    lines += [".option seed=1", ".temp 27", f".param vdd={vdd}", f".include {netlist_path}", body]
+    return "\n".join(lines)
+
+
+def run(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+
+
+def cut_triangle(bench_text):
+    """Deliberate test bug: the triangle's run stops at 0.5 ms, so its measure at 1 ms fails."""
+    cut, count = re.subn(r"(?m)^tran 1u 1m$", "tran 1u 0.5m", bench_text)
+    assert count == 1
+    return cut
+
+
+@pytest.fixture(scope="module")
+def results(tmp_path_factory):
+    if not RECORD.is_file():
+        pytest.fail(f"{RECORD} missing, run make first")
+    record = fcoc.design.load(RECORD)
+    folder = tmp_path_factory.mktemp("block_transient")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    netlist = folder / "block.spice"
+    netlist.write_text(fcoc.netlist.block_netlist(record, record.blocks["a"]))
+    text = BENCH.read_text()
+    started = {
+        "low": run(folder, "low", deck(text, netlist, 1.6)),
+        "high": run(folder, "high", deck(text, netlist, 1.8)),
+        "cut": run(folder, "cut", deck(cut_triangle(text), netlist, 1.6)),
+    }
+    done = {}
+    for name, process in started.items():
+        stdout, stderr = process.communicate()
+        done[name] = (process.returncode, stdout, stderr)
+    return done
+
+
+@pytest.mark.parametrize("point", ["low", "high"])
+def test_bench_prints_every_figure_within_its_row(results, point):
+    returncode, stdout, stderr = results[point]
+    assert returncode == 0, stderr
+    figures = parse_figures(stdout)
+    assert 0 < figures["ripple_mv"] <= 20
+    for name in ("line_0ua_mv", "line_200na_mv", "line_20ua_mv"):
+        assert 0 < figures[name] <= 40
+    assert 1.02 < figures["vout_peak_v"] <= 1.2
+    assert 0 <= figures["sink_settle_mv"] <= 5
+
+
+def test_failed_measure_prints_no_figure(results):
+    returncode, stdout, _ = results["cut"]
+    assert returncode != 0
+    assert "a measure failed, nothing is printed" in stdout
+    for name in FIGURES:
+        assert not re.search(rf"(?m)^{name} = ", stdout)
+
+
+GOOD = "\n".join(f"{name} = 1.5" for name in FIGURES)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda text: text.replace("ripple_mv = 1.5\n", ""),
+    lambda text: text + "\nripple_mv = 1.5",
+    lambda text: text.replace("vout_peak_v = 1.5", "vout_peak_v = "),
+    lambda text: text.replace("line_20ua_mv = 1.5", "line_20ua_mv = nan"),
+    lambda text: text.replace("sink_settle_mv = 1.5", "sink_settle_mv = 1.5 mV"),
+])
+def test_missing_or_garbled_figure_fails(damage):
+    assert parse_figures(GOOD)["ripple_mv"] == 1.5
+    with pytest.raises(ValueError):
+        parse_figures(damage(GOOD))

@@ -4,63 +4,72 @@
 
 | Run | What was run |
 |---|---|
-| S | `fcoc tables` then `fcoc size specs/fcoc3.toml`, 24 December 2026 |
-| B | `signoff sim signoff/fcoc3.toml block`, block A on the extracted netlist, 42 points (5 process corners and 2 resistor corners, 3 temperatures, 2 supplies) |
-| I | block A (schematic from design.json) alone on 30 pF with 10 µA pushed into VOUT as a step, ngspice transient of 200 µs at tt, 27 °C, 1.6 V (`tests/test_block_stability.py`), and the same deck at the 30 process, temperature and supply points |
+| S | `fcoc tables` then `fcoc size specs/fcoc3.toml`, 25 December 2026 |
+| B | `signoff run signoff/fcoc3.toml --only drc,lvs,pex,spec`, block A on the extracted netlist, benches `block` and `block_transient`, 42 points (5 process corners and 2 resistor corners, 3 temperatures, 2 supplies), run E1 of `doc/fcoc3/light-load.md` |
 
 ## Thresholds and ladder
 
-The thresholds are the specification's ratios of VSET (0.98, 0.95, 0.92 below and 1.02, 1.05, 1.08 above). The ladder is sized from the ratios sorted by voltage, with the servo tap at ratio 1, and each tap carries the name of the section that reads it (low_a to high_c), so the order of the specification never reaches a resistor length. The wiring of each section to its tap comes with the core. It draws 0.5 µA at VSET = 1.0 V, so 2 MΩ lie between the servo tap and VSS. Each section is one or more bars of sky130_fd_pr__res_xhigh_po at W = 0.35 µm, with the kit model's head resistance (188.2 Ω·µm over the effective width plus 1.41 µm) and its 0.0592 µm length offset, and bar lengths on the 5 nm grid.
+The thresholds are the specification's ratios of VSET (0.98, 0.95, 0.92 below and 1.02, 1.05, 1.08 above). The ladder is sized from the ratios sorted by voltage, with the servo tap at ratio 1, and each tap carries the name of the section that reads it (low_a to high_c), so the order of the specification never reaches a resistor length. The wiring of each section to its tap comes with the core. It draws 0.25 µA at VSET = 1.0 V, so 4 MΩ lie between the servo tap and VSS. Each section is one or more bars of sky130_fd_pr__res_xhigh_po at W = 0.35 µm, with the kit model's head resistance (188.2 Ω·µm over the effective width plus 1.41 µm) and its 0.0592 µm length offset, and bar lengths on the 5 nm grid.
 
 | Section | Bars | Bar length (µm) | Resistance |
 |---|---|---|---|
-| VSS to V_low,C | 7 | 35.665 | 1.840 MΩ |
-| V_low,C to V_low,B, V_low,B to V_low,A | 1 | 8.165 | 60.01 kΩ |
-| V_low,A to servo, servo to V_high,A | 1 | 5.450 | 39.99 kΩ |
-| V_high,A to V_high,B, V_high,B to V_high,C | 1 | 8.165 | 60.01 kΩ |
+| VSS to V_low,C | 13 | 38.405 | 3.680 MΩ |
+| V_low,C to V_low,B, V_low,B to V_low,A | 1 | 16.300 | 120.02 kΩ |
+| V_low,A to servo, servo to V_high,A | 1 | 10.875 | 80.00 kΩ |
+| V_high,A to V_high,B, V_high,B to V_high,C | 1 | 16.300 | 120.02 kΩ |
 
-Every tap lies within 0.01 mV of its ratio by the model equations. The kit's resistor corners move the sheet by 15 % and the heads by 12.5 %, and the body has a temperature coefficient of −2.5e-3 /K. Both leave the ratios within 0.05 mV but move the ladder current, and every bias current with it, from 0.37 µA (high resistance, −40 °C) to 0.68 µA (low resistance, 85 °C).
+Every tap lies within 0.01 mV of its ratio by the model equations. The kit's resistor corners move the sheet by 15 % and the heads by 12.5 %, and the body has a temperature coefficient of −2.5e-3 /K. Both leave the ratios within 0.05 mV but move the ladder current, and every bias current with it, from 0.18 µA (high resistance, −40 °C) to 0.34 µA (low resistance, 85 °C). Each block's reference is a quarter of the ladder current, 62.5 nA at nominal.
 
 The predicted threshold of a section is its tap voltage plus the systematic offset of its comparator, taken from the tables at every process corner, temperature, resistor corner and supply.
 
 | Threshold | Lowest | Corner | Highest | Corner |
 |---|---|---|---|---|
-| V_low,A | 0.9782 V | sf, −40 °C, low res, 1.6 V | 0.9847 V | fs, 85 °C, high res, 1.8 V |
-| V_high,A | 1.0142 V | ff, 85 °C, high res, 1.8 V | 1.0178 V | fs, −40 °C, low res, 1.6 V |
+| V_low,A | 0.9776 V | sf, −40 °C, low res, 1.6 V | 0.9837 V | fs, 85 °C, high res, 1.8 V |
+| V_high,A | 1.0141 V | sf, 85 °C, high res, 1.8 V | 1.0178 V | fs, −40 °C, low res, 1.6 V |
 
-The charge offset is the swing from the diode voltage to VDD/2 divided by the gain of the five-transistor stage. The discharge trip is found directly from the tables as the VOUT at which the pfet copy of one side equals the nfet copy of the other with the output at VDD/2, with every mirror's copy error from its drain voltage. Against run B the charge prediction lies within 0.23 mV and the discharge prediction within 0.36 mV at all 30 process points.
+The charge offset is the swing from the diode voltage to VDD/2 divided by the gain of the five-transistor stage. The discharge trip is found directly from the tables as the VOUT at which the pfet copy of one side equals the nfet copy of the other with the output at VDD/2, with every mirror's copy error from its drain voltage. Run B measures block A's trip points from 0.9774 V to 0.9838 V and from 1.0147 V to 1.0183 V over its 42 points.
 
 ## Blocks
 
+Mn is drawn in 7 µm fingers and every other device in 2 µm fingers, because the nfet_01v8 model bin at 7 µm gives 2 to 3 times the current density at ss and fs, −40 °C, while pfet_01v8 gains nothing from wider bins. The sizing refuses a device whose finger width has no tables.
+
 | Quantity | Block A | Block B | Block C | Rule |
 |---|---|---|---|---|
-| Mn width | 2494 µm | 946 µm | 368 µm | 20 µA × 1.25 at its own V_low less 10 mV, gate 50 mV below 1.6 V, least current of the 15 tables |
+| Mn width | 826 µm (118 × 7 µm) | 315 µm | 133 µm | 20 µA × 1.25 at its own V_low less 10 mV, gate 50 mV below 1.6 V, least current of the 15 tables at 7 µm |
 | Corner of Mn's least current | fs, −40 °C | fs, −40 °C | fs, −40 °C | found by the scan |
 | Mp width | 12 µm | 8 µm | 6 µm | 10 µA × 1.5 at its own V_high plus 10 mV, gate at 0.1 V, least of the 15 tables (sf, −40 °C) |
-| Cgd of Mn | 0.635 pF | 0.241 pF | 0.094 pF | largest of the 15 tables |
-| Cgd current at 0.2 V/µs | 127 nA | 48 nA | 19 nA | at most one third of the charge tail |
-| Charge tail, least | 412 nA (9 units) | 183 nA (4 units) | 92 nA (2 units) | unit is 62.5 nA at nominal, least at high resistance and −40 °C |
-| Least input-pair Vds | 314 mV | 316 mV | 326 mV | 4 VT = 80 mV at −40 °C; sf, −40 °C, low resistance |
+| Cgd of Mn | 0.211 pF | 0.080 pF | 0.034 pF | largest of the 15 tables |
+| Cgd current at 0.2 V/µs | 42 nA | 16 nA | 7 nA | at most one third of the charge tail |
+| Charge tail, least | 641 nA (14 units) | 92 nA (2 units) | 46 nA (1 unit) | block A from gm/C_gate, B and C from the Cgd rule |
+| Capacitor on gate_n (L = 4 µm) | 14 fingers | 3 fingers | 2 fingers | 45° of charge-loop margin from I_nl = 15 µA to 20 µA |
+| gm/C_gate, least | 3.81e6 /s | 1.99e6 /s | 2.00e6 /s | at least 3.7e6 /s for block A |
+| Least charge-loop margin | 45.4° | 49.4° | 53.0° | ss, 85 °C, low resistance, 1.8 V, 15 µA for all three |
+| Capacitor on gate_p (L = 4 µm) | 3 fingers | 3 fingers | 3 fingers | block bench, runs D2 to D4 of `doc/fcoc3/light-load.md` |
+| Adaptive tail (L = 8 µm) | 3 fingers, gain 1.3 | 1 finger, gain 0.43 | 1 finger, gain 0.43 | gain from run D1 of `doc/fcoc3/light-load.md` |
+| gate_p at rest | 1.116 V to 1.187 V | 1.148 V to 1.228 V | 1.148 V to 1.228 V | between V_low,A and V_low,A + 0.25 V |
+| Mp at rest, most | 5.7 nA | 2.3 nA | 1.7 nA | at most a tenth of the block's clamp bias |
+| Least input-pair Vds | 277 mV | 248 mV | 288 mV | 4 VT = 80 mV at −40 °C; sf, −40 °C, low resistance |
 | Least discharge-pair Vds | 242 mV | 217 mV | 192 mV | same corner |
-| Compensation on gate_p | 0.33 pF | 0.31 pF | 0.31 pF | pfet_01v8, L = 4 µm, least Cgg of the tables at the operating Vsg |
 
-The comparator input pairs are L = 2 µm with two fingers, which keeps 3σ of the difference of block A's two offsets within half of its 40 mV dead band with the assumed matching coefficients of 3.4 mV·µm (nfet_01v8) and 5.9 mV·µm (pfet_01v8). The load pairs are referred to the input by a gm ratio of 0.75, read from an operating point of the hand-sized block at tt and 27 °C, and not recomputed at each corner. The loads are pfet_01v8 at L = 0.5 µm and about 6 nA/µm for the headroom at sf and −40 °C.
+The comparator input pairs are L = 2 µm with two fingers, which keeps 3σ of the difference of block A's two offsets within half of its 40 mV dead band with the assumed matching coefficients of 3.4 mV·µm (nfet_01v8) and 5.9 mV·µm (pfet_01v8). The load pairs are referred to the input by a gm ratio of 0.75, read from an operating point of the hand-sized block at tt and 27 °C, and not recomputed at each corner. The charge loads are pfet_01v8 at L = 0.5 µm and about 18 nA/µm, the discharge loads about 6 nA/µm for the headroom at sf and −40 °C.
 
-## Compensation
+## Loops
 
-The discharge loop of a block is a two-pole loop. The comparator output `gate_p` is a high-impedance node of some 20 fF, and Mp is a source follower into 30 pF whose pole moves with the sunk current. Without compensation, run I shows a limit cycle of 285 mV peak to peak at tt and 27 °C with 10 µA pushed in. A MOS capacitor of 0.3 pF from `gate_p` to VDD slows the comparator below the output pole, and with it run I settles at every one of the 30 points (1.018 V to 1.026 V), with less than 0.01 mV of swing between 100 µs and 200 µs. The capacitor is a pfet in the comparators' n-well, so it sits in strong inversion while Mp conducts.
+The charge loop is modelled as the five-transistor stage driving the gate node of Mn, which follows into 30 pF, and the sizing adds fingers to the capacitor on `gate_n` until every corner, resistor corner and supply holds 45° at loads from I_nl = 15 µA to 20 µA. Below I_nl the loop counts as nonlinear and the block bench's ripple figure judges it. The sizing reports the load down to which 45° still holds (15 µA for block A, 12.2 µA for B and 9.8 µA for C). Block A's charge tail is raised until the least gm of its input pair over the largest capacitance on `gate_n` reaches 3.7e6 /s, the figure that gives 10 mV of ripple in runs T1 to T3 of `doc/fcoc3/light-load.md`.
+
+The discharge loop has the same model with Mp. Its margin at 10 µA sunk stays below 45° at every capacitor size that keeps the sink peak under 1.2 V, so the capacitor on `gate_p` is set from the block bench and the model's margin is only reported (least 19.9° for block A at fs, 85 °C). An ac run of the schematic gives 12.5° at tt and 27 °C.
 
 ## Quiescent current
 
-The prediction sums the block references and tails at their ratio of the ladder current, the ladder itself, and 0.2 µA each for the servo and the bias, which are estimates until those parts are sized. Leakage of the output devices is not included.
+The prediction sums the block references, tails, clamp biases and discharge outputs at their ratio of the ladder current, the ladder itself, and 0.2 µA each for the servo and the bias, which are estimates until those parts are sized. The adaptive tail lifts each discharge tail and its outputs by 1 / (1 − gain × share), where the share of the tail on the VOUT side is found from the tables with VOUT resting at V_low,A (0.30 for block A, 0.18 for B and 0.10 for C, greatest at fs, 85 °C). Leakage of the output devices is not included.
 
 | Resistance | −40 °C | 27 °C | 85 °C |
 |---|---|---|---|
-| nominal | 2.36 µA | 2.78 µA | 3.21 µA |
-| high | 2.03 µA | 2.42 µA | 2.82 µA |
-| low | 2.80 µA | 3.27 µA | 3.73 µA |
+| nominal | 2.52 µA | 2.96 µA | 3.42 µA |
+| high | 2.17 µA | 2.58 µA | 3.01 µA |
+| low | 2.99 µA | 3.49 µA | 3.99 µA |
 
-The nominal 2.78 µA lies above the 2.5 µA design target, because DR1 raised charge A's tail to nine units. The highest, 3.73 µA at low resistance and 85 °C, lies within the 4 µA row.
+The nominal 2.96 µA lies above the 2.5 µA design target, because block A's charge tail carries 14 units for the ripple target. The highest, 3.99 µA at low resistance and 85 °C, lies within the 4 µA row by 0.3 %. Against an operating point of block A's schematic with VOUT forced to 1.0 V, the prediction of the block's supply current lies within 10 % (`tests/test_block_trip.py`).
 
 ## Start-up
 
@@ -68,7 +77,7 @@ The bias start-up path is a diode-connected pfet_01v8 (W = 2 µm, L = 4 µm) fro
 
 ## Quarter-width Mn,A
 
-With Mn,A a quarter as wide (623.5 µm) the worst corner (fs, −40 °C) needs Vgs = 0.616 V for 20 µA, and VOUT settles near 0.934 V, below V_low,B. Block B then carries the load, and the ripple row is predicted to fail, so the planted fault `mn_a_quarter` should be caught once the regulator and its tri bench exist.
+With Mn,A a quarter as wide (206.5 µm) the worst corner (fs, −40 °C) needs Vgs = 0.616 V for 20 µA, and VOUT settles near 0.934 V, below V_low,B. Block B then carries the load, and the ripple row is predicted to fail, so the planted fault `mn_a_quarter` should be caught once the regulator and its tri bench exist.
 
 ## Area
 
