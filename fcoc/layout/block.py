@@ -1,10 +1,11 @@
 import math
 from collections import defaultdict
+from dataclasses import dataclass, replace
 
 import gdstk
 
 from . import tech
-from .primitives import LayoutError, Part, Pin, Shapes, mos, row, via1
+from .primitives import DEVICE_GAP, LayoutError, Part, Pin, Shapes, mos, row, via1
 from .tech import snap
 
 ROW_FINGERS = 100
@@ -12,6 +13,20 @@ ROW_GAP = 0.4
 RING_CLEAR = 0.8
 GROUP_GAP = 2.5
 CHANNEL_MARGIN = 0.8
+# met2 stub centres, in grid steps like every coordinate of the stub search
+STUB_PITCH = round((tech.VIA_PAD + tech.MET_SPACE) / tech.GRID)
+
+# search for a stack of rows
+WIDTH_STEP = 2.0
+WIDTH_RANGE = 80.0
+SLACK = (0.0, 2.0, 5.0)
+SLIDE_STEP = 0.05
+FILL = 0.9
+STACK_TRIALS = 8
+ROUTE_TRIALS = 2000
+
+# a slender stack saves a few percent of area but lengthens every stub, so it is tried last
+ASPECT = 2.0
 
 PORTS = ["VDD", "VSS", "VOUT", "VLOW", "VHIGH", "IBN"]
 PROBED = ["gate_n", "gate_p"]
@@ -90,14 +105,15 @@ def tap_ring(shapes, outer):
                 position += pitch
 
 
-def comparators(block):
-    """Charge and discharge comparators and their bias, in three rows."""
+def comparator_devices(block):
+    """Charge and discharge comparators and their bias, by the rail their rows tie to."""
     d = block.devices
 
     def dev(role, name, nets, tied):
         device = d[role]
         part = mos(device.kind, device.w, device.l, device.nf, nets, tied)
         part.name = name
+        part.role = role
         return part
 
     nfets = [
@@ -126,36 +142,364 @@ def comparators(block):
         dev("clamp", "XR3", {"d": "VSS", "g": "clamp_g", "s": "gate_p"}, False),
     ]
     output = [dev("pass_p", "XP", {"d": "VSS", "g": "gate_p", "s": "VOUT"}, True)]
-    return [row("nfet", nfets, "VSS"), row("pfet", pfets, "VDD"), row("pfet", output, "VOUT")]
+    return {"VSS": nfets, "VDD": pfets, "VOUT": output}
 
 
-def track_order(pins, low):
-    nets = sorted({pin.net for pin in pins}, key=lambda net: (net not in low, low.index(net) if net in low else 0, net))
-    return nets
+def grid(value):
+    return int(round(value / tech.GRID))
 
 
-def route(shapes, pins, channel_bottom, low):
-    """Met1 tracks across a channel, met2 stubs from each pin."""
-    nets = track_order(pins, low)
-    track_y = {net: snap(channel_bottom + CHANNEL_MARGIN + i * tech.TRACK_PITCH) for i, net in enumerate(nets)}
-    stubs = defaultdict(list)
+def um(value):
+    return snap(value * tech.GRID)
+
+
+@dataclass
+class Slot:
+    """A pin and the stretches of its bar where its via may sit, in grid steps."""
+    net: str
+    x: int
+    y: int
+    spans: list
+    contact: tuple = None
+
+    def moved(self, dx, dy):
+        contact = None if self.contact is None else (self.contact[0] + dy, self.contact[1] + dy)
+        return Slot(self.net, self.x + dx, self.y + dy, [(a + dx, b + dx) for a, b in self.spans], contact)
+
+
+def subtract(low, high, blocked):
+    """Closed stretches of [low, high] outside the open intervals in blocked."""
+    spans = []
+    for start, stop in sorted(blocked):
+        if start > low:
+            spans.append((low, min(start, high)))
+        low = max(low, stop)
+        if low > high:
+            break
+    if low <= high:
+        spans.append((low, high))
+    return [(a, b) for a, b in spans if a <= b]
+
+
+def slots(shapes, pins):
+    """Where each pin's via may go: along the met1 bar under it, or along the li bar
+    under a bare gate pad where a new mcon and pad keep their spacing."""
+    half = grid(tech.VIA_PAD / 2)
+    cut = grid(tech.CONTACT / 2)
+    space = grid(tech.MET_SPACE)
+    cut_space = grid(tech.MCON_SPACE)
+    rects = defaultdict(list)
+    for layer, x0, y0, x1, y1 in shapes.rects:
+        if layer in ("met1", "li", "mcon"):
+            rects[layer].append((grid(x0), grid(y0), grid(x1), grid(y1)))
+    found = []
     for pin in pins:
-        stubs[(pin.net, pin.x)].append(pin.y)
+        x, y = grid(pin.x), grid(pin.y)
+        under = [r for r in rects["met1"] if r[0] <= x <= r[2] and r[1] <= y - half and y + half <= r[3]]
+        if not under:
+            raise LayoutError(f"pin {pin.net} at ({pin.x}, {pin.y}) has no met1 under its via")
+        bar = max(under, key=lambda r: r[2] - r[0])
+        if bar[2] - bar[0] > 2 * half:
+            found.append(Slot(pin.net, x, y, [(bar[0] + half, bar[2] - half)]))
+            continue
+        strips = [r for r in rects["li"] if r[0] <= x <= r[2] and r[1] <= y <= r[3]]
+        if not strips:
+            found.append(Slot(pin.net, x, y, [(x, x)]))
+            continue
+        strip = max(strips, key=lambda r: r[2] - r[0])
+        blocked = [(x - 2 * half - space, x), (x, x + 2 * half + space)]
+        for r in rects["met1"]:
+            if r != bar and max(r[1], y - half) - min(r[3], y + half) < space:
+                blocked.append((r[0] - space - half, r[2] + space + half))
+        for r in rects["mcon"]:
+            own = r[0] <= x <= r[2] and r[1] <= y <= r[3]
+            if not own and max(r[1], strip[1]) - min(r[3], strip[3]) < cut_space:
+                blocked.append((r[0] - cut_space - cut, r[2] + cut_space + cut))
+        end = cut + grid(tech.LI_END)
+        spans = subtract(strip[0] + end, strip[2] - end, blocked) + [(x, x)]
+        found.append(Slot(pin.net, x, y, spans, (strip[1], strip[3])))
+    return found
+
+
+class Line:
+    """Rows side by side at one height, placed as a whole."""
+
+    def __init__(self, rows):
+        self.rows = []
+        x = 0.0
+        for part in rows:
+            x0 = part.bbox()[0]
+            if self.rows:
+                x += GROUP_GAP
+            self.rows.append((part, snap(x - x0)))
+            x = snap(x + part.bbox()[2] - x0)
+        self.width = x
+        self.well = any(part.kind == "pfet" for part, _ in self.rows)
+        self.bottom = min(part.bbox()[1] for part, _ in self.rows)
+        self.top = max(part.bbox()[3] for part, _ in self.rows)
+        self._slots = None
+
+    @property
+    def shapes(self):
+        shapes = Shapes()
+        for part, dx in self.rows:
+            shapes.extend(part.shapes, dx=dx)
+        return shapes
+
+    @property
+    def slots(self):
+        if self._slots is None:
+            pins = [pin.moved(dx, 0) for part, dx in self.rows for pin in part.pins]
+            self._slots = slots(self.shapes, pins)
+        return self._slots
+
+
+def row_width(kind, parts):
+    x0, _, x1, _ = row(kind, parts, "VSS").bbox()
+    return x1 - x0
+
+
+def pack(kind, parts, width):
+    """Devices into as few rows as fit the width, evened out longest first.
+    Devices of one role stay side by side, so pairs and mirrors share a row."""
+    overhead = row_width(kind, parts[:1]) - (parts[0].right - parts[0].left)
+    room = width - overhead + DEVICE_GAP
+    units = defaultdict(list)
+    for index, part in enumerate(parts):
+        units[part.role].append(index)
+    units = list(units.values())
+    sizes = [sum(parts[i].right - parts[i].left + DEVICE_GAP for i in unit) for unit in units]
+    if max(sizes) > room:
+        return None
+    order = sorted(range(len(units)), key=lambda u: -sizes[u])
+    for count in range(math.ceil(sum(sizes) / room), len(units) + 1):
+        bins = [[] for _ in range(count)]
+        loads = [0.0] * count
+        for u in order:
+            target = min(range(count), key=lambda b: loads[b])
+            bins[target] += units[u]
+            loads[target] += sizes[u]
+        if max(loads) <= room:
+            return [[parts[i] for i in sorted(b)] for b in bins if b]
+    return None
+
+
+def lines_for(groups, width):
+    """Comparator rows packed into lines no wider than width, Mp beside the narrowest row."""
+    kinds = {"VSS": "nfet", "VDD": "pfet", "VOUT": "pfet"}
+    packed = {}
+    for rail, parts in groups.items():
+        packed[rail] = pack(kinds[rail], parts, width)
+        if packed[rail] is None:
+            return None
+    rows = [[row("nfet", parts, "VSS")] for parts in packed["VSS"]]
+    rows += [[row("pfet", parts, "VDD")] for parts in packed["VDD"]]
+    for part in [row("pfet", parts, "VOUT") for parts in packed["VOUT"]]:
+        used = [Line(line + [part]).width for line in rows]
+        best = min(range(len(rows)), key=lambda i: used[i])
+        if used[best] <= width:
+            rows[best].append(part)
+        else:
+            rows.append([part])
+    return [Line(line) for line in rows]
+
+
+def order_side(lines, next_to_array):
+    """Lines of one side with n-wells apart, and none beside the array's ring."""
+    wells = [line for line in lines if line.well]
+    plain = [line for line in lines if not line.well]
+    needed = len(wells) if next_to_array else len(wells) - 1
+    if len(plain) < max(needed, 0):
+        return None
+    ordered = []
+    while wells or plain:
+        if wells and (not ordered or not ordered[-1].well):
+            ordered.append(wells.pop(0))
+        else:
+            ordered.append(plain.pop(0))
+    if next_to_array and ordered and ordered[-1].well:
+        return None
+    return ordered
+
+
+def stacks(lines, array_pins, capacity):
+    """Splits of the lines above and below the channel, most even stub count first."""
+    counts = [len(line.slots) for line in lines]
+    found = []
+    for mask in range(2 ** len(lines)):
+        below = [i for i in range(len(lines)) if mask >> i & 1]
+        above = [i for i in range(len(lines)) if not mask >> i & 1]
+        load = max(sum(counts[i] for i in above), array_pins + sum(counts[i] for i in below))
+        if load > capacity:
+            continue
+        found.append((load, mask, above, below))
+    found.sort()
+    tried = 0
+    for load, _, above, below in found:
+        top = order_side([lines[i] for i in above], False)
+        bottom = order_side([lines[i] for i in below], True)
+        if top is None or bottom is None:
+            continue
+        yield top, bottom
+        tried += 1
+        if tried == STACK_TRIALS:
+            return
+
+
+def track_order(sides):
+    """Nets drawn only from below sit low, nets drawn only from above sit high."""
+    def rank(net):
+        return ("above" in sides[net]) + ("below" not in sides[net])
+    return sorted(sides, key=lambda net: (rank(net), net))
+
+
+def clash(net, x, low, high, segment):
+    # stubs of one net share an x or keep full spacing, as a narrow gap between them is a met2 error
+    other, position, other_low, other_high = segment[:4]
+    if max(low, other_low) - min(high, other_high) >= STUB_PITCH:
+        return False
+    if other == net and x == position:
+        return False
+    return abs(x - position) < STUB_PITCH
+
+
+def free_spot(net, low, high, spans, preferred, placed):
+    near = [s for s in placed if max(low, s[2]) - min(high, s[3]) < STUB_PITCH]
+    candidates = {preferred}
+    for start, stop in spans:
+        candidates.update((start, stop))
+    for segment in near:
+        candidates.update((segment[1] - STUB_PITCH, segment[1] + STUB_PITCH, segment[1]))
+    inside = [x for x in candidates if any(start <= x <= stop for start, stop in spans)]
+    for x in sorted(inside, key=lambda x: (abs(x - preferred), x)):
+        if not any(clash(net, x, low, high, segment) for segment in near):
+            return x
+    return None
+
+
+class Group:
+    """A line or the array, slid as a whole; its least movable pins are placed first."""
+
+    def __init__(self, name, width, members):
+        self.name = name
+        self.width = width
+        self.slots = sorted(members, key=lambda s: (sum(b - a for a, b in s.spans), s.x))
+
+
+def fit(group, dx, track_y, placed):
+    local = []
+    for slot in group.slots:
+        low, high = sorted((slot.y, track_y[slot.net]))
+        spans = [(a + dx, b + dx) for a, b in slot.spans]
+        x = free_spot(slot.net, low, high, spans, slot.x + dx, placed + local)
+        if x is None:
+            return None
+        contact = slot.contact if x != slot.x + dx else None
+        local.append((slot.net, x, low, high, slot.y, contact))
+    return local
+
+
+def place_stubs(groups, track_y, width):
+    """Offsets for every group so that no two met2 stubs of different nets come closer than a via pad and space."""
+    order = sorted(groups, key=lambda g: (width - g.width, -len(g.slots)))
+    step = grid(SLIDE_STEP)
+    budget = [ROUTE_TRIALS]
+
+    def search(index, placed, offsets):
+        if index == len(order):
+            return placed, offsets
+        group = order[index]
+        for dx in range(0, width - group.width + 1, step):
+            budget[0] -= 1
+            if budget[0] < 0:
+                return None
+            local = fit(group, dx, track_y, placed)
+            if local is None:
+                continue
+            found = search(index + 1, placed + local, {**offsets, group.name: dx})
+            if found is not None:
+                return found
+        return None
+
+    return search(0, [], {})
+
+
+def build(array, above, below, width):
+    """Heights of lines, channel and array, then the stubs; None if the stubs do not fit."""
+    # array at the bottom, the lower lines over it
+    ax0, ay0, ax1, ay1 = array.bbox()
+    shift = snap(-ay0)
+    placed = []
+    y = snap(ay1 - ay0)
+    for line in reversed(below):
+        origin = snap(y + ROW_GAP - line.bottom)
+        placed.append((line, origin))
+        y = snap(origin + line.top)
+
+    # channel, then the upper lines
+    sides = defaultdict(set)
+    for pin in array.pins:
+        sides[pin.net].add("below")
+    for line in below:
+        for slot in line.slots:
+            sides[slot.net].add("below")
+    for line in above:
+        for slot in line.slots:
+            sides[slot.net].add("above")
+    order = track_order(sides)
+    channel = snap(2 * CHANNEL_MARGIN + len(order) * tech.TRACK_PITCH)
+    if not below:
+        clearance = tech.DNWELL_NWELL_SPACE - (ay1 - array.deep[3])
+        channel = snap(max(channel, clearance + 0.5))
+    track_y = {net: grid(y + CHANNEL_MARGIN + i * tech.TRACK_PITCH) for i, net in enumerate(order)}
+    y = snap(y + channel)
+    for line in above:
+        origin = snap(y - line.bottom)
+        placed.append((line, origin))
+        y = snap(origin + line.top + ROW_GAP)
+
+    # stubs, every line and the array slid sideways until they clear
+    array_slots = [s.moved(-grid(ax0), grid(shift)) for s in slots(array.shapes, array.pins)]
+    groups = [Group("array", grid(ax1 - ax0), array_slots)]
+    for index, (line, origin) in enumerate(placed):
+        groups.append(Group(index, grid(line.width), [s.moved(0, grid(origin)) for s in line.slots]))
+    found = place_stubs(groups, track_y, grid(width))
+    if found is None:
+        return None
+    stubs, offsets = found
+
+    shapes = Shapes()
+    shapes.extend(array.shapes, dx=um(offsets["array"]) - ax0, dy=shift)
+    for index, (line, origin) in enumerate(placed):
+        shapes.extend(line.shapes, dx=um(offsets[index]), dy=origin)
+    return shapes, stubs, track_y
+
+
+def draw_stubs(shapes, stubs, track_y):
+    """Met2 stubs with a via at each end, met1 tracks between them."""
+    ends = defaultdict(set)
+    cut = tech.CONTACT / 2
+    for net, x, low, high, y, contact in stubs:
+        ends[(net, um(x))].update((um(y), um(track_y[net])))
+        if contact is not None:
+            middle = um(contact[0] + contact[1]) / 2
+            shapes.add("mcon", um(x) - cut, middle - cut, um(x) + cut, middle + cut)
+    half = tech.VIA_PAD / 2
     segments = []
-    for (net, x), ys in stubs.items():
-        y_low = min(ys + [track_y[net]])
-        y_high = max(ys + [track_y[net]])
-        half = tech.VIA_PAD / 2
-        shapes.add("met2", x - half, y_low - half, x + half, y_high + half)
-        for y in set(ys + [track_y[net]]):
+    for (net, x), ys in ends.items():
+        shapes.add("met2", x - half, min(ys) - half, x + half, max(ys) + half)
+        for y in ys:
             via1(shapes, x, y)
-        segments.append((net, x - half, y_low - half, x + half, y_high + half))
+        segments.append((net, x - half, min(ys) - half, x + half, max(ys) + half))
     check_spacing(segments)
-    for net in nets:
-        xs = [x for (name, x) in stubs if name == net]
-        half = tech.MET1_TRACK / 2
-        shapes.add("met1", min(xs) - half, track_y[net] - half, max(xs) + half, track_y[net] + half)
-    return track_y, {net: min(x for (name, x) in stubs if name == net) for net in nets}
+    label_x = {}
+    for net, y in track_y.items():
+        xs = [x for (name, x) in ends if name == net]
+        if not xs:
+            continue
+        shapes.add("met1", min(xs) - half, um(y) - half, max(xs) + half, um(y) + half)
+        label_x[net] = min(xs)
+    return label_x
 
 
 def check_spacing(segments):
@@ -165,65 +509,72 @@ def check_spacing(segments):
                 continue
             apart_x = max(a[1], b[1]) - min(a[3], b[3])
             apart_y = max(a[2], b[2]) - min(a[4], b[4])
-            if apart_x < tech.MET_SPACE and apart_y < tech.MET_SPACE:
+            if apart_x < tech.MET_SPACE - 1e-9 and apart_y < tech.MET_SPACE - 1e-9:
                 raise LayoutError(f"met2 stubs of {a[0]} and {b[0]} collide near x = {a[1]:.3f}")
+
+
+def array_rows(device, widths):
+    """Row counts of Mn that bring its array within each of the widths."""
+    pitch = device.l + 2 * tech.LICON_GATE + tech.CONTACT
+    x0, _, x1, _ = isolated_array(replace(device, nf=1), {"d": "D", "g": "G", "s": "S"}).bbox()
+    counts = {1}
+    for width in widths:
+        fingers = max(1, int((width - (x1 - x0)) / pitch) + 1)
+        counts.add(math.ceil(device.nf / fingers))
+    return sorted(counts)
+
+
+def densest(groups, device):
+    """Every width and Mn shape, smallest area first, until the stubs fit."""
+    parts = [part for members in groups.values() for part in members]
+    widest = max(part.right - part.left for part in parts)
+    whole = sum(part.right - part.left + DEVICE_GAP for part in parts)
+    widths = [snap(widest + i * WIDTH_STEP) for i in range(int(min(WIDTH_RANGE, whole) / WIDTH_STEP) + 1)]
+    nets = {"d": "VDD", "g": "gate_n", "s": "VOUT"}
+    tracks = len({pin.net for part in parts for pin in part.pins} | set(nets.values()))
+    arrays = [isolated_array(device, nets, math.ceil(device.nf / rows)) for rows in array_rows(device, widths)]
+
+    ranked = []
+    for line_width in widths:
+        lines = lines_for(groups, line_width)
+        if lines is None:
+            continue
+        for index, array in enumerate(arrays):
+            ax0, ay0, ax1, ay1 = array.bbox()
+            height = ay1 - ay0 + sum(line.top - line.bottom + ROW_GAP for line in lines)
+            height += 2 * CHANNEL_MARGIN + tracks * tech.TRACK_PITCH
+            for slack in SLACK:
+                width = snap(max([line.width for line in lines] + [ax1 - ax0]) + slack)
+                slender = max(width / height, height / width) > ASPECT
+                ranked.append((slender, snap(width * height), index, width, lines))
+    ranked.sort(key=lambda c: c[:4])
+
+    for _, _, index, width, lines in ranked:
+        capacity = grid(width) // STUB_PITCH * FILL
+        for above, below in stacks(lines, len(arrays[index].pins), capacity):
+            built = build(arrays[index], above, below, width)
+            if built is not None:
+                return built
+    return None
 
 
 def block_layout(design, block):
     cell_name = f"{design.name}_block_{block.name}"
-    shapes = Shapes()
-    pins = []
-
-    # comparator rows, side by side
-    x = 0.0
-    previous_well = False
-    for part in comparators(block):
-        well = part.kind == "pfet"
-        if well or previous_well:
-            x += GROUP_GAP
-        shapes.extend(part.shapes, dx=x)
-        pins += [pin.moved(x, 0) for pin in part.pins]
-        x = snap(x + part.bbox()[2] + GROUP_GAP)
-        previous_well = well
-    top_left, top_bottom, top_right, _ = shapes.bbox()
-
-    # pass device below a routing channel, its rows about as wide as the comparators
-    nets = {"d": "VDD", "g": "gate_n", "s": "VOUT"}
-    pitch = block.pass_n.l + 2 * tech.LICON_GATE + tech.CONTACT
-    row_fingers = max(ROW_FINGERS, int((top_right - top_left) / pitch))
-    array = isolated_array(block.pass_n, nets, row_fingers)
-    ax0, ay0, ax1, ay1 = array.bbox()
-    low = ["VDD", "VOUT", "gate_n"]
-    tracks = len({pin.net for pin in pins + array.pins})
-    channel = snap(2 * CHANNEL_MARGIN + tracks * tech.TRACK_PITCH)
-    clearance = tech.DNWELL_NWELL_SPACE - (ay1 - array.deep[3])
-    gap = snap(max(channel, clearance + 0.5))
-    dy = snap(top_bottom - gap - ay1)
-
-    # slide the array until its stubs clear the comparators' stubs
-    for step in range(400):
-        dx = snap(top_left - ax0 + step * 0.5)
-        trial = Shapes()
-        trial.extend(shapes)
-        trial.extend(array.shapes, dx=dx, dy=dy)
-        moved = [pin.moved(dx, dy) for pin in array.pins]
-        try:
-            track_y, label_x = route(trial, pins + moved, snap(dy + ay1), low)
-        except LayoutError:
-            continue
-        break
-    else:
-        raise LayoutError(f"{cell_name}: no place for the pass device's stubs")
+    built = densest(comparator_devices(block), block.pass_n)
+    if built is None:
+        raise LayoutError(f"{cell_name}: no stack of rows leaves room for the stubs")
+    shapes, stubs, track_y = built
+    label_x = draw_stubs(shapes, stubs, track_y)
 
     library = gdstk.Library(unit=1e-6, precision=5e-9)
     cell = library.new_cell(cell_name)
-    for layer, x0, y0, x1, y1 in trial.rects:
+    for layer, x0, y0, x1, y1 in shapes.rects:
         number, datatype = tech.LAYERS[layer]
         cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
     for net in PORTS + PROBED:
-        if net not in track_y:
+        if net not in label_x:
             raise LayoutError(f"{cell_name}: net {net} has no track to label")
-        x, y = label_x[net], track_y[net]
+        x, y = label_x[net], um(track_y[net])
         number, datatype = tech.LABELS["met1"]
         cell.add(gdstk.Label(net, (x, y), layer=number, texttype=datatype))
         pin_layer, pin_type = tech.PINS["met1"]
