@@ -247,7 +247,8 @@ def test_predicted_gate_p_rest_matches_the_operating_point(runs):
                table.load(folder / f"nfet_w7_{CORNER}_{TEMP}.npz"))]
     factors = {("high", TEMP): 1.0, ("low", TEMP): 1.0}
     rows = core.clamp_rest(tables, types.SimpleNamespace(vdd_max=VDD), factors, block.vlow, block.bias_na * 1e-9,
-                           units["clamp_bias"], units["discharge_tail"] / 2, block.pass_p.total_width)
+                           units["clamp_bias"], block.clamp_diode.nf, units["discharge_tail"] / 2,
+                           block.pass_p.total_width)
     predicted = rows[0]["rest"]
     assert simulated > block.vlow
     print(f"gate_p rest: simulated {simulated:.4f} V, predicted {predicted:.4f} V")

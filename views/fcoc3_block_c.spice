@@ -25,10 +25,10 @@ XD8 gate_p mirror_d VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2
 XDA tail_d mirror_d VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8
 XCC VDD gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 m=3
 
-* gate_p clamp, resting just above VOUT
-XR1 clamp_g clamp_g VOUT VDD sky130_fd_pr__pfet_01v8 w=2 l=1 m=4
+* gate_p clamp, resting just above VOUT, each pfet in a well tied to its source
+XR1 clamp_g clamp_g VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=1 m=3
 XR2 clamp_g IBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4
-XR3 VSS clamp_g gate_p VDD sky130_fd_pr__pfet_01v8 w=2 l=4
+XR3 VSS clamp_g gate_p gate_p sky130_fd_pr__pfet_01v8 w=2 l=4
 
 * output devices
 XN VDD gate_n VOUT VOUT sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=19

@@ -138,11 +138,15 @@ def comparator_devices(block):
         dev("discharge_load", "XD5", {"d": "gate_p", "g": "load_h", "s": "VDD"}, True),
         dev("discharge_load", "XD6", {"d": "mirror_d", "g": "load_o", "s": "VDD"}, True),
         dev("compensation", "XCC", {"d": "VDD", "g": "gate_p", "s": "VDD"}, True),
-        dev("clamp_diode", "XR1", {"d": "clamp_g", "g": "clamp_g", "s": "VOUT"}, False),
-        dev("clamp", "XR3", {"d": "VSS", "g": "clamp_g", "s": "gate_p"}, False),
     ]
-    output = [dev("pass_p", "XP", {"d": "VSS", "g": "gate_p", "s": "VOUT"}, True)]
-    return {"VSS": nfets, "VDD": pfets, "VOUT": output}
+
+    # the clamp's pfets sit in wells tied to their sources, so neither sees body effect
+    output = [
+        dev("pass_p", "XP", {"d": "VSS", "g": "gate_p", "s": "VOUT"}, True),
+        dev("clamp_diode", "XR1", {"d": "clamp_g", "g": "clamp_g", "s": "VOUT"}, True),
+    ]
+    clamp = [dev("clamp", "XR3", {"d": "VSS", "g": "clamp_g", "s": "gate_p"}, True)]
+    return {"VSS": nfets, "VDD": pfets, "VOUT": output, "gate_p": clamp}
 
 
 def grid(value):
@@ -285,16 +289,16 @@ def pack(kind, parts, width):
 
 
 def lines_for(groups, width):
-    """Comparator rows packed into lines no wider than width, Mp beside the narrowest row."""
-    kinds = {"VSS": "nfet", "VDD": "pfet", "VOUT": "pfet"}
+    """Comparator rows packed into lines no wider than width, each own-well row beside the narrowest."""
     packed = {}
     for rail, parts in groups.items():
-        packed[rail] = pack(kinds[rail], parts, width)
+        packed[rail] = pack("nfet" if rail == "VSS" else "pfet", parts, width)
         if packed[rail] is None:
             return None
     rows = [[row("nfet", parts, "VSS")] for parts in packed["VSS"]]
     rows += [[row("pfet", parts, "VDD")] for parts in packed["VDD"]]
-    for part in [row("pfet", parts, "VOUT") for parts in packed["VOUT"]]:
+    wells = [row("pfet", parts, rail) for rail in groups if rail not in ("VSS", "VDD") for parts in packed[rail]]
+    for part in wells:
         used = [Line(line + [part]).width for line in rows]
         best = min(range(len(rows)), key=lambda i: used[i])
         if used[best] <= width:
@@ -503,6 +507,9 @@ def draw_stubs(shapes, stubs, track_y):
 
 
 def check_spacing(segments):
+    for segment in segments:
+        if len(segment) != 5 or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in segment[1:]):
+            raise LayoutError(f"met2 stub {segment!r} is not a net and four finite coordinates")
     for i, a in enumerate(segments):
         for b in segments[i + 1:]:
             if a[0] == b[0]:

@@ -40,14 +40,15 @@ CAP_L = 4.0                      # MOS capacitors on gate_n and gate_p
 
 # charge loop: least gm over the gate node's capacitance for 10 mV of ripple, from runs T1 to T4
 # of doc/fcoc3/light-load.md
-GM_OVER_GATE = 3.7e6
+GM_OVER_GATE = 3.3e6
 PHASE_MARGIN = 45.0
 I_NL = 15e-6                     # above this load every charge loop is linear
 MAX_CAP_FINGERS = 40
 
 # discharge clamp: a pfet diode from VOUT biased by a reference copy sets the rest level of gate_p
 CLAMP_DIODE_L = 1.0
-CLAMP_DIODE_FINGERS = 4
+CLAMP_DIODE_FINGERS = {"a": 4}   # blocks B and C take three at half the bias
+CLAMP_DIODE_FINGERS_OUTER = 3
 CLAMP_L = 4.0                    # sixteen times the diode's density lifts the rest by 2.8 nVT
 CLAMP_BIAS_L = {"a": 2.0}        # other blocks take half a unit at 4 um
 CLAMP_BIAS_L_OUTER = 4.0
@@ -189,7 +190,7 @@ def off_density(made, length, vgs, vds):
     return zero * math.exp(slope * vgs)
 
 
-def clamp_rest(tables, spec, factors, vout, unit, clamp_bias_ratio, pull_up_units, pass_p_width):
+def clamp_rest(tables, spec, factors, vout, unit, clamp_bias_ratio, diode_fingers, pull_up_units, pass_p_width):
     """Rest level of gate_p and Mp's current there, at every table and resistor corner."""
     rows = []
     for _, pfet, _ in tables:
@@ -198,14 +199,16 @@ def clamp_rest(tables, spec, factors, vout, unit, clamp_bias_ratio, pull_up_unit
             factor = factors[(res, temperature)]
             bias = unit * clamp_bias_ratio * factor
             pull_up = unit * pull_up_units * factor
-            diode_width = CLAMP_DIODE_FINGERS * FINGER
-            body = loops.clip(spec.vdd_max - vout, 0, 1.0)
-            vsg_bias = pfet.vgs_for(bias / diode_width, CLAMP_DIODE_L, 0.6, body)
-            vsg_bias = pfet.vgs_for(bias / diode_width, CLAMP_DIODE_L, loops.clip(vsg_bias, 0.05), body)
-            vsg_clamp = pfet.vgs_for(pull_up / FINGER, CLAMP_L, 0.6, body)
-            rest = vout - vsg_bias + vsg_clamp
+            diode_width = diode_fingers * FINGER
+            vsg_bias = pfet.vgs_for(bias / diode_width, CLAMP_DIODE_L, 0.6)
+            vsg_bias = pfet.vgs_for(bias / diode_width, CLAMP_DIODE_L, loops.clip(vsg_bias, 0.05))
+            vsg_clamp = pfet.vgs_for(pull_up / FINGER, CLAMP_L, 0.6)
+
+            # when cold the diode needs more than VOUT, so clamp_g rests on XR2 in triode near VSS
+            clamp_g = max(vout - vsg_bias, 0.0)
+            rest = clamp_g + vsg_clamp
             leak = off_density(pfet, PASS_L, vout - rest, loops.clip(vout)) * pass_p_width
-            rows.append({"rest": rest, "mp_current": leak, "bias": bias,
+            rows.append({"rest": rest, "clamp_g": clamp_g, "mp_current": leak, "bias": bias,
                          "place": f"{pfet.meta['corner']}, {temperature} C, res {res}"})
     return rows
 
@@ -334,8 +337,9 @@ def size(spec, tables_dir):
         # rest levels: gate_p held near VOUT by the clamp, gate_n by the pre-load it draws
         bias_l = CLAMP_BIAS_L.get(name, CLAMP_BIAS_L_OUTER)
         bias_ratio = MIRROR_L / bias_l
+        diode_fingers = CLAMP_DIODE_FINGERS.get(name, CLAMP_DIODE_FINGERS_OUTER)
         rest_out = spec.low[0] * spec.vset
-        rests = clamp_rest(tables, spec, factors, rest_out, unit, bias_ratio, discharge_units / 2,
+        rests = clamp_rest(tables, spec, factors, rest_out, unit, bias_ratio, diode_fingers, discharge_units / 2,
                            pass_p_nf * FINGER)
         for row in rests:
             rules.rest_level(row["rest"], rest_out, rest_out + REST_ABOVE, f"block {name} gate_p at {row['place']}")
@@ -358,7 +362,7 @@ def size(spec, tables_dir):
             "discharge_mirror": {"kind": "nfet", "l": MIRROR_L, "nf": max(1, discharge_units // 2)},
             "discharge_tail": {"kind": "nfet", "l": MIRROR_L, "nf": discharge_units},
             "discharge_adapt": {"kind": "nfet", "l": ADAPT_L, "nf": adapt_fingers},
-            "clamp_diode": {"kind": "pfet", "l": CLAMP_DIODE_L, "nf": CLAMP_DIODE_FINGERS},
+            "clamp_diode": {"kind": "pfet", "l": CLAMP_DIODE_L, "nf": diode_fingers},
             "clamp": {"kind": "pfet", "l": CLAMP_L, "nf": 1},
             "clamp_bias": {"kind": "nfet", "l": bias_l, "nf": 1},
             "pass_n": {"kind": "nfet", "l": PASS_L, "nf": pass_n_nf, "w": PASS_N_FINGER},

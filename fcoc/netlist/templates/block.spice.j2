@@ -25,10 +25,10 @@
 {{ mos("XDA", "tail_d mirror_d VSS VSS", d.discharge_adapt) }}
 {{ mos("XCC", "VDD gate_p VDD VDD", d.compensation) }}
 
-* gate_p clamp, resting just above VOUT
-{{ mos("XR1", "clamp_g clamp_g VOUT VDD", d.clamp_diode) }}
+* gate_p clamp, resting just above VOUT, each pfet in a well tied to its source
+{{ mos("XR1", "clamp_g clamp_g VOUT VOUT", d.clamp_diode) }}
 {{ mos("XR2", "clamp_g IBN VSS VSS", d.clamp_bias) }}
-{{ mos("XR3", "VSS clamp_g gate_p VDD", d.clamp) }}
+{{ mos("XR3", "VSS clamp_g gate_p gate_p", d.clamp) }}
 
 * output devices
 {{ mos("XN", "VDD gate_n VOUT VOUT", d.pass_n) }}
