@@ -4,7 +4,16 @@ fcoc3 block A, load ripple, supply steps and injected current on 30 pF
 vdd vdd 0 {vdd}
 vlow vlow 0 0.98
 vhigh vhigh 0 1.02
-ibn vdd ibn 62.5n
+
+* the reference follows the ladder as the bias will: a quarter of the current of VSET over one
+* xhigh_po bar of the ladder's nominal 4 Mohm, 62.5 nA at tt and 25 C. ngspice drops the body's
+* tc1 and tc2 from this model because its resistance is an expression, so the source applies
+* the model file's coefficients itself
+vset vset 0 1.0
+xrset vset rset_low 0 sky130_fd_pr__res_xhigh_po_0p35 l=542.3
+vrset rset_low 0 0
+.param ladder_tc1 = {-1.47e-3 - 5e-7 * sw_sky130_fd_pr__res_xhigh_po_rs}
+bibn vdd ibn i = 0.25 * i(vrset) / (1 + ladder_tc1 * (temper - 25) + 2.7e-6 * (temper - 25) * (temper - 25))
 
 * output capacitor, load and injected current
 cout vout 0 30p
