@@ -1,7 +1,7 @@
 Review findings and their tests
 ===============================
 
-The table holds every finding of the design review of the plan (DR1 to DR17) and the three cases of a second review (R1 to R3), each with the fix as built and the test or run that covers it. The fixes of DR13, DR14 and DR16 are built, and DR15 and DR17 give the fix in the plan. DR13 to DR17 carry the severity that the review gave them, and every other row carries the severity that its failing case implies. Rows N1 to N7 are the failing cases found while the light-load and discharge changes were built and checked. Where a part is not built, the row names the step of the plan's order of work that brings it, and the open item stands in ``signoff/pending``.
+The table holds every finding of the design review of the plan (DR1 to DR17) and the three cases of a second review (R1 to R3), each with the fix as built and the test or run that covers it. The fixes of DR13, DR14 and DR16 are built, and DR15 and DR17 give the fix in the plan. DR13 to DR17 carry the severity that the review gave them, and every other row carries the severity that its failing case implies. Rows N1 to N14 are the failing cases found while the light-load and discharge changes were built and checked. N4 to N14, except N7, come from one reviewer, a helper given only the requirements, the specification, the plan and the block's netlist, who checked each case with the shortest ngspice run on block A's schematic (decks kept outside the repository). Where a part is not built, the row names the step of the plan's order of work that brings it, and the open item stands in ``signoff/pending``.
 
 Figures in the failing case column are those of the reviews' own checks. Figures in the fix column come from run S of ``doc/fcoc3/sizing.md`` (``fcoc tables`` then ``fcoc size specs/fcoc3.toml``, 25 December 2026) unless another run is named. Runs named T, D, F and E are those of ``doc/fcoc3/light-load.md``. The second review raised its cases by reading the plan and the specification, and checked each with the shortest simulation that would show it.
 
@@ -17,7 +17,7 @@ Figures in the failing case column are those of the reviews' own checks. Figures
    * - DR1
      - A 0.2 V/µs VDD step at 20 µA drives Cgd(Mn,A)·dVDD/dt into the gate of Mn,A. The sinking error of charge A then fails the 40 mV line row.
      - serious
-     - ``fcoc.sizing.rules.cgd`` holds Cgd(Mn,A) × 0.2 V/µs at most one third of charge A's tail. The sizing takes the largest Cgd of the tables and the least tail over temperature and resistor corners, With Mn,A in 7 µm fingers its Cgd is 0.211 pF, so the rule asks for 126 nA. Charge A's tail of 14 units, set by gm/C_gate (DR13), gives 641 nA least.
+     - ``fcoc.sizing.rules.cgd`` holds Cgd(Mn,A) × 0.2 V/µs at most one third of charge A's tail. The sizing takes the largest Cgd of the tables and the least tail over temperature and resistor corners, With Mn,A in 7 µm fingers its Cgd is 0.211 pF, so the rule asks for 126 nA. Charge A's tail of 12 units, set by gm/C_gate (DR13), gives 549 nA least.
      - ``tests/test_sizing.py::test_rule_cgd_just_past`` and ``test_design_rules_hold``. The line row at 20 µA at every corner comes with the supply bench of step 3 (``fcoc3:spec:line`` in ``signoff/pending``).
    * - DR2
      - The corner names do not order the devices (nfet_01v8 at −40 °C is weakest at fs, not ss). An Mn,A sized at ss with less than 1.7 times margin hands the load to block B at fs and fails the ripple row.
@@ -67,7 +67,7 @@ Figures in the failing case column are those of the reviews' own checks. Figures
    * - DR11
      - With 0.1 V of headroom below VDD, Mn,A comes out 3000 µm to 6000 µm wide, and three separate deep n-well islands with their spacings take over half of the 20,000 µm² area.
      - moderate
-     - Each block's Mn is drawn as rows in one isolated p-well. ``design.json`` reports the core area and the quiescent current at every temperature and resistor corner (3.99 µA at low resistance and 85 °C). Mn,A in 7 µm fingers is 826 µm wide. The shared well across the blocks comes with the core.
+     - Each block's Mn is drawn as rows in one isolated p-well. ``design.json`` reports the core area and the quiescent current at every temperature and resistor corner (3.82 µA at low resistance and 85 °C). Mn,A in 7 µm fingers is 826 µm wide. The shared well across the blocks comes with the core.
      - ``tests/test_sizing.py::test_design_rules_hold`` holds the highest predicted quiescent current within 4 µA. The area row comes with the core layout of step 4 (``fcoc3:spec:area`` in ``signoff/pending``).
    * - DR12
      - One ngspice process per pair of L and Vbs over 30 tables would load the models thousands of times, and a fine grid gives tens of MB a table.
@@ -77,12 +77,12 @@ Figures in the failing case column are those of the reviews' own checks. Figures
    * - DR13
      - The charge loop cannot be made linear and damped down to zero load. Near zero load the ripple is set by the comparator's gm over the gate capacitance of Mn,A as the gate follows the load through zero. The refuted part is the small-signal limit on the tail (at most 43 nA for 45° at 0.2 µA), because the ripple fell as the tail rose.
      - serious, partly refuted
-     - Light load is designed on gm/C_gate. Mn is drawn in 7 µm fingers (DR16), and charge A's tail is raised until the least gm over the largest capacitance on ``gate_n`` reaches 3.7e6 /s, the figure that gives 10 mV in runs T1 to T3. Blocks B and C pay for it with one-finger adaptive tails and, for C, a one-unit charge tail. A capacitor on ``gate_n`` holds 45° of margin from I_nl = 15 µA to 20 µA at every corner. A gate drive that grows with the error (class AB) is not built. Run E1 gives at most 9.99 mV of ripple (sf, 27 °C, 1.8 V) against 25.3 mV before.
+     - Light load is designed on gm/C_gate. Mn is drawn in 7 µm fingers (DR16), and charge A's tail is raised until the least gm over the largest capacitance on ``gate_n`` reaches 3.3e6 /s (runs T1 to T4 put 10 mV near 3.0e6 /s). Blocks B and C pay for it with one-finger adaptive tails and, for C, a one-unit charge tail. A capacitor on ``gate_n`` holds 45° of margin from I_nl = 15 µA to 20 µA at every corner. A gate drive that grows with the error (class AB) is not built. Run E1 gives at most 9.30 mV of ripple (tt_res_high, 85 °C, 1.6 V) against 25.3 mV before.
      - ``benches/block_transient.sp`` on the extracted ``fcoc3_block_a`` at the 42 points of ``signoff/fcoc3.toml``, rows block_ripple, block_line_0ua, block_line_200na, block_line_20ua, block_sink_peak and block_sink_settle. ``tests/test_sizing.py::test_rule_gm_over_gate_just_past`` and ``test_rule_phase_margin_just_past``, and ``tests/test_charge_loop_ac.py`` (model against an ac run of the schematic at 5, 15 and 20 µA). The loop runs of ``fcoc proof`` come with step 3 (``proof:thresholds`` in ``signoff/pending``).
    * - DR14
      - The discharge stage cannot slew fast enough for the sink row. ``gate_p`` rests at VDD and must fall about 1.2 V, so 10 µA pushed into block A as a step lifts VOUT above 1.2 V.
      - serious
-     - A clamp (XR1 to XR3) holds ``gate_p`` 0.1 V to 0.25 V above VOUT at rest, and an adaptive tail (XDA) makes the pull-down grow with the overdrive. The capacitor on ``gate_p`` is three fingers, set from the block bench (runs D2 to D4). Run E1 gives a peak of at most 1.185 V (ss, 85 °C, 1.8 V) against 1.272 V before.
+     - A clamp (XR1 to XR3, each pfet in a well tied to its source) holds ``gate_p`` 0.18 V to 0.21 V above VOUT at rest (run D6), and an adaptive tail (XDA) makes the pull-down grow with the overdrive. The capacitor on ``gate_p`` is three fingers, set from the block bench (runs D2 to D4). Run E1 gives a peak of at most 1.171 V (tt_res_high, −40 °C, 1.8 V) against 1.272 V before.
      - ``benches/block_transient.sp`` on the extracted ``fcoc3_block_a`` at the 42 points of ``signoff/fcoc3.toml``, rows block_sink_peak and block_sink_settle, ``tests/test_sizing.py::test_rule_rest_level_just_past_either_end`` and ``test_rule_leakage_just_past``, and ``tests/test_block_trip.py::test_predicted_gate_p_rest_matches_the_operating_point``. The inject bench on ``fcoc3`` comes with step 3 (``fcoc3:spec:sink`` in ``signoff/pending``).
    * - DR15
      - The CI budget left out the proof and assumed 8 cores. A deck that loads the models through the ngspice library spends 13 s before any analysis, so a proof of several hundred such runs would cost minutes of all cores in loading alone.
@@ -102,7 +102,7 @@ Figures in the failing case column are those of the reviews' own checks. Figures
    * - R1
      - The discharge loop of block A can oscillate, and a constant injected current from an operating point would hide it. The case held. Block A alone on 30 pF with 10 µA pushed in as a step runs into a limit cycle of 285 mV peak to peak at tt and 27 °C (run I of ``doc/fcoc3/sizing.md``).
      - serious
-     - A MOS capacitor from ``gate_p`` to VDD in every block, three fingers at L = 4 µm since the clamp and adaptive tail of DR14, set from the block bench. The small-signal margin at 10 µA sunk is 12.5° (N2). One finger oscillates and is planted as the fault ``gate_p_capacitor``.
+     - A MOS capacitor from ``gate_p`` to VDD in every block, three fingers at L = 4 µm since the clamp and adaptive tail of DR14, set from the block bench. The small-signal margin at 10 µA sunk is 12.4° (N2). One finger rings by up to 154 mV (run F1) and is planted as the fault ``gate_p_capacitor``.
      - Row block_sink_settle at 42 points, the fault ``gate_p_capacitor`` against it (run F1), ``tests/test_block_stability.py::test_injected_current_settles`` and ``test_without_the_capacitor_the_loop_cycles``, and ``tests/test_discharge_loop_ac.py``. The inject bench's step on ``fcoc3`` comes with step 3 (``fcoc3:spec:sink`` in ``signoff/pending``).
    * - R2
      - Every bias current follows the ladder resistor, whose corners were never sized or simulated. The case held. The model's resistor corners and temperature coefficient move the ladder current, and every bias copy with it, from 0.37 µA to 0.68 µA.
@@ -114,3 +114,73 @@ Figures in the failing case column are those of the reviews' own checks. Figures
      - serious
      - The sizing's start-up rule asks for a stated minimum (10 nA at 1.6 V at every cold corner, with 4.3 µA predicted) and a running current below 10 % of the least ladder current. The slow power-up and the comparison with the worst opposing leakage come with the bias block and ``fcoc proof``.
      - ``tests/test_sizing.py::test_rule_startup_just_past``, ``test_rule_startup_running_just_past`` and ``test_startup_current_against_ngspice``. The 100 ms power-up at every corner and temperature in ``fcoc proof`` comes with step 3 (``proof:thresholds`` in ``signoff/pending``).
+   * - N1
+     - The fault ``gate_p_capacitor`` (the capacitor on ``gate_p`` at one finger instead of eight), drawn at random at review, passed every unit test and the block bench, because the only test of the discharge loop still settled at tt. Only the comparison of committed views caught it, and refreshed views would hide it.
+     - serious
+     - Row block_sink_settle holds the swing of VOUT 30 µs to 40 µs after 10 µA is pushed in at every one of the 42 points, and the fault is a ``[[fault]]`` entry whose patch sets the count to one finger. Run F1 fails the row at 28 of 42 points by up to 154 mV. The peak row alone could not catch it, because one finger lowers the peak (1.139 V).
+     - The sign-off's faults check, fault ``gate_p_capacitor`` against ``spec:block_sink_settle``, on every run of ``signoff run signoff/fcoc3.toml``.
+   * - N2
+     - The discharge loop has 12.4° of small-signal margin at 10 µA sunk (tt, 27 °C, run D5). It rings at about 1.3 MHz for a few microseconds after each step of sunk current. 45° would need more than nine fingers on ``gate_p``, and nine already lift the peak above 1.2 V (run D4).
+     - moderate
+     - None yet. The capacitor is set from the block bench, and the sizing reports the model's margin without a rule. A fix needs the VOUT side's path through two cascaded mirrors (XD4, XD6, XD7, XD8) shortened, or a drive that grows with the error.
+     - ``tests/test_discharge_loop_ac.py::test_ac_margin_meets_the_design_rule``, a listed miss, and row block_sink_settle.
+   * - N3
+     - The sizing's model of the discharge loop reads 11.6° high at three fingers (24.0° against 12.4° in an ac run at tt, 27 °C), with the crossover 1.3 times too high.
+     - moderate
+     - None. The model's margin gates nothing since the capacitor came from the bench (N2), and the model's charge loop agrees within 4°.
+     - ``tests/test_discharge_loop_ac.py::test_model_matches_the_ac_run``, a listed miss.
+   * - N4
+     - The adaptive tail's copy gain is 1.3 at tt, 27 °C, not the 0.75 of its W/L ratio, and L = 8 µm lies outside the tables, so the sizing cannot scan it over corners. A gain near 1 with a large share would latch the tail.
+     - moderate
+     - The sizing takes the measured gain (run D1) for the rest current and the loop model. Over the 15 process and temperature points the gain runs from 1.13 to 1.57, and its product with the share stays between 0.37 and 0.39. The review's dc sweeps up and down show no latch at any corner.
+     - ``tests/test_block_trip.py::test_predicted_block_current_matches_the_bench`` (within 10 % at tt, 27 °C) and the stretch row block_current at the 42 points.
+   * - N5
+     - The clamp diode XR1 with its body at VDD needed more than VOUT when cold, so ``clamp_g`` sat at VSS and ``gate_p`` rested at XR3's Vsg, 0.25 V to 0.32 V above VOUT at −40 °C, outside the sizing's rule, which the model missed.
+     - minor
+     - XR1 sits in Mp's well at VOUT and XR3 in a well of its own at ``gate_p``, and the sizing models ``clamp_g`` resting at VSS. Run D6 gives 0.18 V to 0.21 V above VOUT at all 15 points.
+     - ``tests/test_sizing.py::test_rule_rest_level_just_past_either_end`` and ``tests/test_block_trip.py::test_predicted_gate_p_rest_matches_the_operating_point``.
+   * - N6
+     - The block bench fed block A an ideal 62.5 nA at every corner, so its resistor-corner points repeated tt. In the regulator the reference follows the ladder and falls to 46 nA at high resistance and −40 °C, which the review showed costs peak and ripple.
+     - moderate
+     - The bench's reference is a quarter of VSET over one xhigh_po bar of the ladder's resistance, with the model file's temperature coefficients applied in the bench because ngspice drops them from this model.
+     - All six block rows at the 42 points, whose worst cases now fall on tt_res_high.
+   * - N7
+     - ngspice gives the kit's sky130_fd_pr__res_xhigh_po no temperature coefficient, because its resistance is an expression, so any bench with the real ladder shows a ladder current flat over temperature where the model file states about −2.5e-3 /K.
+     - moderate
+     - The sizing keeps the model file's coefficients, and the block bench applies them to its reference. The core's benches, which will carry the real ladder, must do the same or state the gap.
+     - None yet. The dc bench of step 2c brings the ladder into a bench.
+   * - N8
+     - Mismatch moves the discharge trip by more than the sizing's offset model allows. Over 100 samples the dead band is 46 ± 13 mV at tt, 27 °C, 1.6 V, and one sample at ff, 85 °C, 1.8 V rests with Mn and Mp both on, drawing 2.18 µA in block A. The charge trip spreads by 6.5 mV to 7 mV, against 2.4 mV modelled.
+     - serious
+     - None yet. The assumed matching coefficients (3.4 mV·µm and 5.9 mV·µm) and the gm ratio of 0.75 for the loads understate the kit's mismatch by a factor of about 2.7. The fix is to fit the coefficients to a Monte Carlo of the kit's device pairs and re-size the pairs and loads, before the mismatch rows of step 2c.
+     - The stretch rows block_sink_peak_mc and block_ripple_mc (30 samples at tt, −40 °C, 1.8 V), and the quiescent_mc row of step 2c (``fcoc3:spec:quiescent_mc`` in ``signoff/pending``).
+   * - N9
+     - The peak under mismatch comes close to 1.2 V. The review found up to 1.198 V on the schematic over 30 samples at ss, 85 °C, 1.8 V on an earlier design, and run E1 gives up to 1.186 V extracted at tt, −40 °C, 1.8 V.
+     - serious
+     - None beyond N8. The sink row of the regulator holds no mismatch samples, so the stretch row is the only figure.
+     - The stretch row block_sink_peak_mc.
+   * - N10
+     - The predicted quiescent current once left 12 nA to the 4 µA row, less than block A's own spread under mismatch (σ of 100 nA to 125 nA at 85 °C).
+     - moderate
+     - The charge tail was cut from 14 to 12 units once the clamp's wells lowered the ripple, which leaves 180 nA (3.82 µA predicted). That is still under 3σ of block A's spread at 85 °C.
+     - ``tests/test_sizing.py::test_design_rules_hold``, and the quiescent rows of step 2c (``fcoc3:spec:quiescent`` and ``fcoc3:spec:quiescent_mc`` in ``signoff/pending``).
+   * - N11
+     - VOUT overshoots when a short or overload is released. Held at 0 V for 5 µs and released, block A lifts VOUT to 1.28 V to 1.59 V for up to 0.9 µs, because ``gate_n`` has risen to VDD and coupling lifts it 0.24 V to 0.29 V above VDD.
+     - moderate
+     - None yet. No row of the specification covers it. A clamp of ``gate_n`` to about one Vgs above VOUT would hold it.
+     - None yet.
+   * - N12
+     - Block A alone drops VOUT by 151 mV to 193 mV on a 0 to 20 µA step in 100 ns, and blocks B and C, which must catch it, had their tails cut to pay for charge A.
+     - moderate
+     - None on the block. The step bench on the whole regulator judges it.
+     - The stretch row step_undershoot with the step bench of step 3 (``stretch:step_undershoot`` in ``signoff/pending``).
+   * - N13
+     - Mp,A leaks close to its rule at ff, 85 °C. At the real rest it passed 5.8 nA against the 6.25 nA limit (a tenth of the clamp's bias), and 13.1 nA with VOUT forced to 1.00 V.
+     - minor
+     - With the clamp's wells, run D6 gives at most 3.3 nA at ff, 85 °C, and the sizing predicts 5.6 nA as its bound. The charge loop supplies the leakage, so no row moves.
+     - ``tests/test_sizing.py::test_rule_leakage_just_past``.
+   * - N14
+     - XC4, the charge load's output device, keeps only 42 mV to 70 mV of Vds at −40 °C and 1.6 V with 15 µA to 40 µA of load, below the 4 VT rule, because ``gate_n`` sits at 1.53 V to 1.56 V.
+     - minor
+     - None yet. VOUT at 20 µA is still 0.966 V, so the rows hold. The headroom rule checks the input pair and tail, and not the load's output device near full load.
+     - None yet.

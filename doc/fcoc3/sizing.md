@@ -27,7 +27,7 @@ The predicted threshold of a section is its tap voltage plus the systematic offs
 | V_low,A | 0.9776 V | sf, −40 °C, low res, 1.6 V | 0.9837 V | fs, 85 °C, high res, 1.8 V |
 | V_high,A | 1.0141 V | sf, 85 °C, high res, 1.8 V | 1.0178 V | fs, −40 °C, low res, 1.6 V |
 
-The charge offset is the swing from the diode voltage to VDD/2 divided by the gain of the five-transistor stage. The discharge trip is found directly from the tables as the VOUT at which the pfet copy of one side equals the nfet copy of the other with the output at VDD/2, with every mirror's copy error from its drain voltage. Run B measures block A's trip points from 0.9774 V to 0.9838 V and from 1.0147 V to 1.0183 V over its 42 points.
+The charge offset is the swing from the diode voltage to VDD/2 divided by the gain of the five-transistor stage. The discharge trip is found directly from the tables as the VOUT at which the pfet copy of one side equals the nfet copy of the other with the output at VDD/2, with every mirror's copy error from its drain voltage. Run B measures block A's trip points from 0.9774 V to 0.9838 V and from 1.0147 V to 1.0182 V over its 42 points.
 
 ## Blocks
 
@@ -40,24 +40,25 @@ Mn is drawn in 7 µm fingers and every other device in 2 µm fingers, because th
 | Mp width | 12 µm | 8 µm | 6 µm | 10 µA × 1.5 at its own V_high plus 10 mV, gate at 0.1 V, least of the 15 tables (sf, −40 °C) |
 | Cgd of Mn | 0.211 pF | 0.080 pF | 0.034 pF | largest of the 15 tables |
 | Cgd current at 0.2 V/µs | 42 nA | 16 nA | 7 nA | at most one third of the charge tail |
-| Charge tail, least | 641 nA (14 units) | 92 nA (2 units) | 46 nA (1 unit) | block A from gm/C_gate, B and C from the Cgd rule |
-| Capacitor on gate_n (L = 4 µm) | 14 fingers | 3 fingers | 2 fingers | 45° of charge-loop margin from I_nl = 15 µA to 20 µA |
-| gm/C_gate, least | 3.81e6 /s | 1.99e6 /s | 2.00e6 /s | at least 3.7e6 /s for block A |
-| Least charge-loop margin | 45.4° | 49.4° | 53.0° | ss, 85 °C, low resistance, 1.8 V, 15 µA for all three |
+| Charge tail, least | 549 nA (12 units) | 92 nA (2 units) | 46 nA (1 unit) | block A from gm/C_gate, B and C from the Cgd rule |
+| Capacitor on gate_n (L = 4 µm) | 13 fingers | 3 fingers | 2 fingers | 45° of charge-loop margin from I_nl = 15 µA to 20 µA |
+| gm/C_gate, least | 3.42e6 /s | 1.99e6 /s | 2.00e6 /s | at least 3.3e6 /s for block A |
+| Least charge-loop margin | 46.5° | 49.4° | 53.0° | ss, 85 °C, low resistance, 1.8 V, 15 µA for all three |
 | Capacitor on gate_p (L = 4 µm) | 3 fingers | 3 fingers | 3 fingers | block bench, runs D2 to D4 of `doc/fcoc3/light-load.md` |
 | Adaptive tail (L = 8 µm) | 3 fingers, gain 1.3 | 1 finger, gain 0.43 | 1 finger, gain 0.43 | gain from run D1 of `doc/fcoc3/light-load.md` |
-| gate_p at rest | 1.116 V to 1.187 V | 1.148 V to 1.228 V | 1.148 V to 1.228 V | between V_low,A and V_low,A + 0.25 V |
-| Mp at rest, most | 5.7 nA | 2.3 nA | 1.7 nA | at most a tenth of the block's clamp bias |
-| Least input-pair Vds | 277 mV | 248 mV | 288 mV | 4 VT = 80 mV at −40 °C; sf, −40 °C, low resistance |
+| Clamp diode XR1 (L = 1 µm) | 4 fingers | 3 fingers | 3 fingers | at the clamp bias of 1, 0.5 and 0.5 units |
+| gate_p at rest | 1.125 V to 1.190 V | 1.144 V to 1.215 V | 1.144 V to 1.215 V | between V_low,A and V_low,A + 0.25 V |
+| Mp at rest, most | 5.6 nA | 2.8 nA | 2.1 nA | at most a tenth of the block's clamp bias |
+| Least input-pair Vds | 272 mV | 248 mV | 288 mV | 4 VT = 80 mV at −40 °C; sf, −40 °C, low resistance |
 | Least discharge-pair Vds | 242 mV | 217 mV | 192 mV | same corner |
 
 The comparator input pairs are L = 2 µm with two fingers, which keeps 3σ of the difference of block A's two offsets within half of its 40 mV dead band with the assumed matching coefficients of 3.4 mV·µm (nfet_01v8) and 5.9 mV·µm (pfet_01v8). The load pairs are referred to the input by a gm ratio of 0.75, read from an operating point of the hand-sized block at tt and 27 °C, and not recomputed at each corner. The charge loads are pfet_01v8 at L = 0.5 µm and about 18 nA/µm, the discharge loads about 6 nA/µm for the headroom at sf and −40 °C.
 
 ## Loops
 
-The charge loop is modelled as the five-transistor stage driving the gate node of Mn, which follows into 30 pF, and the sizing adds fingers to the capacitor on `gate_n` until every corner, resistor corner and supply holds 45° at loads from I_nl = 15 µA to 20 µA. Below I_nl the loop counts as nonlinear and the block bench's ripple figure judges it. The sizing reports the load down to which 45° still holds (15 µA for block A, 12.2 µA for B and 9.8 µA for C). Block A's charge tail is raised until the least gm of its input pair over the largest capacitance on `gate_n` reaches 3.7e6 /s, the figure that gives 10 mV of ripple in runs T1 to T3 of `doc/fcoc3/light-load.md`.
+The charge loop is modelled as the five-transistor stage driving the gate node of Mn, which follows into 30 pF, and the sizing adds fingers to the capacitor on `gate_n` until every corner, resistor corner and supply holds 45° at loads from I_nl = 15 µA to 20 µA. Below I_nl the loop counts as nonlinear and the block bench's ripple figure judges it. The sizing reports the load down to which 45° still holds (15 µA for block A, 12.2 µA for B and 9.8 µA for C). Block A's charge tail is raised until the least gm of its input pair over the largest capacitance on `gate_n` reaches 3.3e6 /s. Runs T1 to T4 of `doc/fcoc3/light-load.md` put 10 mV of ripple near 3.0e6 /s on the schematic, and the rest is kept for extraction and mismatch.
 
-The discharge loop has the same model with Mp. Its margin at 10 µA sunk stays below 45° at every capacitor size that keeps the sink peak under 1.2 V, so the capacitor on `gate_p` is set from the block bench and the model's margin is only reported (least 19.9° for block A at fs, 85 °C). An ac run of the schematic gives 12.5° at tt and 27 °C.
+The discharge loop has the same model with Mp. Its margin at 10 µA sunk stays below 45° at every capacitor size that keeps the sink peak under 1.2 V, so the capacitor on `gate_p` is set from the block bench and the model's margin is only reported (least 19.9° for block A at fs, 85 °C). An ac run of the schematic gives 12.4° at tt and 27 °C, where the model gives 24.0°.
 
 ## Quiescent current
 
@@ -65,11 +66,11 @@ The prediction sums the block references, tails, clamp biases and discharge outp
 
 | Resistance | −40 °C | 27 °C | 85 °C |
 |---|---|---|---|
-| nominal | 2.52 µA | 2.96 µA | 3.42 µA |
-| high | 2.17 µA | 2.58 µA | 3.01 µA |
-| low | 2.99 µA | 3.49 µA | 3.99 µA |
+| nominal | 2.41 µA | 2.84 µA | 3.28 µA |
+| high | 2.08 µA | 2.47 µA | 2.88 µA |
+| low | 2.86 µA | 3.34 µA | 3.82 µA |
 
-The nominal 2.96 µA lies above the 2.5 µA design target, because block A's charge tail carries 14 units for the ripple target. The highest, 3.99 µA at low resistance and 85 °C, lies within the 4 µA row by 0.3 %. Against an operating point of block A's schematic with VOUT forced to 1.0 V, the prediction of the block's supply current lies within 10 % (`tests/test_block_trip.py`).
+The nominal 2.84 µA lies above the 2.5 µA design target, because block A's charge tail carries 12 units for the ripple target. The highest, 3.82 µA at low resistance and 85 °C, lies within the 4 µA row by 4.5 %. Against an operating point of block A's schematic with VOUT forced to 1.0 V, the prediction of the block's supply current lies within 10 % (`tests/test_block_trip.py`).
 
 ## Start-up
 
@@ -83,11 +84,11 @@ With Mn,A a quarter as wide (206.5 µm) the worst corner (fs, −40 °C) needs V
 
 | Part | Area | Source |
 |---|---|---|
-| `fcoc3_block_a` | 6223 µm² | generated layout |
-| `fcoc3_block_b` | 4414 µm² | generated layout |
-| `fcoc3_block_c` | 3472 µm² | generated layout |
-| ladder | 319 µm² | bars at 1 µm pitch with 2 µm for contacts |
+| `fcoc3_block_a` | 2842 µm² | generated layout |
+| `fcoc3_block_b` | 1573 µm² | generated layout |
+| `fcoc3_block_c` | 1488 µm² | generated layout |
+| ladder | 624 µm² | bars at 1 µm pitch with 2 µm for contacts |
 | servo, bias | 400 µm² each | estimate |
-| core | 18,275 µm² | sum × 1.2 for placement |
+| core | 8,793 µm² | sum × 1.2 for placement |
 
-The prediction leaves 9 % to the 20,000 µm² row. Each block still has its own isolated p-well ring, and the shared well that the core will draw for all three Mn should return about 1,000 µm².
+The blocks stack their comparator rows above and below one routing channel, with the Mn array below, so each block is about as wide as its widest row. The prediction leaves more than half of the 20,000 µm² row to the core's wiring and the parts not yet drawn.
