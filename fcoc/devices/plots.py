@@ -5,9 +5,10 @@ from pathlib import Path
 import numpy as np
 
 from . import table
-from .sweep import CORNERS, TEMPERATURES
+from .sweep import CORNERS, TEMPERATURES, file_name
 
 DEVICES = ("nfet", "pfet")
+WIDTH = 2.0                      # the comparators' finger; Mn's 7 um nfet tables are not drawn
 LENGTHS = (0.15, 1.0)
 VDS = 0.8
 VSB = 0.0
@@ -32,10 +33,10 @@ def load(tables_dir):
     for device in DEVICES:
         for corner in CORNERS:
             for temperature in TEMPERATURES:
-                path = Path(tables_dir) / f"{device}_{corner}_{temperature}.npz"
+                path = Path(tables_dir) / file_name(device, WIDTH, corner, temperature)
                 made = table.load(path)
                 found = (made.meta["device"], made.meta["corner"], made.meta["temperature"])
-                if found != (device, corner, temperature):
+                if found != (device, corner, temperature) or not table.same_width(made.meta["width"], WIDTH):
                     raise table.TableError(f"{path}: holds {made.name}, not {device} {corner} {temperature} C")
                 tables[device, corner, temperature] = made
     return tables

@@ -1,10 +1,10 @@
 # Device tables
 
-The project sizes its devices from lookup tables of nfet_01v8 and pfet_01v8 rather than by simulating each candidate. `fcoc tables` sweeps one finger of each device in ngspice at every corner and temperature and stores the result in `build/tables/{device}_{corner}_{temperature}.npz`. `fcoc.devices.table` loads a table and interpolates it, and `fcoc.devices.worst` scans all 15 tables of a device for the extreme corner.
+The project sizes its devices from lookup tables of nfet_01v8 and pfet_01v8 rather than by simulating each candidate. `fcoc tables` sweeps one finger of each device in ngspice at every corner, temperature and finger width that the generators draw, and stores the result in `build/tables/{device}_w{width}_{corner}_{temperature}.npz`. `fcoc.devices.table` loads a table and interpolates it, and `fcoc.devices.worst` scans all 15 tables of a device and width for the extreme corner. A width that the generators do not draw has no tables, and the sizing refuses a device at such a width.
 
 ## Grid
 
-Every table holds the same grid. The device is a single finger with W = 2 µm, and currents, transconductances and capacitances are stored per µm of width (`id_w`, `gm_w`, `gds_w`, `cgg_w`, `cgd_w`, with `vth` alongside). For the pfet every voltage is a magnitude. Vsb is the reverse body bias.
+Every table holds the same grid. The device is a single finger with W = 2 µm, or 7 µm for the nfet of the output devices, and currents, transconductances and capacitances are stored per µm of width (`id_w`, `gm_w`, `gds_w`, `cgg_w`, `cgd_w`, with `vth` alongside). For the pfet every voltage is a magnitude. Vsb is the reverse body bias.
 
 | Axis | Values | Points |
 |---|---|---|
@@ -21,9 +21,10 @@ Lookups between grid points interpolate L on a log scale and the currents and co
 
 | Run | What was simulated |
 |---|---|
-| T | `fcoc tables --out build/tables` on this machine on 24 December 2026, ngspice-45 with the sky130A models from `/opt/pdk`, 30 tables over the grid above |
+| T | `fcoc tables --out build/tables` on this machine on 24 December 2026, ngspice-45 with the sky130A models from `/opt/pdk`, 30 tables at W = 2 µm over the grid above |
+| W | `fcoc tables --out build/tables` on 25 December 2026, 45 tables: nfet at 2 µm and 7 µm, pfet at 2 µm |
 
-Every figure and number on this page comes from run T.
+Every figure and number on this page comes from run T, except the section on finger width, which comes from run W.
 
 ## Figures
 
@@ -59,3 +60,7 @@ The table gives the gate voltage for 10 nA/µm at Vds = 0.8 V and Vsb = 0 over a
 | pfet_01v8 | 1 | 1.032 V | sf, −40 °C | 0.838 V | 0.671 V | fs, 85 °C |
 
 The nfet needs its lowest gate voltage at sf and the pfet its highest at sf, as expected with a fast nfet and a slow pfet in that corner.
+
+## Finger width
+
+nfet_01v8 is binned by width, so a 7 µm finger is not a scaled copy of a 2 µm one. At L = 0.15 µm, Vgs = 0.58 V and Vds = 0.62 V (Mn,A at full load) the 7 µm finger gives 31.3 nA/µm against 15.6 nA/µm at ss, −40 °C, 29.9 nA/µm against 9.9 nA/µm at fs, −40 °C, and 495 nA/µm against 263 nA/µm at tt, 27 °C. Mn is therefore drawn in 7 µm fingers. The figures above show the 2 µm tables only.
