@@ -7,27 +7,11 @@ import pytest
 
 import fcoc.design
 import fcoc.netlist
+from test_charge_loop_ac import KIT, MODELS, SWITCHES
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "build" / "fcoc3" / "design.json"
 BENCH = ROOT / "benches" / "block_transient.sp"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
-MODELS = [
-    "continuous/parameters_fet_tt.spice",
-    "continuous/parameters_res_nom.spice",
-    "continuous/parameters_cap_nom.spice",
-    "continuous/models_global.spice",
-    "continuous/models_fet.spice",
-    "continuous/models_bjt.spice",
-    "continuous/models_diodes.spice",
-    "continuous/models_resistors.spice",
-    "continuous/models_capacitors.spice",
-    "corners/tt.spice",
-    "corners/tt/specialized_cells.spice",
-    "rescap/res_typical__cap_typical.spice",
-    "rescap/res_typical__cap_typical__lin.spice",
-]
-SWITCHES = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1"]
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 FIGURES = ("ripple_mv", "line_0ua_mv", "line_200na_mv", "line_20ua_mv", "vout_peak_v", "sink_settle_mv")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
