@@ -32,7 +32,6 @@ LOAD_L = 0.5
 MIRROR_L = 2.0
 PASS_L = 0.15
 STARTUP_L = 4.0
-COMPENSATION = 0.3e-12           # on gate_p, from the injection study
 COMPENSATION_L = 4.0
 MAX_TAIL_UNITS = 24
 LOAD_DENSITY = 18e-9             # comparator loads, A/um
