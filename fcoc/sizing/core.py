@@ -37,8 +37,8 @@ MAX_TAIL_UNITS = 24
 LOAD_DENSITY = 18e-9             # comparator loads, A/um
 CAP_L = 4.0                      # MOS capacitors on gate_n and gate_p
 
-# charge loop: least gm over the gate node's capacitance for 10 mV of ripple, from runs T1 to T4
-# of doc/fcoc3/light-load.md
+# charge loop: runs T1 to T4 of doc/fcoc3/light-load.md put 10 mV of ripple near 3.0e6 /s of
+# least gm over the gate node's capacitance; the rest covers extraction and mismatch
 GM_OVER_GATE = 3.3e6
 PHASE_MARGIN = 45.0
 I_NL = 15e-6                     # above this load every charge loop is linear
