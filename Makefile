@@ -19,7 +19,7 @@ all: tables size netlist layout
 tables: $(TABLES)
 
 # tables of an earlier width or name would stay behind and make load_all fail
-$(TABLES): fcoc/devices/sweep.py fcoc/devices/table.py fcoc/sim/runner.py fcoc/sim/raw.py $(BIN)/fcoc
+$(TABLES): fcoc/kit.py fcoc/devices/sweep.py fcoc/devices/table.py fcoc/sim/runner.py fcoc/sim/raw.py $(BIN)/fcoc
 	rm -f build/tables/*.npz
 	$(BIN)/fcoc tables --out build/tables
 	touch $@
@@ -50,8 +50,9 @@ unit: $(BIN)/fcoc
 signoff: all
 	signoff run signoff/fcoc3.toml
 
+# the unit tests sweep their own tables unless they are given the ones just built
 test: all
-	$(BIN)/python -m pytest -q
+	FCOC_TABLES=build/tables $(BIN)/python -m pytest -q
 	signoff run signoff/fcoc3.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

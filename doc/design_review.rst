@@ -47,7 +47,7 @@ Figures in the failing case column are those of the reviews' own checks. Figures
    * - DR7
      - The margin of Mn,A was held under four only so that the quarter-width fault would be caught, which makes the design weaker for the sake of a fault.
      - minor
-     - Mn,A is sized from the load at fs and −40 °C with a margin of 1.25. ``design.json`` predicts VOUT = 0.934 V at 20 µA with a quarter-width Mn,A, below V_low,B, so the ripple row should catch ``mn_a_quarter``.
+     - Mn,A is sized from the load at fs and −40 °C with a margin of 1.25. ``report.json`` predicts VOUT = 0.934 V at 20 µA with a quarter-width Mn,A, below V_low,B, so the ripple row should catch ``mn_a_quarter``.
      - ``tests/test_sizing.py::test_mn_a_carries_the_load_at_the_worst_corner`` and ``test_quarter_width_hands_the_load_to_block_b``. The fault against the ripple row comes with step 4 (``fcoc3:faults:mn_a_quarter`` in ``signoff/pending``).
    * - DR8
      - The bias loop can rest at zero current, and a bench that starts from an operating point can be solved into the live state. A regulator that stays dead after power-up could then sign off.
@@ -67,7 +67,7 @@ Figures in the failing case column are those of the reviews' own checks. Figures
    * - DR11
      - With 0.1 V of headroom below VDD, Mn,A comes out 3000 µm to 6000 µm wide, and three separate deep n-well islands with their spacings take over half of the 20,000 µm² area.
      - moderate
-     - Each block's Mn is drawn as rows in one isolated p-well. ``design.json`` reports the core area and the quiescent current at every temperature and resistor corner (3.82 µA at low resistance and 85 °C). Mn,A in 7 µm fingers is 826 µm wide. The shared well across the blocks comes with the core.
+     - Each block's Mn is drawn as rows in one isolated p-well. ``report.json`` gives the quiescent current at every temperature and resistor corner (3.82 µA at low resistance and 85 °C), and ``area.json`` the core area. Mn,A in 7 µm fingers is 826 µm wide. The shared well across the blocks comes with the core.
      - ``tests/test_sizing.py::test_design_rules_hold`` holds the highest predicted quiescent current within 4 µA. The area row comes with the core layout of step 4 (``fcoc3:spec:area`` in ``signoff/pending``).
    * - DR12
      - One ngspice process per pair of L and Vbs over 30 tables would load the models thousands of times, and a fine grid gives tens of MB a table.

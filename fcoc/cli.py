@@ -35,10 +35,12 @@ def main(argv=None):
         out = Path(args.out or Path("build") / record.name)
         if args.command == "netlist":
             written = netlist.write(record, out)
-            if args.design.endswith(".json"):
-                written.append(write_ladder(args.design, record, out))
+            if record.ladder is not None:
+                written.append(write_ladder(record, out))
         else:
             written = block_layout.write(record, out)
+            if record.ladder is not None:
+                written.append(write_area(record, out, written))
     except (design_module.DesignError, LayoutError) as error:
         print(f"fcoc: {error}", file=sys.stderr)
         return 1
@@ -47,17 +49,35 @@ def main(argv=None):
     return 0
 
 
-def write_ladder(path, record, out):
-    import json
-
+def sized_ladder(record):
     from .sizing import ladder
 
-    data = json.loads(Path(path).read_text())
-    if "ladder" not in data or "vset" not in data:
-        raise design_module.DesignError(f"{path}: missing key 'ladder' or 'vset'")
-    sized = ladder.from_json(data["ladder"], data["vset"])
+    try:
+        return ladder.from_json(record.ladder, record.vset)
+    except (KeyError, TypeError, ValueError) as error:
+        raise design_module.DesignError(f"{record.source}: ladder cannot be read ({error})") from None
+
+
+def write_ladder(record, out):
     target = Path(out) / f"{record.name}_ladder.spice"
-    target.write_text(netlist.ladder_netlist(record.name, sized, Path(path).name))
+    target.write_text(netlist.ladder_netlist(record.name, sized_ladder(record), Path(record.source).name))
+    return target
+
+
+def write_area(record, out, cells):
+    import json
+
+    import gdstk
+
+    from . import sizing
+
+    blocks = {}
+    for name, path in zip(record.blocks, cells):
+        (x0, y0), (x1, y1) = gdstk.read_gds(path).top_level()[0].bounding_box()
+        blocks[name] = round((x1 - x0) * (y1 - y0), 1)
+    areas = sizing.core_area(blocks, sized_ladder(record))
+    target = Path(out) / "area.json"
+    target.write_text(json.dumps(areas, indent=1) + "\n")
     return target
 
 
@@ -79,12 +99,13 @@ def size(args):
 
 
 def build_tables(args):
+    from . import kit
     from .devices import sweep, table
     from .sim import raw, runner
 
     try:
         written = sweep.build(args.out, args.jobs)
-    except (runner.SimulationError, raw.RawError, table.TableError) as error:
+    except (kit.KitError, runner.SimulationError, raw.RawError, table.TableError) as error:
         print(f"fcoc: {error}", file=sys.stderr)
         return 1
     for path in written:

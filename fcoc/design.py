@@ -4,13 +4,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import files
+from .kit import GRID, MIN_L, MIN_W, MODELS
 
-GRID_UM = 0.005
 KITS = ("sky130",)
-
-# smallest drawn sizes of the kit's 1.8 V devices
-MIN_L = {"nfet": 0.15, "pfet": 0.15}
-MIN_W = {"nfet": 0.42, "pfet": 0.42}
 MAX_L = 100.0
 
 ROLES = {
@@ -31,8 +27,6 @@ ROLES = {
     "pass_p": "pfet",
     "compensation": "pfet",
 }
-
-MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 
 
 class DesignError(ValueError):
@@ -77,10 +71,12 @@ class Design:
     finger_width: float
     blocks: dict
     source: str
+    vset: float = None
+    ladder: dict = None
 
 
 def on_grid(value):
-    steps = value / GRID_UM
+    steps = value / GRID
     return abs(steps - round(steps)) < 1e-6
 
 
@@ -97,9 +93,9 @@ def number(table, key, where):
 
 def check_size(kind, w, l, where):
     if not on_grid(w):
-        raise DesignError(f"{where}: w = {w} um is off the {GRID_UM} um grid")
+        raise DesignError(f"{where}: w = {w} um is off the {GRID} um grid")
     if not on_grid(l):
-        raise DesignError(f"{where}: l = {l} um is off the {GRID_UM} um grid")
+        raise DesignError(f"{where}: l = {l} um is off the {GRID} um grid")
     if w < MIN_W[kind] - 1e-9:
         raise DesignError(f"{where}: w = {w} um is below the {kind} minimum of {MIN_W[kind]} um")
     if l < MIN_L[kind] - 1e-9:
@@ -134,7 +130,7 @@ def parse(data, source="<design>"):
             raise DesignError(f"{source}: missing key '{key}'")
     if data["kit"] not in KITS:
         raise DesignError(f"{source}: kit '{data['kit']}' is not supported (only {', '.join(KITS)})")
-    unknown = set(data) - {"name", "kit", "finger_width", "block"}
+    unknown = set(data) - {"generated", "name", "kit", "finger_width", "vset", "ladder", "block"}
     if unknown:
         raise DesignError(f"{source}: unknown key '{sorted(unknown)[0]}'")
     finger_width = number(data, "finger_width", source)
@@ -163,7 +159,14 @@ def parse(data, source="<design>"):
         if extra:
             raise DesignError(f"{where}.devices: unknown key '{sorted(extra)[0]}'")
         blocks[name] = Block(name, vlow, vhigh, bias_na, devices)
-    return Design(str(data["name"]), finger_width, blocks, source)
+    # the sized ladder travels with the blocks; a hand record may leave both out
+    if ("ladder" in data) != ("vset" in data):
+        raise DesignError(f"{source}: 'ladder' and 'vset' come together")
+    ladder = data.get("ladder")
+    if ladder is not None and not isinstance(ladder, dict):
+        raise DesignError(f"{source}: 'ladder' must be a table")
+    vset = number(data, "vset", source) if "vset" in data else None
+    return Design(str(data["name"]), finger_width, blocks, source, vset, ladder)
 
 
 def load(path):
@@ -177,7 +180,5 @@ def load(path):
             data = json.loads(text)
         except json.JSONDecodeError as error:
             raise DesignError(f"{path}: not valid JSON ({error})") from None
-        if not isinstance(data, dict) or "design" not in data:
-            raise DesignError(f"{path}: missing key 'design'")
-        return parse(data["design"], str(path))
+        return parse(data, str(path))
     return parse(files.read_toml(path, DesignError), str(path))

@@ -5,16 +5,15 @@ import pytest
 
 import fcoc.design
 import fcoc.netlist
-from fcoc.devices import sweep
+from fcoc import kit
 from fcoc.sim import runner
 
-RECORD = Path(__file__).resolve().parent.parent / "build" / "fcoc3" / "design.json"
 
 
 def deck(netlist_path):
-    return "\n".join([
+    text = "\n".join([
         "* block A alone on 30 pF, 10 uA pushed into VOUT as a step",
-        f".lib {sweep.library()} tt",
+        *kit.model_lines("tt"),
         ".option temp=27",
         f".include {netlist_path}",
         "vdd vdd 0 1.6",
@@ -36,13 +35,12 @@ def deck(netlist_path):
         ".end",
         "",
     ])
+    kit.check_deck(text)
+    return text
 
 
 @pytest.fixture(scope="module")
-def swings(tmp_path_factory):
-    if not RECORD.is_file():
-        pytest.fail(f"{RECORD} missing, run make first")
-    record = fcoc.design.load(RECORD)
+def swings(tmp_path_factory, record):
     text = fcoc.netlist.block_netlist(record, record.blocks["a"])
     uncompensated, count = re.subn(r"(?m)^XCC .*\n", "", text)
     assert count == 1

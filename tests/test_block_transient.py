@@ -7,10 +7,9 @@ import pytest
 
 import fcoc.design
 import fcoc.netlist
-from test_charge_loop_ac import KIT, MODELS, SWITCHES
+from fcoc import kit
 
 ROOT = Path(__file__).resolve().parent.parent
-RECORD = ROOT / "build" / "fcoc3" / "design.json"
 BENCH = ROOT / "benches" / "block_transient.sp"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 FIGURES = ("ripple_mv", "line_0ua_mv", "line_200na_mv", "line_20ua_mv", "vout_peak_v", "sink_settle_mv")
@@ -33,10 +32,11 @@ def parse_figures(text):
 def deck(bench_text, netlist_path, vdd):
     title, body = bench_text.split("\n", 1)
     lines = [title]
-    lines += [f".param {switch}" for switch in SWITCHES]
-    lines += [f".include {KIT / name}" for name in MODELS]
+    lines += kit.model_lines("tt")
     lines += [".option seed=1", ".temp 27", f".param vdd={vdd}", f".include {netlist_path}", body]
-    return "\n".join(lines)
+    text = "\n".join(lines)
+    kit.check_deck(text)
+    return text
 
 
 def run(folder, name, text):
@@ -54,10 +54,7 @@ def cut_triangle(bench_text):
 
 
 @pytest.fixture(scope="module")
-def results(tmp_path_factory):
-    if not RECORD.is_file():
-        pytest.fail(f"{RECORD} missing, run make first")
-    record = fcoc.design.load(RECORD)
+def results(tmp_path_factory, record):
     folder = tmp_path_factory.mktemp("block_transient")
     (folder / ".spiceinit").write_text(SPICEINIT)
     netlist = folder / "block.spice"

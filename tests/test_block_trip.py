@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -13,11 +14,11 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 import fcoc.design  # noqa: E402
+from fcoc import sizing  # noqa: E402
 import fcoc.netlist  # noqa: E402
+from fcoc import kit  # noqa: E402
 
-RECORD = ROOT / "build" / "fcoc3" / "design.json"
 BENCH = ROOT / "benches" / "block.sp"
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 CORNER = "tt"
@@ -71,9 +72,9 @@ def circuit_and_control(bench_text):
 
 
 def deck(title, netlist_path, body):
-    return "\n".join([
+    text = "\n".join([
         title,
-        f".lib {LIBRARY} {CORNER}",
+        *kit.model_lines(CORNER),
         f".option temp={TEMP}",
         f".include {netlist_path}",
         f".param vdd={VDD}",
@@ -81,6 +82,8 @@ def deck(title, netlist_path, body):
         ".end",
         "",
     ])
+    kit.check_deck(text)
+    return text
 
 
 def operating_point_control(vlow):
@@ -103,14 +106,12 @@ def operating_point_control(vlow):
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
+def runs(tmp_path_factory, sized, swept_tables):
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         pytest.fail("ngspice is not on PATH")
-    if not LIBRARY.is_file():
-        pytest.fail(f"sky130 model library not found at {LIBRARY}")
 
-    design = fcoc.design.load(RECORD)
+    design = fcoc.design.load(sized)
     block = design.blocks["a"]
     netlist = fcoc.netlist.block_netlist(design, block)
     title, circuit, control = circuit_and_control(BENCH.read_text())
@@ -124,7 +125,7 @@ def runs(tmp_path_factory):
         "swapped": deck(title, folder / "swapped.spice", circuit + control),
     }
 
-    # start all decks at once since each spends about five seconds loading the models
+    # all decks at once
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     (folder / ".spiceinit").write_text(SPICEINIT)
     started = {}
@@ -138,7 +139,8 @@ def runs(tmp_path_factory):
         stdout, stderr = process.communicate(timeout=120)
         (folder / f"{name}.log").write_text(stdout + stderr)
         results[name] = (process.returncode, stdout, stderr)
-    return {"block": block, "results": results}
+    return {"block": block, "results": results, "record": json.loads(sized.read_text()),
+            "report": json.loads(sizing.report_path(sized).read_text()), "tables": swept_tables}
 
 
 def test_charge_trip_matches_hand_estimate(runs):
@@ -187,21 +189,19 @@ def test_clean_lines_are_read():
         "trip_charge_v": 0.980875, "trip_discharge_v": 1.01652, "iblock_ua": 0.53898}
 
 
-def design_record():
-    import json
-
+def design_record(runs):
     from fcoc.sizing import ladder
 
-    data = json.loads(RECORD.read_text())
-    taps = ladder.from_json(data["ladder"], data["vset"]).tap_voltages("nom", TEMP)
-    row = next(r for r in data["thresholds"] if (r["corner"], r["temperature"], r["res"], r["vdd"], r["block"])
+    record, report = runs["record"], runs["report"]
+    taps = ladder.from_json(record["ladder"], record["vset"]).tap_voltages("nom", TEMP)
+    row = next(r for r in report["thresholds"] if (r["corner"], r["temperature"], r["res"], r["vdd"], r["block"])
                == (CORNER, TEMP, "nom", VDD, "a"))
-    return data, taps, row
+    return record, report, taps, row
 
 
 def test_predicted_offsets_match_the_bench(runs):
     # the sizing predicts each threshold as its tap plus the comparator's systematic offset
-    _, taps, row = design_record()
+    _, _, taps, row = design_record(runs)
     returncode, stdout, stderr = runs["results"]["bench"]
     assert returncode == 0, stderr
     bench = parse_figures(stdout, BENCH_FIGURES)
@@ -214,11 +214,11 @@ def test_predicted_block_current_matches_the_bench(runs):
     from fcoc.sizing import core, predict
 
     # the bench holds VOUT at 1.0 V, where the discharge pair's VOUT side carries more than at rest
-    data, _, _ = design_record()
-    report = data["blocks"]["a"]
-    devices = data["design"]["block"]["a"]["devices"]
-    unit = data["design"]["block"]["a"]["bias_na"] * 1e-9
-    nfet = table.load(ROOT / "build" / "tables" / f"nfet_w{core.FINGER:g}_{CORNER}_{TEMP}.npz")
+    record, report, _, _ = design_record(runs)
+    report = report["blocks"]["a"]
+    devices = record["block"]["a"]["devices"]
+    unit = record["block"]["a"]["bias_na"] * 1e-9
+    nfet = table.load(runs["tables"] / f"nfet_w{core.FINGER:g}_{CORNER}_{TEMP}.npz")
     share = core.rest_share([nfet], 1.0, 1.02, report["units"]["discharge_tail"] * unit,
                             devices["discharge_input"]["nf"] * core.FINGER)[0]
 
@@ -239,10 +239,10 @@ def test_predicted_gate_p_rest_matches_the_operating_point(runs):
     returncode, stdout, stderr = runs["results"]["operating_point"]
     assert returncode == 0, stderr
     simulated = parse_figures(stdout, ("gate_p_v",))["gate_p_v"]
-    data, _, _ = design_record()
+    _, report, _, _ = design_record(runs)
     block = runs["block"]
-    units = data["blocks"]["a"]["units"]
-    folder = ROOT / "build" / "tables"
+    units = report["blocks"]["a"]["units"]
+    folder = runs["tables"]
     tables = [(table.load(folder / f"nfet_w2_{CORNER}_{TEMP}.npz"), table.load(folder / f"pfet_w2_{CORNER}_{TEMP}.npz"),
                table.load(folder / f"nfet_w7_{CORNER}_{TEMP}.npz"))]
     factors = {("high", TEMP): 1.0, ("low", TEMP): 1.0}

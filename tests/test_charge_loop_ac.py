@@ -16,28 +16,10 @@ if str(ROOT) not in sys.path:
 
 import fcoc.design  # noqa: E402
 import fcoc.netlist  # noqa: E402
+from fcoc import kit  # noqa: E402
 from fcoc.devices import table  # noqa: E402
 from fcoc.sizing import core, loops  # noqa: E402
 
-RECORD = ROOT / "build" / "fcoc3" / "design.json"
-TABLES = ROOT / "build" / "tables"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
-MODELS = [
-    "continuous/parameters_fet_tt.spice",
-    "continuous/parameters_res_nom.spice",
-    "continuous/parameters_cap_nom.spice",
-    "continuous/models_global.spice",
-    "continuous/models_fet.spice",
-    "continuous/models_bjt.spice",
-    "continuous/models_diodes.spice",
-    "continuous/models_resistors.spice",
-    "continuous/models_capacitors.spice",
-    "corners/tt.spice",
-    "corners/tt/specialized_cells.spice",
-    "rescap/res_typical__cap_typical.spice",
-    "rescap/res_typical__cap_typical__lin.spice",
-]
-SWITCHES = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1"]
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 CORNER = "tt"
@@ -80,8 +62,7 @@ def break_charge_loop(netlist):
 
 def deck(netlist_path, load, data_name):
     lines = [f"* block A charge loop broken at the gate of XC2, {load * 1e6:g} uA load"]
-    lines += [f".param {switch}" for switch in SWITCHES]
-    lines += [f".include {KIT / name}" for name in MODELS]
+    lines += kit.model_lines(CORNER)
     lines += [
         ".option seed=1",
         f".temp {TEMP}",
@@ -108,7 +89,9 @@ def deck(netlist_path, load, data_name):
         ".end",
         "",
     ]
-    return "\n".join(lines)
+    text = "\n".join(lines)
+    kit.check_deck(text)
+    return text
 
 
 def parse_figure(text, name):
@@ -181,13 +164,13 @@ def disagreements(model, bench):
     return found
 
 
-def model_loop(design, block, record, load):
+def model_loop(design, block, record, load, folder):
     finger = design.finger_width
     passes = block.pass_n
     tables = {}
     for name, width in (("nfet", finger), ("pfet", finger), ("pass", passes.w)):
         kind = "nfet" if name == "pass" else name
-        made = table.load(TABLES / f"{kind}_w{width:g}_{CORNER}_{TEMP}.npz")
+        made = table.load(folder / f"{kind}_w{width:g}_{CORNER}_{TEMP}.npz")
         assert (made.meta["corner"], made.meta["temperature"]) == (CORNER, TEMP)
         tables[name] = made
     sizes = {
@@ -206,19 +189,14 @@ def model_loop(design, block, record, load):
 
 
 @pytest.fixture(scope="module")
-def figures(tmp_path_factory):
+def figures(tmp_path_factory, sized, report, swept_tables):
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         pytest.fail("ngspice is not on PATH")
-    missing = [name for name in MODELS if not (KIT / name).is_file()]
-    if missing:
-        pytest.fail(f"sky130 model files not found under {KIT}: {', '.join(missing)}")
-    if not RECORD.is_file():
-        pytest.fail(f"{RECORD} missing, run fcoc size first")
 
-    design = fcoc.design.load(RECORD)
+    design = fcoc.design.load(sized)
     block = design.blocks["a"]
-    record = json.loads(RECORD.read_text())["blocks"]["a"]
+    record = report["blocks"]["a"]
     nonlinear = record["charge_loop"]["i_nl_ua"] * 1e-6
     loads = sorted({LIGHT_LOAD, nonlinear, HEAVY_LOAD})
 
@@ -245,7 +223,7 @@ def figures(tmp_path_factory):
         results[load] = {
             "vout": parse_figure(stdout, "vout_v"),
             "bench": unity_crossing(frequencies, gain),
-            "model": model_loop(design, block, record, load).margin(),
+            "model": model_loop(design, block, record, load, swept_tables).margin(),
         }
 
     print(f"\nblock A charge loop, {CORNER} {TEMP} C, {VDD} V, {LOAD_CAPACITANCE * 1e12:g} pF")

@@ -113,17 +113,38 @@ def test_missing_kit_fails(data):
         design.parse(data)
 
 
-def test_design_json_loads_its_design_part(tmp_path, data):
+def test_design_json_holds_the_record_with_its_ladder(tmp_path, data):
     import json
 
     path = tmp_path / "design.json"
-    path.write_text(json.dumps({"design": data, "ladder": {}}))
-    assert design.load(path).blocks["a"].pass_n.nf == data["block"]["a"]["devices"]["pass_n"]["nf"]
-    path.write_text(json.dumps({"ladder": {}}))
-    with pytest.raises(design.DesignError, match="missing key 'design'"):
-        design.load(path)
-    path.write_text("{\"design\": ")
+    ladder = {"width": 0.35, "current": 2.5e-7, "taps": [], "sections": []}
+    path.write_text(json.dumps(dict(data, generated="fcoc size x", vset=1.0, ladder=ladder)))
+    record = design.load(path)
+    assert record.blocks["a"].pass_n.nf == data["block"]["a"]["devices"]["pass_n"]["nf"]
+    assert (record.vset, record.ladder) == (1.0, ladder)
+    assert design.parse(data).ladder is None
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.update(ladder={}), "'ladder' and 'vset' come together"),
+    (lambda data: data.update(vset=1.0), "'ladder' and 'vset' come together"),
+    (lambda data: data.update(vset=1.0, ladder=[1, 2]), "'ladder' must be a table"),
+    (lambda data: data.update(vset="one", ladder={}), "'vset' must be a number"),
+    (lambda data: data.update(margins={}), "unknown key 'margins'"),
+])
+def test_garbled_record_fails(data, change, message):
+    change(data)
+    with pytest.raises(design.DesignError, match=message):
+        design.parse(data)
+
+
+def test_garbled_json_fails(tmp_path):
+    path = tmp_path / "design.json"
+    path.write_text("{\"name\": ")
     with pytest.raises(design.DesignError, match="not valid JSON"):
+        design.load(path)
+    path.write_text("[1, 2]")
+    with pytest.raises(design.DesignError, match="not a table"):
         design.load(path)
 
 

@@ -16,11 +16,12 @@ for path in (ROOT, ROOT / "tests"):
 
 import fcoc.design  # noqa: E402
 import fcoc.netlist  # noqa: E402
+from fcoc import kit  # noqa: E402
 from fcoc.devices import table  # noqa: E402
 from fcoc.sizing import core, loops  # noqa: E402
 from test_charge_loop_ac import (  # noqa: E402
-    BREAK_LINES, CORNER, KIT, LOAD_CAPACITANCE, MARGIN_DEG, MODELS, POINTS, RECORD, REFERENCE, SPICEINIT,
-    SWEEP, SWITCHES, TABLES, TEMP, VDD, disagreements, parse_figure, read_loop_gain, unity_crossing,
+    BREAK_LINES, CORNER, LOAD_CAPACITANCE, MARGIN_DEG, POINTS, REFERENCE, SPICEINIT,
+    SWEEP, TEMP, VDD, disagreements, parse_figure, read_loop_gain, unity_crossing,
 )
 
 INJECTED = 10e-6
@@ -72,8 +73,7 @@ def margin_falls(margins):
 
 def deck(netlist_path, fingers, data_name):
     lines = [f"* block A discharge loop broken at the gate of XD2, XCC at {fingers} fingers"]
-    lines += [f".param {switch}" for switch in SWITCHES]
-    lines += [f".include {KIT / name}" for name in MODELS]
+    lines += kit.model_lines(CORNER)
     lines += [
         ".option seed=1",
         f".temp {TEMP}",
@@ -105,14 +105,16 @@ def deck(netlist_path, fingers, data_name):
         ".end",
         "",
     ]
-    return "\n".join(lines)
+    text = "\n".join(lines)
+    kit.check_deck(text)
+    return text
 
 
-def model_loop(design, block, record, fingers):
+def model_loop(design, block, record, fingers, folder):
     finger = design.finger_width
     tables = {}
     for kind in ("nfet", "pfet"):
-        made = table.load(TABLES / f"{kind}_w{finger:g}_{CORNER}_{TEMP}.npz")
+        made = table.load(folder / f"{kind}_w{finger:g}_{CORNER}_{TEMP}.npz")
         assert (made.meta["corner"], made.meta["temperature"]) == (CORNER, TEMP)
         tables[kind] = made
     sizes = {
@@ -130,19 +132,14 @@ def model_loop(design, block, record, fingers):
 
 
 @pytest.fixture(scope="module")
-def figures(tmp_path_factory):
+def figures(tmp_path_factory, sized, report, swept_tables):
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         pytest.fail("ngspice is not on PATH")
-    missing = [name for name in MODELS if not (KIT / name).is_file()]
-    if missing:
-        pytest.fail(f"sky130 model files not found under {KIT}: {', '.join(missing)}")
-    if not RECORD.is_file():
-        pytest.fail(f"{RECORD} missing, run fcoc size first")
 
-    design = fcoc.design.load(RECORD)
+    design = fcoc.design.load(sized)
     block = design.blocks["a"]
-    record = json.loads(RECORD.read_text())["blocks"]["a"]
+    record = report["blocks"]["a"]
     design_count = block.compensation.nf
     counts = sorted({*COUNTS, design_count})
 
@@ -173,7 +170,7 @@ def figures(tmp_path_factory):
             "gate_p": parse_figure(stdout, "gate_p_v"),
             "mp": parse_figure(stdout, "mp_id"),
             "bench": unity_crossing(frequencies, gain),
-            "model": model_loop(design, block, record, fingers).margin(),
+            "model": model_loop(design, block, record, fingers, swept_tables).margin(),
         }
 
     print(f"\nblock A discharge loop, {CORNER} {TEMP} C, {VDD} V, {LOAD_CAPACITANCE * 1e12:g} pF,"
@@ -337,8 +334,8 @@ def test_operating_point_short_of_a_figure_is_refused(name):
 
 
 @pytest.mark.parametrize("fingers", [1, 9])
-def test_netlist_copy_changes_only_the_capacitor(fingers):
-    design = fcoc.design.load(RECORD)
+def test_netlist_copy_changes_only_the_capacitor(fingers, record):
+    design = record
     block = design.blocks["a"]
     original = fcoc.netlist.block_netlist(design, block).splitlines()
     copy = with_capacitor(design, block, fingers)

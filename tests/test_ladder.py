@@ -3,8 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from fcoc import netlist
-from fcoc.devices import sweep
+from fcoc import kit, netlist
 from fcoc.sim import runner
 from fcoc.sizing import ladder
 
@@ -62,7 +61,7 @@ def test_sized_ladder_in_ngspice(tmp_path):
     taps = " ".join(sized.taps)
     deck = "\n".join([
         "* paper ladder alone",
-        f".lib {sweep.library()} tt",
+        *kit.model_lines("tt"),
         ".option temp=27",
         f".include {tmp_path / 'ladder.spice'}",
         "vservo servo 0 1.0",
@@ -75,6 +74,7 @@ def test_sized_ladder_in_ngspice(tmp_path):
         ".end",
         "",
     ])
+    kit.check_deck(deck)
     result = runner.run([runner.Job("ladder", deck)], tmp_path)[0]
     measured = {}
     for line in result.log.splitlines():

@@ -10,7 +10,6 @@ from fcoc import design, netlist
 from fcoc.layout import block, primitives, tech
 
 RECORD = Path(__file__).parent / "cases" / "design_record.toml"
-BUILT = Path(__file__).resolve().parent.parent / "build" / "fcoc3" / "design.json"
 NETS = {"d": "D", "g": "G", "s": "S"}
 
 
@@ -112,15 +111,15 @@ def test_block_labels(tmp_path):
             assert tech.on_grid(x) and tech.on_grid(y)
 
 
-def read_built():
-    try:
-        return design.load(BUILT)
-    except design.DesignError as error:
-        return error
+BUILT = {}
 
 
-# fcoc size may rewrite the file during a run, so it is read once
-BUILT_DESIGN = read_built()
+@pytest.fixture(autouse=True, scope="module")
+def built(record):
+    # the session's own sized design, kept for the cached drawings below
+    BUILT["design"] = record
+
+
 CASES = [("built", "a"), ("built", "b"), ("built", "c"), ("record", "a")]
 CASE_IDS = ["design.json-a", "design.json-b", "design.json-c", "record-a"]
 
@@ -128,9 +127,7 @@ CASE_IDS = ["design.json-a", "design.json-b", "design.json-c", "record-a"]
 def designs(source):
     if source == "record":
         return design.load(RECORD)
-    if isinstance(BUILT_DESIGN, Exception):
-        pytest.fail(str(BUILT_DESIGN))
-    return BUILT_DESIGN
+    return BUILT["design"]
 
 
 def layers(rects):

@@ -9,7 +9,6 @@ from fcoc.devices import table
 from fcoc.sizing import core, ladder, loops, rules
 
 ROOT = Path(__file__).parent.parent
-TABLES = ROOT / "build" / "tables"
 
 
 def product(**changes):
@@ -18,18 +17,6 @@ def product(**changes):
         table_name, key = path.split(".")
         data[table_name][key] = value
     return spec.parse(data, "test")
-
-
-BUILT = ROOT / "build" / "fcoc3" / "design.json"
-
-
-@pytest.fixture(scope="module")
-def sized():
-    # make sizes the product before the tests, so its design.json is read here, not made again
-    if not BUILT.is_file():
-        pytest.fail(f"{BUILT} missing, run make first")
-    stored = json.loads(BUILT.read_text())
-    return stored
 
 
 def test_rule_cgd_just_past():
@@ -62,47 +49,43 @@ def test_rule_startup_running_just_past():
         rules.startup_running(50.1e-9, 50e-9, "hot")
 
 
-def test_budget_that_cannot_be_met_writes_nothing(tmp_path):
+def test_budget_that_cannot_be_met_writes_nothing(tmp_path, swept_tables):
     out = tmp_path / "design.json"
     with pytest.raises(core.SizingError, match="^budget:"):
-        sizing.run(product(**{"budget.quiescent_max": 3.0e-6, "budget.quiescent_target": 2.5e-6}), TABLES, out)
+        sizing.run(product(**{"budget.quiescent_max": 3.0e-6, "budget.quiescent_target": 2.5e-6}), swept_tables, out)
     assert not out.exists()
+    assert not sizing.report_path(out).exists()
 
 
-def test_design_rules_hold(sized):
-    stored = sized
-    assert stored["generated"] == "fcoc size specs/fcoc3.toml"
-    block = stored["blocks"]["a"]
+def test_design_rules_hold(report):
+    assert report["generated"] == "fcoc size specs/fcoc3.toml"
+    block = report["blocks"]["a"]
     assert block["cgd_current_na"] <= block["charge_tail_na_least"] / 3
     for stage in block["headroom"].values():
         assert stage["vds"] >= stage["needed"]
-    assert stored["quiescent"]["highest"]["iq_ua"] <= 4.0
-    assert stored["startup"]["dead_current_na"] >= 10
+    assert report["quiescent"]["highest"]["iq_ua"] <= 4.0
+    assert report["startup"]["dead_current_na"] >= 10
 
 
-def test_worst_corner_comes_from_the_scan(sized):
-    stored = sized
-    assert stored["blocks"]["a"]["pass_n"]["worst"].endswith("fs, -40 C")
-    assert stored["blocks"]["a"]["pass_p"]["worst"].endswith("sf, -40 C")
+def test_worst_corner_comes_from_the_scan(report):
+    assert report["blocks"]["a"]["pass_n"]["worst"].endswith("fs, -40 C")
+    assert report["blocks"]["a"]["pass_p"]["worst"].endswith("sf, -40 C")
 
 
-def test_mn_a_carries_the_load_at_the_worst_corner(sized):
-    stored = sized
-    mn = stored["blocks"]["a"]["pass_n"]
+def test_mn_a_carries_the_load_at_the_worst_corner(report):
+    mn = report["blocks"]["a"]["pass_n"]
     assert mn["width"] * mn["density"] >= 20e-6 * core.MN_MARGIN * 0.999
 
 
-def test_quarter_width_hands_the_load_to_block_b(sized):
-    stored = sized
-    quarter = stored["quarter_width"]
-    assert quarter["vout"] < stored["design"]["block"]["b"]["vlow"]
+def test_quarter_width_hands_the_load_to_block_b(report, record_data):
+    quarter = report["quarter_width"]
+    assert quarter["vout"] < record_data["block"]["b"]["vlow"]
     assert quarter["blocks_joining"] == ["b"]
 
 
-def test_predicted_thresholds_near_taps(sized):
-    stored = sized
-    for row in stored["thresholds"]:
-        block = stored["design"]["block"][row["block"]]
+def test_predicted_thresholds_near_taps(report, record_data):
+    for row in report["thresholds"]:
+        block = record_data["block"][row["block"]]
         assert abs(row["vlow"] - block["vlow"]) < 0.01
         assert abs(row["vhigh"] - block["vhigh"]) < 0.01
         assert row["vlow"] < row["vhigh"]
@@ -114,9 +97,9 @@ def scaled(made, corner, factor):
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_headroom_picks_the_tighter_corner_in_both_orders(order):
-    nfet = table.load(TABLES / "nfet_w2_tt_27.npz")
-    pfet = table.load(TABLES / "pfet_w2_tt_27.npz")
+def test_headroom_picks_the_tighter_corner_in_both_orders(order, swept_tables):
+    nfet = table.load(swept_tables / "nfet_w2_tt_27.npz")
+    pfet = table.load(swept_tables / "pfet_w2_tt_27.npz")
 
     # a weaker pfet needs more Vsg and leaves less room for the pair
     nfets = [scaled(nfet, "one", 1.0), scaled(nfet, "two", 1.0)]
@@ -133,20 +116,19 @@ def test_missing_tables_fail(tmp_path):
         sizing.run(product(), tmp_path, tmp_path / "design.json")
 
 
-def test_startup_current_against_ngspice(sized, tmp_path):
-    from fcoc.devices import sweep
+def test_startup_current_against_ngspice(report, tmp_path):
+    from fcoc import kit
     from fcoc.sim import runner
 
-    stored = sized
-    start = stored["startup"]
+    start = report["startup"]
     corner, temperature = [part.strip() for part in start["dead_worst"].split(",")]
     temperature = int(temperature.split()[0])
     deck = "\n".join([
         "* start-up pfet with the ladder dead",
-        f".lib {sweep.library()} {corner}",
+        *kit.model_lines(corner),
         f".option temp={temperature}",
         "vdd vdd 0 1.6",
-        f"xq 0 0 vdd vdd {sweep.MODELS['pfet']} w={start['w']} l={start['l']}",
+        f"xq 0 0 vdd vdd {kit.MODELS['pfet']} w={start['w']} l={start['l']}",
         ".control",
         "op",
         "let start_na = -i(vdd) * 1e9",
@@ -155,6 +137,7 @@ def test_startup_current_against_ngspice(sized, tmp_path):
         ".end",
         "",
     ])
+    kit.check_deck(deck)
     result = runner.run([runner.Job("startup", deck)], tmp_path)[0]
     value = next(float(line.split(" = ")[1]) for line in result.log.splitlines() if line.startswith("start_na = "))
     assert value == pytest.approx(start["dead_current_na"], rel=0.02)
@@ -187,17 +170,17 @@ def test_rule_leakage_just_past():
         rules.leakage(6.26e-9, 6.25e-9, "Mp")
 
 
-def test_sizing_holds_its_new_rules(sized):
-    block = sized["blocks"]["a"]
+def test_sizing_holds_its_new_rules(report, record_data):
+    block = report["blocks"]["a"]
     charge = block["charge_loop"]
     assert charge["gm_over_gate"] >= charge["gm_over_gate_min"] == core.GM_OVER_GATE
     assert charge["least_margin_deg"] >= core.PHASE_MARGIN
     assert charge["i_nl_found_ua"] <= charge["i_nl_ua"]
     rest = block["rest"]
-    vout = sized["design"]["block"]["a"]["vlow"]
+    vout = record_data["block"]["a"]["vlow"]
     assert vout <= rest["gate_p_lowest_v"] <= rest["gate_p_highest_v"] <= vout + core.REST_ABOVE
     assert block["discharge_loop"]["capacitor_fingers"] == core.DISCHARGE_CAP_FINGERS
-    assert sized["design"]["block"]["a"]["devices"]["pass_n"]["w"] == core.PASS_N_FINGER
+    assert record_data["block"]["a"]["devices"]["pass_n"]["w"] == core.PASS_N_FINGER
 
 
 class Stub:
@@ -228,10 +211,10 @@ def test_unreadable_loop_fails_the_scan():
 
 
 @pytest.fixture(scope="module")
-def corner_set():
-    nfet = table.load(TABLES / "nfet_w2_tt_27.npz")
-    pfet = table.load(TABLES / "pfet_w2_tt_27.npz")
-    wide = table.load(TABLES / "nfet_w7_tt_27.npz")
+def corner_set(swept_tables):
+    nfet = table.load(swept_tables / "nfet_w2_tt_27.npz")
+    pfet = table.load(swept_tables / "pfet_w2_tt_27.npz")
+    wide = table.load(swept_tables / "nfet_w7_tt_27.npz")
     return nfet, pfet, wide
 
 
@@ -261,10 +244,10 @@ def test_least_gm_picks_the_weaker_in_both_orders(corner_set, order):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_rest_share_picks_the_larger_in_both_orders(order):
+def test_rest_share_picks_the_larger_in_both_orders(order, swept_tables):
     # the pair's slope differs with temperature, so the two corners give unequal shares
-    warm = table.load(TABLES / "nfet_w2_tt_27.npz")
-    cold = table.load(TABLES / "nfet_w2_fs_-40.npz")
+    warm = table.load(swept_tables / "nfet_w2_tt_27.npz")
+    cold = table.load(swept_tables / "nfet_w2_fs_-40.npz")
     alone = {made.meta["temperature"]: core.rest_share([made], 0.98, 1.02, 125e-9, 4.0)[0] for made in (warm, cold)}
     assert alone[27] != alone[-40]
     picked = core.rest_share([warm, cold][::order], 0.98, 1.02, 125e-9, 4.0)
@@ -273,10 +256,10 @@ def test_rest_share_picks_the_larger_in_both_orders(order):
     assert 0 < picked[0] < 0.5
 
 
-def test_sizing_refuses_an_undrawn_finger_width(monkeypatch):
+def test_sizing_refuses_an_undrawn_finger_width(monkeypatch, swept_tables):
     monkeypatch.setattr(core, "PASS_N_FINGER", 5.0)
     with pytest.raises(table.TableError, match="no table is swept at w = 5 um for nfet; the generators draw 2, 7"):
-        core.size(product(), TABLES)
+        core.size(product(), swept_tables)
 
 
 def test_block_units_by_hand():

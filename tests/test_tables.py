@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from fcoc import kit
 from fcoc.devices import sweep, table, worst
 from fcoc.sim import raw, runner
 
@@ -52,10 +53,10 @@ def tables_dir(full_set, tmp_path):
 
 def operating_point(device, width, vgs, vds, vsb, length, folder):
     sign = 1 if device == "nfet" else -1
-    model = sweep.MODELS[device]
+    model = kit.MODELS[device]
     deck = "\n".join([
         f"* {device} operating point",
-        f".lib {sweep.library()} tt",
+        *kit.model_lines("tt"),
         ".option temp=27",
         f"vg g 0 {sign * vgs}",
         f"vd d 0 {sign * vds}",
@@ -71,6 +72,7 @@ def operating_point(device, width, vgs, vds, vsb, length, folder):
         ".end",
         "",
     ])
+    kit.check_deck(deck)
     result = runner.run([runner.Job(f"op_{device}", deck)], folder)[0]
     values = {}
     for line in result.log.splitlines():
@@ -144,6 +146,108 @@ def test_density_outside_swept_range_fails(nfet):
         nfet.vgs_for(1e-16, 1.0, 0.8)
     with pytest.raises(table.TableError):
         nfet.vgs_for(-1e-9, 1.0, 0.8)
+
+
+@pytest.fixture(scope="module")
+def nfet_stack():
+    return table.Stack([table.load(CASES / "nfet_w2_tt_27.npz"), table.load(CASES / "nfet_w2_fs_-40.npz")])
+
+
+# table, l, vgs, vds, vsb: grid points, points between them and each edge of the slices
+STACK_POINTS = [
+    (0, 1.0, 0.45, 0.8, 0.0), (1, 1.0, 0.45, 0.8, 0.0), (0, 0.15, 0.0, 0.6, 0.4), (1, 1.0, 1.8, 0.9, 0.0),
+    (0, 0.4, 0.4625, 0.75, 0.13), (1, 0.62, 0.7311, 0.6123, 0.3999), (0, 0.2, 1.79, 0.89, 0.05),
+]
+
+
+def test_stack_matches_each_table(nfet_stack):
+    which, l, vgs, vds, vsb = (np.array(column) for column in zip(*STACK_POINTS))
+    points = nfet_stack.select(which)
+    for quantity in table.QUANTITIES:
+        batch = points.at(quantity, l, vgs, vds, vsb)
+        for n, (index, *point) in enumerate(STACK_POINTS):
+            assert batch[n] == nfet_stack.tables[index].at(quantity, *point), (quantity, n)
+
+    density = points.density(l, np.clip(vgs, 0.3, 1.7), vds, vsb) * 1.01
+    batch = points.vgs_for(density, l, vds, vsb)
+    for n, (index, length, _, drain, body) in enumerate(STACK_POINTS):
+        assert batch[n] == nfet_stack.tables[index].vgs_for(float(density[n]), length, drain, body), n
+
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_stack_reads_each_point_from_its_own_table(nfet_stack, order):
+    # the fs corner at -40 C carries a different current than tt at 27 C at the same bias
+    found = nfet_stack.select(order).density(1.0, 0.45, 0.8)
+    expected = [nfet_stack.tables[index].density(1.0, 0.45, 0.8) for index in order]
+    assert found[0] != found[1]
+    assert list(found) == expected
+    assert list(nfet_stack.density(1.0, 0.45, 0.8)) == [made.density(1.0, 0.45, 0.8) for made in nfet_stack.tables]
+
+
+@pytest.mark.parametrize("axis, inside, outside", [
+    ("l", 0.15, 0.149), ("l", 1.0, 1.001),
+    ("vgs", 0.0, -0.001), ("vgs", 1.8, 1.801),
+    ("vds", 0.6, 0.599), ("vds", 0.9, 0.901),
+    ("vsb", 0.0, -0.001), ("vsb", 0.4, 0.401),
+])
+def test_stack_point_past_each_edge_fails(nfet_stack, axis, inside, outside):
+    point = {"l": 1.0, "vgs": 0.5, "vds": 0.8, "vsb": 0.2}
+    values = {name: np.array([value, value, value]) for name, value in point.items()}
+    points = nfet_stack.select([0, 1, 0])
+    values[axis][1] = inside
+    points.density(**values)
+    values[axis][1] = outside
+    with pytest.raises(table.OutOfGrid, match=f"fs -40 C: {axis} = {outside}"):
+        points.density(**values)
+    if axis != "vgs":
+        arguments = {name: column for name, column in values.items() if name != "vgs"}
+        with pytest.raises(table.OutOfGrid, match=f"fs -40 C: {axis} = {outside}"):
+            points.vgs_for(np.full(3, 10e-9), **arguments)
+
+
+def test_stack_density_outside_swept_range_fails(nfet_stack):
+    points = nfet_stack.select([0, 0, 0])
+    top = nfet_stack.tables[0].density(1.0, 1.8, 0.8)
+    points.vgs_for([10e-9, top * 0.999, 10e-9], 1.0, 0.8)
+    for density in (top * 1.01, 1e-16):
+        with pytest.raises(table.OutOfGrid, match="A/um lies outside"):
+            points.vgs_for([10e-9, density, 10e-9], 1.0, 0.8)
+    for density in (-1e-9, np.nan):
+        with pytest.raises(table.TableError, match="must be positive"):
+            points.vgs_for([10e-9, density, 10e-9], 1.0, 0.8)
+
+
+def test_stack_of_tables_on_other_grids_fails(nfet):
+    axes = dict(nfet.axes, vds=nfet.axes["vds"] + 0.05)
+    shifted = table.Table(dict(nfet.meta, corner="ss"), axes, dict(nfet.data))
+    with pytest.raises(table.TableError, match="another grid"):
+        table.Stack([nfet, shifted])
+    with pytest.raises(table.TableError, match="no tables"):
+        table.Stack([])
+
+
+def test_benchmark_prints_both_times_and_their_ratio(capsys, swept_tables):
+    from fcoc.sizing import benchmark
+
+    root = Path(__file__).parent.parent
+    assert benchmark.main([str(swept_tables), str(root / "specs" / "fcoc3.toml")]) == 0
+    lines = dict(line.split(None, 1) for line in capsys.readouterr().out.splitlines())
+    loading = float(lines["loading"].split()[1])
+    sizing = float(lines["sizing"].split()[0])
+    assert loading > 0 and sizing > 0
+    assert float(lines["sizing/loading"]) == pytest.approx(sizing / loading, abs=0.01 + 0.01 * sizing / loading)
+
+
+def test_benchmark_refuses_missing_tables_and_a_garbled_spec(tmp_path, capsys):
+    from fcoc.sizing import benchmark
+
+    spec_path = Path(__file__).parent.parent / "specs" / "fcoc3.toml"
+    assert benchmark.main([str(tmp_path), str(spec_path)]) == 1
+    assert "no nfet tables" in capsys.readouterr().err
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text('name = "fcoc3"\nblocks = [\n')
+    assert benchmark.main([str(tmp_path), str(garbled)]) == 1
+    assert "not valid TOML" in capsys.readouterr().err
 
 
 def scaled(made, corner, temperature, factor):
@@ -363,7 +467,8 @@ def test_save_and_load_round_trip(nfet, tmp_path):
 @pytest.mark.parametrize("width", [2.0, 7.0])
 def test_one_model_load_per_table(width):
     deck = sweep.deck("nfet", "ss", -40, width)
-    assert deck.count(".lib ") == 1
+    assert kit.check_deck(deck) == ("ss", "nom")
+    assert deck.count(".include ") == len(kit.model_files("ss"))
     instances = [line for line in deck.splitlines() if line.startswith("xm")]
     assert len(instances) == len(sweep.GRID["l"]) * len(sweep.GRID["vsb"])
     assert all(f"w={width}" in line for line in instances)
@@ -426,6 +531,8 @@ def test_truncated_raw_fails(tmp_path):
 def test_failed_job_is_reported(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    job = runner.Job("broken", "* broken deck\nxq a b c nomodel\n.end\n", ("never.raw",))
+    deck = "\n".join(["* broken deck", *kit.model_lines("tt"), "xq a b c nomodel", ".end", ""])
+    kit.check_deck(deck)
+    job = runner.Job("broken", deck, ("never.raw",))
     with pytest.raises(runner.SimulationError, match="1 of 1 ngspice jobs failed"):
         runner.run([job], tmp_path)

@@ -4,11 +4,12 @@ from pathlib import Path
 
 import numpy as np
 
+from ..kit import CORNERS, FINGER, TEMPERATURES
 from . import table
-from .sweep import CORNERS, TEMPERATURES, file_name
+from .sweep import file_name
 
 DEVICES = ("nfet", "pfet")
-WIDTH = 2.0                      # the comparators' finger; Mn's 7 um nfet tables are not drawn
+WIDTH = FINGER                   # the comparators' finger; Mn's 7 um nfet tables are not drawn
 LENGTHS = (0.15, 1.0)
 VDS = 0.8
 VSB = 0.0

@@ -1,18 +1,11 @@
-import os
 from pathlib import Path
 
 import numpy as np
 
+from .. import kit
+from ..kit import CORNERS, DRAWN, MODELS, TEMPERATURES
 from ..sim import raw, runner
 from . import table
-
-KIT = "sky130A"
-MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
-TEMPERATURES = (-40, 27, 85)
-
-# finger widths in um that the generators draw
-DRAWN = {"nfet": (2.0, 7.0), "pfet": (2.0,)}
 
 GRID = {
     "l": (0.15, 0.18, 0.25, 0.35, 0.5, 1.0, 2.0, 4.0),
@@ -25,14 +18,6 @@ GRID = {
 QUANTITIES = ("id", "gm", "gds", "vth", "cgg", "cgd", "cgdo", "cgso")
 
 
-def library():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    path = root / KIT / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise runner.SimulationError(f"model library not found: {path}")
-    return path
-
-
 def instance(k):
     return f"xm{k}"
 
@@ -43,7 +28,7 @@ def deck(device, corner, temperature, width):
     sign = 1 if device == "nfet" else -1
     lines = [
         f"* {device} table, {corner}, {temperature} C, w = {width} um",
-        f".lib {library()} {corner}",
+        *kit.model_lines(corner),
         f".option temp={temperature}",
         "vg g 0 0",
         "vd d 0 0",
@@ -70,7 +55,9 @@ def deck(device, corner, temperature, width):
         ".end",
         "",
     ]
-    return "\n".join(lines)
+    text = "\n".join(lines)
+    kit.check_deck(text)
+    return text
 
 
 def job_name(device, width, corner, temperature):
@@ -117,7 +104,7 @@ def collect(device, corner, temperature, width, raw_path):
         "cgd_w": (arrays["cgdo"] - arrays["cgd"]) / width,
     }
     meta = {
-        "kit": KIT, "device": device, "model": model, "corner": corner,
+        "kit": kit.NAME, "device": device, "model": model, "corner": corner,
         "temperature": temperature, "width": width,
     }
     return table.Table(meta, {axis: np.array(values) for axis, values in GRID.items()}, data)

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from ..kit import CORNERS, DRAWN, TEMPERATURES
+
 AXES = ("l", "vsb", "vds", "vgs")
 QUANTITIES = ("id_w", "gm_w", "gds_w", "vth", "cgg_w", "cgd_w")
 META = ("kit", "device", "model", "corner", "temperature", "width")
@@ -109,6 +111,162 @@ class Table:
         return current / self.density(l, vgs, vds, vsb)
 
 
+def stacked(tables):
+    """tables as a Stack, unless they are one already."""
+    return tables if isinstance(tables, Stack) else Stack(tables)
+
+
+class Stack:
+    """Tables on one grid, looked up at arrays of points in one call.
+
+    Point n is read from table which[n]; a new stack reads point n from table n. The figures
+    equal those of Table.at and Table.vgs_for to the bit, as the sizing must not move with
+    the way it is batched, so np.interp is spelt out here step by step.
+    """
+
+    def __init__(self, tables):
+        self.tables = list(tables)
+        if not self.tables:
+            raise TableError("no tables to stack")
+        first = self.tables[0]
+        for made in self.tables[1:]:
+            if any(not np.array_equal(made.axes[axis], first.axes[axis]) for axis in AXES):
+                raise TableError(f"{made.name} is swept on another grid than {first.name}")
+        self.axes = first.axes
+        self.values = {}
+        self.which = np.arange(len(self.tables))
+
+    def __len__(self):
+        return len(self.tables)
+
+    def select(self, which):
+        chosen = Stack.__new__(Stack)
+        chosen.tables, chosen.axes, chosen.values = self.tables, self.axes, self.values
+        chosen.which = np.asarray(which, dtype=int)
+        return chosen
+
+    def _stacked(self, quantity):
+        # currents are kept as logarithms, taken once for every table instead of slice by slice
+        if quantity not in self.values:
+            values = np.stack([made.data[quantity] for made in self.tables])
+            if quantity in ("id_w", "gm_w", "gds_w"):
+                np.log(np.maximum(values, FLOOR * 1e-3, out=values), out=values)
+            self.values[quantity] = values
+        return self.values[quantity]
+
+    def _points(self, *values):
+        """The table of each point, and the figures as given; a figure shared by every point is worked on once."""
+        values = [np.asarray(value, dtype=float) for value in values]
+        shape = np.broadcast_shapes(self.which.shape, *(value.shape for value in values))
+        return np.broadcast_to(self.which, shape), values
+
+    def _refuse(self, error, which, flags, message, *values):
+        """Raise error for the first flagged point, message formatted with that point's figures."""
+        first = np.flatnonzero(np.broadcast_to(flags, which.shape))[0]
+        figures = [np.broadcast_to(value, which.shape).flat[first] for value in values]
+        raise error(f"{self.tables[which.flat[first]].name}: " + message.format(*figures))
+
+    def _inside(self, which, axis, values):
+        grid = self.axes[axis]
+        low, high = float(grid[0]), float(grid[-1])
+        inside = (values >= low - 1e-9) & (values <= high + 1e-9)
+        if not inside.all():
+            self._refuse(OutOfGrid, which, ~inside, f"{axis} = {{}} lies outside the table's {low} to {high}", values)
+
+    def _weights(self, axis, values, log=False):
+        grid = np.log(self.axes[axis]) if log else self.axes[axis]
+        values = np.log(values) if log else values
+        index = np.minimum(np.maximum(np.searchsorted(grid, values) - 1, 0), len(grid) - 2)
+        share = (values - grid[index]) / (grid[index + 1] - grid[index])
+        return index, np.minimum(np.maximum(share, 0.0), 1.0)
+
+    def _plane(self, quantity, which, l, vsb, vds, columns):
+        """Sum over the eight corners of L (log), body and drain bias, in Table._plane's order."""
+        for axis, values in (("l", l), ("vsb", vsb), ("vds", vds)):
+            self._inside(which, axis, values)
+        i, ti = self._weights("l", l, log=True)
+        j, tj = self._weights("vsb", vsb)
+        k, tk = self._weights("vds", vds)
+        values = self._stacked(quantity)
+        _, lengths, bodies, drains, gates = values.shape
+
+        base = ((which * lengths + i) * bodies + j) * drains + k
+        curves = values.reshape(-1, gates)
+
+        # the eight corners summed one by one in Table._plane's order
+        total = 0.0
+        for a, wa in ((0, 1 - ti), (1, ti)):
+            for b, wb in ((0, 1 - tj), (1, tj)):
+                for c, wc in ((0, 1 - tk), (1, tk)):
+                    row = base + (a * bodies + b) * drains + c
+                    part = curves[row] if columns is None else values.take(row[..., None] * gates + columns)
+                    part *= np.asarray(wa * wb * wc)[..., None]
+                    total = total + part
+        return total
+
+    def at(self, quantity, l, vgs, vds, vsb=0.0):
+        if quantity not in QUANTITIES:
+            raise TableError(f"unknown quantity '{quantity}'")
+        which, (l, vgs, vds, vsb) = self._points(l, vgs, vds, vsb)
+        self._inside(which, "vgs", vgs)
+        grid = self.axes["vgs"]
+        last = len(grid) - 1
+        place = np.searchsorted(grid, vgs, side="right") - 1
+        left = np.minimum(np.maximum(place, 0), last - 1)
+        curve = self._plane(quantity, which, l, vsb, vds, left[..., None] + np.arange(2))
+        log = quantity in ("id_w", "gm_w", "gds_w")
+
+        # Table.at takes the log of the exponential that Table._plane returns; the round trip
+        # moves the last bit, so it is kept
+        if log:
+            curve = np.log(np.exp(curve))
+        lower, upper = curve[..., 0], curve[..., 1]
+        slope = (upper - lower) / (grid[left + 1] - grid[left])
+        value = slope * (vgs - grid[left]) + lower
+        value = np.where(grid[left] == vgs, lower, value)
+        value = np.where(place < 0, lower, value)
+        value = np.where(place >= last, upper, value)
+        return np.exp(value) if log else value
+
+    def density(self, l, vgs, vds, vsb=0.0):
+        return self.at("id_w", l, vgs, vds, vsb)
+
+    def vgs_for(self, density, l, vds, vsb=0.0):
+        which, (density, l, vds, vsb) = self._points(density, l, vds, vsb)
+        refused = ~(density > 0) | ~np.isfinite(density)
+        if refused.any():
+            self._refuse(TableError, which, refused, "current density must be positive, not {}", density)
+        curve = np.exp(self._plane("id_w", which, l, vsb, vds, None))
+        grid = self.axes["vgs"]
+        last = len(grid) - 1
+        usable = curve > FLOOR
+        empty = ~usable.any(axis=-1)
+        if empty.any():
+            self._refuse(OutOfGrid, which, empty, "no current above the floor at vds = {} V", vds)
+        start = np.argmax(usable, axis=-1)
+        log_curve = np.log(curve)
+        counted = np.arange(last + 1) >= start[..., None]
+        falling = ((np.diff(log_curve, axis=-1) <= 0) & counted[..., :-1]).any(axis=-1)
+        if falling.any():
+            self._refuse(TableError, which, falling, "current does not rise with vgs at l = {}, vds = {}", l, vds)
+        target = np.log(density)
+        bottom = np.take_along_axis(log_curve, start[..., None], -1)[..., 0]
+        outside = (target < bottom) | (target > log_curve[..., -1])
+        if outside.any():
+            self._refuse(OutOfGrid, which, outside, "{:.3g} A/um lies outside the table's {:.3g} to {:.3g} A/um "
+                         "at l = {}, vds = {}", density, np.exp(bottom), curve[..., -1], l, vds)
+
+        # interpolate the rising part from start on, as np.interp would
+        place = start + np.sum(counted & (log_curve <= target[..., None]), axis=-1) - 1
+        left = np.minimum(place, last - 1)
+        lower = np.take_along_axis(log_curve, left[..., None], -1)[..., 0]
+        upper = np.take_along_axis(log_curve, left[..., None] + 1, -1)[..., 0]
+        slope = (grid[left + 1] - grid[left]) / (upper - lower)
+        value = slope * (target - lower) + grid[left]
+        value = np.where(lower == target, grid[left], value)
+        return np.where(place >= last, grid[last], value)
+
+
 def check(made, source):
     missing = [key for key in META if key not in made.meta]
     if missing:
@@ -177,8 +335,6 @@ def same_width(first, second):
 
 def check_width(device, width):
     """The drawn width that matches width, or TableError when no table is swept there."""
-    from .sweep import DRAWN
-
     if device not in DRAWN:
         raise TableError(f"no tables are swept for {device}; the kinds are {', '.join(DRAWN)}")
     drawn = ", ".join(f"{value:g}" for value in DRAWN[device])
@@ -205,11 +361,9 @@ def load_all(folder, device, width, corners=None, temperatures=None):
 
     A worst-case scan over an incomplete set would silently pick among the rest.
     """
-    from . import sweep
-
     width = check_width(device, width)
-    corners = sweep.CORNERS if corners is None else corners
-    temperatures = sweep.TEMPERATURES if temperatures is None else temperatures
+    corners = CORNERS if corners is None else corners
+    temperatures = TEMPERATURES if temperatures is None else temperatures
     everything = sorted(Path(folder).glob(f"{device}_*.npz"))
     if not everything:
         raise TableError(f"{folder}: no {device} tables (run fcoc tables)")

@@ -1,6 +1,7 @@
 import math
 from dataclasses import dataclass, field
 
+from ..kit import MIN_L, MIN_W
 from . import tech
 from .tech import snap
 
@@ -63,10 +64,10 @@ def check_size(kind, w, l, nf):
             raise LayoutError(f"{kind}: {name} = {value} um is off the {tech.GRID} um grid")
     if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
         raise LayoutError(f"{kind}: nf must be a whole number of fingers, not {nf!r}")
-    if l < 0.15 - 1e-9:
-        raise LayoutError(f"{kind}: l = {l} um is below the 0.15 um minimum")
-    if w < 0.42 - 1e-9:
-        raise LayoutError(f"{kind}: w = {w} um is below the 0.42 um minimum")
+    if l < MIN_L[kind] - 1e-9:
+        raise LayoutError(f"{kind}: l = {l} um is below the {MIN_L[kind]} um minimum")
+    if w < MIN_W[kind] - 1e-9:
+        raise LayoutError(f"{kind}: w = {w} um is below the {MIN_W[kind]} um minimum")
 
 
 def via1(shapes, x, y):

@@ -1,4 +1,4 @@
-GRID = 0.005
+from ..kit import GRID
 
 LAYERS = {
     "dnwell": (64, 18),
@@ -21,37 +21,37 @@ LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5)}
 PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16)}
 
 # contacts and enclosures, in um
-CONTACT = 0.17
-LICON_SPACE = 0.17
-LICON_GATE = 0.055
-LICON_DIFF_END = 0.06
-LICON_POLY_DIFF = 0.19
-LI_END = 0.08
-MCON_SPACE = 0.19
-MET1_MCON_END = 0.06
-MET1_MCON_SIDE = 0.03
-VIA = 0.15
-VIA_SPACE = 0.17
-VIA_PAD = 0.32
+CONTACT = 0.17                   # licon.1, mcon.1
+LICON_SPACE = 0.17               # licon.2
+LICON_GATE = 0.055               # licon.11
+LICON_DIFF_END = 0.06            # licon.5c
+LICON_POLY_DIFF = 0.19           # licon.14
+LI_END = 0.08                    # li.5
+MCON_SPACE = 0.19                # mcon.2
+MET1_MCON_END = 0.06             # met1.5
+MET1_MCON_SIDE = 0.03            # met1.4
+VIA = 0.15                       # via.1a
+VIA_SPACE = 0.17                 # via.2
+VIA_PAD = 0.32                   # via.1a with via.5a and met2.5 on each side
 NPC_MARGIN = 0.10
-TAP_HEIGHT = 0.41
+TAP_HEIGHT = 0.41                # licon.1 with licon.7 on each side
 
 # widths and spacings
-POLY_END = 0.13
-POLY_SPACE = 0.21
-DIFF_SPACE = 0.27
-IMPLANT = 0.125
-NWELL_DIFF = 0.18
-NWELL_SPACE = 1.27
-NWELL_NDIFF = 0.34
-MET_SPACE = 0.14
+POLY_END = 0.13                  # poly.8
+POLY_SPACE = 0.21                # poly.2
+DIFF_SPACE = 0.27                # diff/tap.3
+IMPLANT = 0.125                  # nsd.5a, psd.5a
+NWELL_DIFF = 0.18                # diff/tap.8, diff/tap.10
+NWELL_SPACE = 1.27               # nwell.2a
+NWELL_NDIFF = 0.34               # diff/tap.9
+MET_SPACE = 0.14                 # met1.2, met2.2
 MET1_TRACK = 0.32
 TRACK_PITCH = 0.50
 
 # deep n-well: ring overlap and spacing to other n-wells
-DNWELL_RING_INSIDE = 1.5
-DNWELL_RING_OUTSIDE = 0.5
-DNWELL_NWELL_SPACE = 4.5
+DNWELL_RING_INSIDE = 1.5         # nwell.6 asks 1.03
+DNWELL_RING_OUTSIDE = 0.5        # nwell.5 asks 0.4
+DNWELL_NWELL_SPACE = 4.5         # nwell.7
 
 
 def snap(value):

@@ -2,6 +2,8 @@ from pathlib import Path
 
 import jinja2
 
+from ..kit import LADDER_MODEL
+
 TEMPLATES = Path(__file__).parent / "templates"
 
 
@@ -43,9 +45,6 @@ def write(design, out_dir):
         path.write_text(block_netlist(design, block))
         written.append(path)
     return written
-
-
-LADDER_MODEL = "sky130_fd_pr__res_xhigh_po_0p35"
 
 
 def ladder_netlist(name, ladder, source):

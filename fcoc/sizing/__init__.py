@@ -2,9 +2,9 @@ import json
 from pathlib import Path
 
 from .. import design as design_module
-from ..devices import table
+from .. import kit
 from . import core, predict, rules
-from .core import SizingError
+from .rules import SizingError
 
 LADDER_PITCH = 1.0
 LADDER_CONTACT_ROOM = 2.0
@@ -13,14 +13,21 @@ BIAS_AREA = 400.0
 PLACEMENT_OVERHEAD = 1.2
 
 
-def core_area(record, ladder):
+def block_areas(record):
+    """Bounding-box area of each block as the generator draws it."""
     from ..layout import block as block_layout
 
     areas = {}
     for name, block in record.blocks.items():
         _, cell = block_layout.block_layout(record, block)
         (x0, y0), (x1, y1) = cell.bounding_box()
-        areas[f"block_{name}"] = round((x1 - x0) * (y1 - y0), 1)
+        areas[name] = round((x1 - x0) * (y1 - y0), 1)
+    return areas
+
+
+def core_area(blocks, ladder):
+    """Core area from the drawn blocks, the ladder's bars and the estimates of the parts not yet drawn."""
+    areas = {f"block_{name}": area for name, area in blocks.items()}
     bars = sum(section.bars * (section.length + LADDER_CONTACT_ROOM) for section in ladder.sections)
     areas["ladder"] = round(bars * LADDER_PITCH, 1)
     areas["servo_estimate"] = SERVO_AREA
@@ -29,28 +36,34 @@ def core_area(record, ladder):
     return {"parts_um2": areas, "overhead": PLACEMENT_OVERHEAD, "core_um2": round(total, 1)}
 
 
-def run(spec, tables_dir, out_path):
-    ladder, blocks, report = core.size(spec, tables_dir)
-    data = {"name": spec.name, "kit": spec.kit, "finger_width": core.FINGER, "block": blocks}
-    record = design_module.parse(data, f"sizing of {spec.source}")
-
-    nfets = table.load_all(tables_dir, "nfet", core.FINGER)
-    pfets = table.load_all(tables_dir, "pfet", core.FINGER)
-    passes = table.load_all(tables_dir, "nfet", core.PASS_N_FINGER)
-    quiescent = predict.quiescent(spec, ladder, blocks, report)
-    highest = max(quiescent, key=lambda row: row["iq_ua"])
-    rules.budget(highest["iq_ua"] * 1e-6, spec.quiescent_max, f"res {highest['res']}, {highest['temperature']} C")
-    result = {
-        "generated": f"fcoc size {spec.source}",
+def design(spec, loaded):
+    """The record of sizes with its ladder, the report of predictions, and the sized ladder."""
+    nfets, pfets, passes = loaded
+    stacks = core.corner_stacks(nfets, pfets, passes)
+    ladder, blocks, report = core.size(spec, None, loaded, stacks)
+    generated = f"fcoc size {spec.source}"
+    record = {
+        "generated": generated,
+        "name": spec.name,
+        "kit": spec.kit,
+        "finger_width": core.FINGER,
         "vset": spec.vset,
-        "design": data,
         "ladder": {
-            "width": 0.35,
+            "width": kit.LADDER_WIDTH,
             "current": ladder.current,
             "taps": list(ladder.taps),
             "sections": [{"bottom": s.bottom, "top": s.top, "bars": s.bars, "length": s.length,
                           "target_ohm": round(s.target, 1), "ohm": round(s.resistance(), 1)} for s in ladder.sections],
         },
+        "block": blocks,
+    }
+    design_module.parse(record, f"sizing of {spec.source}")
+
+    quiescent = predict.quiescent(spec, ladder, blocks, report)
+    highest = max(quiescent, key=lambda row: row["iq_ua"])
+    rules.budget(highest["iq_ua"] * 1e-6, spec.quiescent_max, f"res {highest['res']}, {highest['temperature']} C")
+    result = {
+        "generated": generated,
         "margins": {
             "mn": core.MN_MARGIN, "mp": core.MP_MARGIN, "gate_headroom_v": core.GATE_HEADROOM,
             "regulation_error_v": core.REGULATION_ERROR, "sink_gate_v": core.SINK_GATE,
@@ -64,13 +77,27 @@ def run(spec, tables_dir, out_path):
         "quiescent": {"rows": quiescent, "highest": highest,
                       "nominal_ua": next(r["iq_ua"] for r in quiescent if r["res"] == "nom" and r["temperature"] == 27),
                       "target_ua": spec.quiescent_target * 1e6},
-        "thresholds": predict.thresholds(spec, ladder, blocks, report, nfets, pfets),
+        "thresholds": predict.thresholds(spec, ladder, blocks, report, stacks[0], stacks[1]),
         "quarter_width": predict.quarter_width(spec, blocks, passes),
-        "area": core_area(record, ladder),
     }
-    out_path = Path(out_path)
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = out_path.with_suffix(".part")
-    temporary.write_text(json.dumps(result, indent=1) + "\n")
-    temporary.replace(out_path)
-    return result, ladder
+    return record, result, ladder
+
+
+def report_path(record_path):
+    return Path(record_path).with_name("report.json")
+
+
+def write_json(path, data):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".part")
+    temporary.write_text(json.dumps(data, indent=1) + "\n")
+    temporary.replace(path)
+
+
+def run(spec, tables_dir, out_path):
+    """Sizes into out_path (the record) and report.json beside it; nothing is written on a refusal."""
+    record, report, ladder = design(spec, core.load_tables(tables_dir))
+    write_json(report_path(out_path), report)
+    write_json(out_path, record)
+    return record, report, ladder

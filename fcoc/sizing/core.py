@@ -1,15 +1,15 @@
 import math
 
+import numpy as np
+
 from ..devices import table, worst
-from ..devices.sweep import TEMPERATURES
+from ..kit import FINGER, PASS_N_FINGER, RES_CORNERS, TEMPERATURES
 from . import ladder as ladder_module
 from .rules import SizingError
 
 BOLTZMANN_Q = 8.617e-5
 
 # margins and stated choices
-FINGER = 2.0
-PASS_N_FINGER = 7.0              # the model's wide bins give 2 to 3 times the current density of 2 um
 LADDER_CURRENT = 0.25e-6
 UNIT_DIVIDER = 4                 # block reference is 1/4 of the ladder current
 GATE_HEADROOM = 0.05             # charge output reaches VDD minus this
@@ -66,7 +66,6 @@ ADAPT_GAIN_PER_FINGER = 1.3 / 3
 # the discharge loop's ac margin at 10 uA sunk stays below 45 degrees at every count that keeps
 # the sink peak under 1.2 V, so the count is the block bench's (runs D2 to D4): one finger rings
 DISCHARGE_CAP_FINGERS = 3
-RES_CORNERS = ("nom", "high", "low")
 
 
 def thermal_voltage(temperature):
@@ -83,27 +82,35 @@ def fingers(width):
 
 def charge_headroom(nfets, pfets, ladder, vdd, vin, side_current, input_nf, load_nf):
     """Least Vds of the charge pair and of its tail, over every table and resistor corner."""
-    worst_pair = None
-    worst_tail = None
-    for nfet in nfets:
-        pfet = next(p for p in pfets if (p.meta["corner"], p.meta["temperature"]) == (nfet.meta["corner"], nfet.meta["temperature"]))
+    nfets, pfets = table.stacked(nfets), table.stacked(pfets)
+    places, points = [], []
+    for index, nfet in enumerate(nfets.tables):
+        key = (nfet.meta["corner"], nfet.meta["temperature"])
+        position = next(n for n, p in enumerate(pfets.tables) if (p.meta["corner"], p.meta["temperature"]) == key)
         temperature = nfet.meta["temperature"]
         for res in RES_CORNERS:
-            current = side_current * current_factor(ladder, res, temperature)
-            load_density = current / (load_nf * FINGER)
-            vsg = pfet.vgs_for(load_density, LOAD_L, 0.9)
-            vsg = pfet.vgs_for(load_density, LOAD_L, round(min(max(vsg, 0.1), 1.8), 3))
-            tail = 0.4
-            for _ in range(3):
-                vgs = nfet.vgs_for(current / (input_nf * FINGER), INPUT_L, 0.3, min(max(tail, 0.0), 1.0))
-                tail = vin - vgs
-            pair = vdd - vsg - tail
-            margin = HEADROOM_VT * thermal_voltage(temperature)
-            place = (nfet.meta["corner"], temperature, res)
-            if worst_pair is None or pair - margin < worst_pair[0] - worst_pair[1]:
-                worst_pair = (pair, margin, place)
-            if worst_tail is None or tail - margin < worst_tail[0] - worst_tail[1]:
-                worst_tail = (tail, margin, place)
+            places.append((nfet.meta["corner"], temperature, res))
+            points.append((index, position, side_current * current_factor(ladder, res, temperature)))
+    which_n, which_p, current = (np.array(column) for column in zip(*points))
+    nfet, pfet = nfets.select(which_n), pfets.select(which_p)
+
+    load_density = current / (load_nf * FINGER)
+    vsg = pfet.vgs_for(load_density, LOAD_L, 0.9)
+    vsg = pfet.vgs_for(load_density, LOAD_L, loops.rounded(np.minimum(np.maximum(vsg, 0.1), 1.8), 3))
+    tail = 0.4
+    for _ in range(3):
+        vgs = nfet.vgs_for(current / (input_nf * FINGER), INPUT_L, 0.3, np.minimum(np.maximum(tail, 0.0), 1.0))
+        tail = vin - vgs
+    pair = vdd - vsg - tail
+
+    worst_pair = None
+    worst_tail = None
+    for place, pair_vds, tail_vds in zip(places, pair.tolist(), tail.tolist()):
+        margin = HEADROOM_VT * thermal_voltage(place[1])
+        if worst_pair is None or pair_vds - margin < worst_pair[0] - worst_pair[1]:
+            worst_pair = (pair_vds, margin, place)
+        if worst_tail is None or tail_vds - margin < worst_tail[0] - worst_tail[1]:
+            worst_tail = (tail_vds, margin, place)
     return worst_pair, worst_tail
 
 
@@ -126,58 +133,88 @@ def corner_pairs(nfets, pfets, passes):
         yield nfet, pfet, made
 
 
-def charge_points(tables, spec, factors, vout, sizes, units, unit, loads):
-    for nfet, pfet, made in tables:
+def charge_points(stacks, spec, factors, vout, sizes, units, unit, loads):
+    """Charge loop at every table, resistor corner, supply and load, as (place, loop) pairs."""
+    places, points = [], []
+    for index, nfet in enumerate(stacks[0].tables):
         temperature = nfet.meta["temperature"]
         for res in ("high", "low"):
             side = units * unit * factors[(res, temperature)] / 2
             for vdd in (spec.vdd_min, spec.vdd_max):
                 for load in loads:
-                    place = f"{nfet.meta['corner']}, {temperature} C, res {res}, {vdd} V, {load * 1e6:g} uA"
-                    yield place, loops.charge_loop(nfet, pfet, made, None, sizes, vdd, vout, load, side)
+                    places.append(f"{nfet.meta['corner']}, {temperature} C, res {res}, {vdd} V, {load * 1e6:g} uA")
+                    points.append((index, vdd, load, side))
+    which, vdd, load, side = (np.array(column) for column in zip(*points))
+    nfet, pfet, made = (stack.select(which) for stack in stacks)
+    found = loops.charge_loop(nfet, pfet, made, None, sizes, vdd, vout, load, side).margins()
+    return zip(places * (len(found) // len(places)), found)
 
 
-def discharge_points(tables, spec, factors, vout, sizes, units, unit, sunk, gain):
-    for nfet, pfet, _ in tables:
+def capacitor_points(stacks, spec, factors, vout, sizes, units, unit, loads, counts, expected=4):
+    """charge_points at each capacitor count in turn, as (count, points).
+
+    The first expected counts are worked out in one batch, from one set of look-ups, and the
+    rest four at a time, only as far as the caller reads.
+    """
+    ends = list(range(expected, len(counts), 4)) + [len(counts)]
+    for start, end in zip([0] + ends, ends):
+        chosen = counts[start:end]
+        batch = dict(sizes, cap_nf=np.array(chosen)[:, None])
+        points = list(charge_points(stacks, spec, factors, vout, batch, units, unit, loads))
+        size = len(points) // len(chosen)
+        for index, count in enumerate(chosen):
+            yield count, points[index * size:(index + 1) * size]
+
+
+def discharge_points(stacks, spec, factors, vout, sizes, units, unit, sunk, gain):
+    places, points = [], []
+    for index, nfet in enumerate(stacks[0].tables):
         temperature = nfet.meta["temperature"]
         for res in ("high", "low"):
             # the adaptive tail runs at 1 / (1 - gain / 2) of its own current at balance
             side = units * unit * factors[(res, temperature)] / 2 / (1 - gain / 2)
             for vdd in (spec.vdd_min, spec.vdd_max):
-                place = f"{nfet.meta['corner']}, {temperature} C, res {res}, {vdd} V"
-                yield place, loops.discharge_loop(nfet, pfet, sizes, vdd, vout, sunk, side)
+                places.append(f"{nfet.meta['corner']}, {temperature} C, res {res}, {vdd} V")
+                points.append((index, vdd, side))
+    which, vdd, side = (np.array(column) for column in zip(*points))
+    nfet, pfet, _ = (stack.select(which) for stack in stacks)
+    return zip(places, loops.discharge_loop(nfet, pfet, sizes, vdd, vout, sunk, side).margins())
+
+
+def stacks_of(tables):
+    """Stacks of the nfet, pfet and pass tables of (nfet, pfet, pass) triples; stacks pass as they are."""
+    if all(isinstance(column, table.Stack) for column in tables):
+        return tuple(tables)
+    return tuple(table.Stack(column) for column in zip(*tables))
 
 
 def gate_capacitance(tables, sizes, vdd, vout):
     """Largest capacitance on gate_n with Mn just on, over every table."""
-    def figure(made):
-        nfet, _, passes = made
-        w_pass = sizes["pass_nf"] * sizes["pass_finger"]
-        gate = vout + 0.5
-        total = passes.at("cgg_w", sizes["pass_l"], 0.5, loops.clip(vdd - vout)) * w_pass
-        return total + nfet.at("cgg_w", sizes["cap_l"], loops.clip(gate), 0.0) * sizes["cap_nf"] * sizes["finger"]
-    return max((figure(made), made[0].meta["corner"], made[0].meta["temperature"]) for made in tables)
+    nfets, _, passes = stacks_of(tables)
+    w_pass = sizes["pass_nf"] * sizes["pass_finger"]
+    gate = vout + 0.5
+    total = passes.at("cgg_w", sizes["pass_l"], 0.5, loops.clip(vdd - vout)) * w_pass
+    figures = total + nfets.at("cgg_w", sizes["cap_l"], loops.clip(gate), 0.0) * sizes["cap_nf"] * sizes["finger"]
+    return max((figure, nfet.meta["corner"], nfet.meta["temperature"])
+               for figure, nfet in zip(figures.tolist(), nfets.tables))
 
 
 def least_gm(tables, sizes, vin, side):
-    found = []
-    for nfet, _, _ in tables:
-        width = sizes["input_nf"] * sizes["finger"]
-        vgs, tail = loops.input_bias(nfet, sizes["input_l"], side, width, vin)
-        gm = nfet.at("gm_w", sizes["input_l"], vgs, 0.6, tail) * width
-        found.append((gm, nfet.meta["corner"], nfet.meta["temperature"]))
-    return min(found)
+    nfets = stacks_of(tables)[0]
+    width = sizes["input_nf"] * sizes["finger"]
+    vgs, tail = loops.input_bias(nfets, sizes["input_l"], side, width, vin)
+    gm = nfets.at("gm_w", sizes["input_l"], vgs, 0.6, tail) * width
+    return min((value, nfet.meta["corner"], nfet.meta["temperature"]) for value, nfet in zip(gm.tolist(), nfets.tables))
 
 
 def rest_share(nfets, vout, vhigh, tail, width):
     """Greatest share of a discharge tail on its VOUT side with VOUT at rest, over every table."""
-    from .predict import _split
-
-    found = []
-    for nfet in nfets:
-        high_side, out_side = _split(nfet, vhigh, vout, tail, width)
-        found.append((out_side / (high_side + out_side), nfet.meta["corner"], nfet.meta["temperature"]))
-    return max(found)
+    nfets = table.stacked(nfets)
+    count = len(nfets)
+    high_side, out_side = loops.pair_split(nfets, INPUT_L, np.full(count, vhigh), np.full(count, vout), tail, width)
+    shares = out_side / (high_side + out_side)
+    return max((float(share), nfet.meta["corner"], nfet.meta["temperature"])
+               for share, nfet in zip(shares, nfets.tables))
 
 
 def off_density(made, length, vgs, vds):
@@ -212,11 +249,22 @@ def clamp_rest(tables, spec, factors, vout, unit, clamp_bias_ratio, diode_finger
     return rows
 
 
-def size(spec, tables_dir):
-    nfets = table.load_all(tables_dir, "nfet", FINGER)
-    pfets = table.load_all(tables_dir, "pfet", FINGER)
-    passes = table.load_all(tables_dir, "nfet", PASS_N_FINGER)
+def load_tables(tables_dir):
+    """nfet and pfet tables at the 2 um finger and the pass nfet's, every corner and temperature."""
+    return (table.load_all(tables_dir, "nfet", FINGER), table.load_all(tables_dir, "pfet", FINGER),
+            table.load_all(tables_dir, "nfet", PASS_N_FINGER))
+
+
+def corner_stacks(nfets, pfets, passes):
+    """Stacks of the nfet, pfet and pass tables, each in the same order of corner and temperature."""
+    return stacks_of(list(corner_pairs(nfets, pfets, passes)))
+
+
+def size(spec, tables_dir, loaded=None, stacks=None):
+    """Ladder, blocks and report; loaded and stacks, when given, save reading and stacking the tables again."""
+    nfets, pfets, passes = load_tables(tables_dir) if loaded is None else loaded
     tables = list(corner_pairs(nfets, pfets, passes))
+    stacks = corner_stacks(nfets, pfets, passes) if stacks is None else stacks
     vdd = spec.vdd_min
 
     # ladder
@@ -268,6 +316,7 @@ def size(spec, tables_dir):
 
         # block A's charge loop: gm over the gate node for the ripple, a capacitor to ground for the margin
         loads = [I_NL, math.sqrt(I_NL * spec.load_max), spec.load_max]
+        expected = 4
         while True:
             side = charge_units * unit / 2
             load_nf = max(2, math.ceil(side / (LOAD_DENSITY * FINGER)))
@@ -280,14 +329,19 @@ def size(spec, tables_dir):
                      "load_nf": load_nf, "load_l": LOAD_L, "pass_nf": pass_n_nf, "pass_l": PASS_L,
                      "cap_nf": 0, "cap_l": CAP_L, "load_capacitance": spec.capacitance}
             margin = None
-            for cap_nf in range(0, MAX_CAP_FINGERS + 1):
+            counts = range(0, MAX_CAP_FINGERS + 1)
+            for cap_nf, points in capacitor_points(stacks, spec, factors, vout, sizes, charge_units, unit, loads,
+                                                   counts, expected):
                 sizes["cap_nf"] = cap_nf
-                margin = loops.least_margin(charge_points(tables, spec, factors, vout, sizes, charge_units, unit, loads))
+                margin = loops.least_margin(points)
                 if margin[1] >= PHASE_MARGIN:
                     break
             rules.phase_margin(margin[1], PHASE_MARGIN, f"block {name} charge loop at {margin[2]}")
-            gm_least = least_gm(tables, sizes, vout, side * least_factor)
-            gate_c = gate_capacitance(tables, sizes, vdd, vout)
+
+            # the next tail unit mostly needs one more capacitor finger, so one batch reaches that far
+            expected = sizes["cap_nf"] + 2
+            gm_least = least_gm(stacks, sizes, vout, side * least_factor)
+            gate_c = gate_capacitance(stacks, sizes, vdd, vout)
             ratio = gm_least[0] / gate_c[0]
             if index > 0 or ratio >= GM_OVER_GATE or charge_units >= MAX_TAIL_UNITS:
                 break
@@ -299,7 +353,7 @@ def size(spec, tables_dir):
         nonlinear = spec.load_max
         for step in range(40):
             load = I_NL * 0.9 ** (step + 1)
-            found = loops.least_margin(charge_points(tables, spec, factors, vout, sizes, charge_units, unit, [load]))
+            found = loops.least_margin(charge_points(stacks, spec, factors, vout, sizes, charge_units, unit, [load]))
             if found[1] < PHASE_MARGIN:
                 break
             nonlinear = load
@@ -315,8 +369,8 @@ def size(spec, tables_dir):
                 raise SizingError("offset", f"block {name}: no discharge pair up to 80 um meets {allowed * 1e3:.2f} mV")
 
         # headroom at the lowest supply, every corner
-        pair, tail = charge_headroom(nfets, pfets, ladder, vdd, vlow, side, input_nf, load_nf)
-        d_pair, d_tail = charge_headroom(nfets, pfets, ladder, vdd, vhigh, d_side, d_input_nf, d_load_nf)
+        pair, tail = charge_headroom(stacks[0], stacks[1], ladder, vdd, vlow, side, input_nf, load_nf)
+        d_pair, d_tail = charge_headroom(stacks[0], stacks[1], ladder, vdd, vhigh, d_side, d_input_nf, d_load_nf)
         headroom = {}
         for stage, (value, need_v, place) in (("charge_input", pair), ("charge_tail", tail),
                                               ("discharge_input", d_pair), ("discharge_tail", d_tail)):
@@ -330,7 +384,7 @@ def size(spec, tables_dir):
                    "load_capacitance": spec.capacitance}
         compensation_nf = DISCHARGE_CAP_FINGERS
         d_sizes["cap_nf"] = compensation_nf
-        d_margin = loops.least_margin(discharge_points(tables, spec, factors, vhigh, d_sizes,
+        d_margin = loops.least_margin(discharge_points(stacks, spec, factors, vhigh, d_sizes,
                                                        discharge_units, unit, spec.injected, adapt_gain))
 
         # rest levels: gate_p held near VOUT by the clamp, gate_n by the pre-load it draws
@@ -343,7 +397,7 @@ def size(spec, tables_dir):
         for row in rests:
             rules.rest_level(row["rest"], rest_out, rest_out + REST_ABOVE, f"block {name} gate_p at {row['place']}")
             rules.leakage(row["mp_current"], MP_REST_SHARE * row["bias"], f"block {name} Mp at {row['place']}")
-        share = rest_share(nfets, rest_out, vhigh, discharge_units * unit * least_factor, d_input_nf * FINGER)
+        share = rest_share(stacks[0], rest_out, vhigh, discharge_units * unit * least_factor, d_input_nf * FINGER)
         low_rail = rest_out - 0.55
         leak = worst.greatest(passes, lambda t: off_density(t, PASS_L, low_rail - rest_out, loops.clip(vdd - rest_out)))
         mn_leak = leak.value * pass_n_nf * PASS_N_FINGER

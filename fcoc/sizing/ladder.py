@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass
 
-GRID = 0.005
+from ..kit import GRID, LADDER_WIDTH
 
 # sky130_fd_pr__res_xhigh_po, from the kit's model file
 SHEET = 2000.0
@@ -17,7 +17,6 @@ BODY_TC2 = 2.7e-6
 # resistor corners: sheet and head resistance factors
 CORNERS = {"nom": (1.0, 1.0), "high": (1.15, 1.125), "low": (0.85, 0.875)}
 
-WIDTH = 0.35
 MAX_BAR = 40.0
 MIN_BAR = 2.0
 
@@ -36,7 +35,7 @@ def head(width, corner="nom", temperature=TNOM):
     return HEAD / (effective_width(width) + HEAD_WIDTH) * factor * (1 + HEAD_TC[0] * dt + HEAD_TC[1] * dt * dt)
 
 
-def bar(length, width=WIDTH, corner="nom", temperature=TNOM):
+def bar(length, width=LADDER_WIDTH, corner="nom", temperature=TNOM):
     """Resistance of one bar between its contacts, heads included."""
     sheet = SHEET * CORNERS[corner][0]
     dt = temperature - TNOM
@@ -58,7 +57,7 @@ class Section:
     target: float
 
     def resistance(self, corner="nom", temperature=TNOM):
-        return self.bars * bar(self.length, WIDTH, corner, temperature)
+        return self.bars * bar(self.length, LADDER_WIDTH, corner, temperature)
 
 
 @dataclass(frozen=True)
@@ -90,7 +89,7 @@ class Ladder:
         raise LadderError("ladder has no servo tap")
 
 
-def size(thresholds, vset, current, width=WIDTH):
+def size(thresholds, vset, current, width=LADDER_WIDTH):
     """Sections from the sorted threshold ratios. thresholds maps tap name to ratio."""
     if current <= 0 or vset <= 0:
         raise LadderError("ladder current and VSET must be positive")

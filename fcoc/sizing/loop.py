@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, fields
 
 import numpy as np
 
@@ -42,16 +42,130 @@ class FollowerLoop:
     def margin(self):
         """Crossover frequency and phase margin in degrees; no crossover is an error."""
         gain = self.gain(FREQUENCIES)
-        magnitude = np.abs(gain)
-        if magnitude[0] <= 1:
-            raise ValueError("loop gain is below one at the lowest frequency")
-        below = np.nonzero(magnitude < 1)[0]
-        if len(below) == 0:
-            raise ValueError("loop gain never falls below one")
-        k = below[0]
-        f0, f1 = FREQUENCIES[k - 1], FREQUENCIES[k]
-        m0, m1 = math.log(magnitude[k - 1]), math.log(magnitude[k])
-        crossing = math.exp(math.log(f0) + (math.log(f1) - math.log(f0)) * m0 / (m0 - m1))
-        phase = np.unwrap(np.angle(gain))
-        angle = float(np.interp(math.log(crossing), np.log(FREQUENCIES), phase))
-        return crossing, 180.0 + math.degrees(angle)
+        return crossing(np.abs(gain), np.unwrap(np.angle(gain)))
+
+    def margins(self):
+        """Margin of each loop of a batch whose figures are arrays, in the order of their broadcast shape.
+
+        Each comes out as margin() gives it, to the bit. About 128 loops are taken at a time, as
+        the whole batch at once ran slower, and the parts of the gain that do not change along
+        the other axes are worked out once. Only the first unity crossing is read, so the gain
+        is worked out up to a little past the crossings of the loops before; a chunk with a loop
+        that does not cross by then is worked out over every frequency.
+        """
+        figures = {field.name: np.atleast_1d(np.asarray(getattr(self, field.name), dtype=float)) for field in fields(self)}
+        shape = np.broadcast_shapes(*(figure.shape for figure in figures.values()))
+        found = np.empty(shape, dtype=object)
+        reach = len(FREQUENCIES)
+        step = max(1, 128 // math.prod(shape[:-1]))
+        for start in range(0, shape[-1], step):
+            chunk = FollowerLoop(**{name: (figure[..., start:start + step] if figure.shape[-1] > 1 else figure)[..., None]
+                                    for name, figure in figures.items()})
+            for frequencies in (FREQUENCIES[:reach], FREQUENCIES):
+                gain = chunk.gain(frequencies)
+                gain = np.broadcast_to(gain, shape[:-1] + gain.shape[-2:]).reshape(-1, len(frequencies))
+                magnitude = np.abs(gain)
+                below = magnitude < 1
+                first = np.argmax(below, axis=1)
+                crossed = below[np.arange(len(gain)), first]
+                if np.all((magnitude[:, 0] <= 1) | (crossed & (first < reach - 2))):
+                    break
+                reach = len(FREQUENCIES)
+            if crossed.any():
+                reach = min(len(FREQUENCIES), int(first[crossed].max()) + 8)
+            rows = crossings(gain, magnitude, below, first)
+            found[..., start:start + step] = np.reshape(np.array(rows, dtype=object), shape[:-1] + (-1,))
+        return found.ravel().tolist()
+
+
+@dataclass(frozen=True)
+class Found:
+    """Margin of one loop of a batch, or why it has none, read as FollowerLoop.margin reads."""
+
+    frequency: float = math.nan
+    degrees: float = math.nan
+    problem: str = ""
+
+    def margin(self):
+        if self.problem:
+            raise ValueError(self.problem)
+        return self.frequency, self.degrees
+
+
+def crossing(magnitude, phase):
+    """First unity crossing of a loop gain over FREQUENCIES and the phase margin there."""
+    if magnitude[0] <= 1:
+        raise ValueError("loop gain is below one at the lowest frequency")
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise ValueError("loop gain never falls below one")
+    k = below[0]
+    frequency = crossover(magnitude[k - 1], magnitude[k], FREQUENCIES[k - 1], FREQUENCIES[k])
+    angle = float(np.interp(math.log(frequency), np.log(FREQUENCIES), phase))
+    return frequency, 180.0 + math.degrees(angle)
+
+
+def crossover(above, under, f0, f1):
+    """Frequency between f0 and f1 where the gain, above one at f0 and under one at f1, is one (log-log)."""
+    m0, m1 = math.log(above), math.log(under)
+    return math.exp(math.log(f0) + (math.log(f1) - math.log(f0)) * m0 / (m0 - m1))
+
+
+def crossings(gain, magnitude, below, index):
+    """crossing() of each row of gain, as Found, with its steps taken on every row at once.
+
+    magnitude is abs(gain), below where it is under one and index the first such column.
+    """
+    rows = np.arange(len(gain))
+    weak = (magnitude[:, 0] <= 1).tolist()
+    never = (~below[rows, index]).tolist()
+    previous, after = magnitude[rows, index - 1].tolist(), magnitude[rows, index].tolist()
+    lower, upper = FREQUENCIES[index - 1].tolist(), FREQUENCIES[index].tolist()
+    frequencies, points = [], []
+    for above, under, f0, f1, short, flat in zip(previous, after, lower, upper, weak, never):
+        frequency = math.nan if short or flat else crossover(above, under, f0, f1)
+        frequencies.append(frequency)
+        points.append(0.0 if short or flat else math.log(frequency))
+
+    # np.interp over the unwrapped phase, which is needed at two points a row only
+    grid = np.log(FREQUENCIES)
+    last = len(grid) - 1
+    x = np.array(points)
+    place = np.searchsorted(grid, x, side="right") - 1
+    left = np.minimum(np.maximum(place, 0), last - 1)
+    phase = unwrapped(np.angle(gain[:, :left.max() + 2]), np.stack([left, left + 1], axis=1))
+    slope = (phase[:, 1] - phase[:, 0]) / (grid[left + 1] - grid[left])
+    angle = slope * (x - grid[left]) + phase[:, 0]
+    angle = np.where(grid[left] == x, phase[:, 0], angle)
+    angle = np.where(place < 0, phase[:, 0], angle)
+    angle = np.where(place >= last, phase[:, 1], angle)
+
+    found = []
+    for frequency, value, short, flat in zip(frequencies, angle.tolist(), weak, never):
+        if short:
+            found.append(Found(problem="loop gain is below one at the lowest frequency"))
+        elif flat:
+            found.append(Found(problem="loop gain never falls below one"))
+        else:
+            found.append(Found(frequency, 180.0 + math.degrees(value)))
+    return found
+
+
+def unwrapped(phase, columns):
+    """np.unwrap(phase) along each row, read at columns only.
+
+    A step of less than pi needs no correction and adds zero to the running sum, so only the
+    larger steps are worked out, with np.unwrap's own operations.
+    """
+    step = np.diff(phase, axis=1)
+    jumps = ~(np.abs(step) < math.pi)
+    correction = np.zeros_like(step)
+    jump = step[jumps]
+    period = 2 * np.pi
+    half = period / 2
+    wrapped = np.mod(jump + half, period) - half
+    wrapped = np.where((wrapped == -half) & (jump > 0), half, wrapped)
+    correction[jumps] = wrapped - jump
+    total = np.concatenate([np.zeros((len(phase), 1)), np.cumsum(correction, axis=1)], axis=1)
+    rows = np.arange(len(phase))[:, None]
+    return np.where(columns > 0, phase[rows, columns] + total[rows, columns], phase[rows, columns])

@@ -1,5 +1,7 @@
 import math
 
+import numpy as np
+
 from ..devices import worst
 from . import rules
 from .rules import SizingError
@@ -7,7 +9,24 @@ from .loop import FollowerLoop
 
 # a clipped bias keeps every look-up inside the swept grid
 def clip(value, low=0.0, high=1.8):
-    return round(min(max(value, low), high), 4)
+    if np.ndim(value) == 0:
+        return round(float(min(max(value, low), high)), 4)
+    return rounded(np.minimum(np.maximum(value, low), high))
+
+
+def rounded(values, digits=4):
+    """Each value rounded as round() rounds a float, so that a batch clips exactly as one point does.
+
+    np.round scales, rounds and scales back, which differs from round() where the scaled value
+    lies within rounding of a half, so those few are handed to round().
+    """
+    values = np.asarray(values, dtype=float)
+    scale = 10.0 ** digits
+    scaled = values * scale
+    result = np.rint(scaled) / scale
+    for index in np.flatnonzero(np.abs(scaled - np.floor(scaled) - 0.5) < 1e-6):
+        result.flat[index] = round(float(values.flat[index]), digits)
+    return result
 
 
 def input_bias(nfet, length, current, width, vin):
@@ -44,7 +63,7 @@ def charge_loop(nfet, pfet, pass_table, block, sizes, vdd, vout, load, side):
     mirror_c = 2 * pfet.at("cgg_w", sizes["load_l"], vsg, clip(vsg)) * w_load
     cgd = pass_table.at("cgd_w", sizes["pass_l"], vgs_pass, vds_pass) * w_pass
     cgg = pass_table.at("cgg_w", sizes["pass_l"], vgs_pass, vds_pass) * w_pass
-    cap = nfet.at("cgg_w", sizes["cap_l"], clip(gate), 0.0) * w_cap if w_cap else 0.0
+    cap = nfet.at("cgg_w", sizes["cap_l"], clip(gate), 0.0) * w_cap if np.any(w_cap) else 0.0
     return FollowerLoop(
         gm=gm, output_conductance=gds, mirror_gm=mirror_gm, mirror_capacitance=mirror_c,
         gate_ground=cgd + cap, gate_source=cgg - cgd,
@@ -95,3 +114,24 @@ def least_margin(points):
     if found is None:
         raise SizingError("phase margin", "no corner to check")
     return found
+
+
+def pair_split(nfet, length, first, second, tail_current, width):
+    """Currents of an input pair whose tail node settles where the two add up to the tail.
+
+    nfet is a table.Stack, which looks both sides up in one call.
+    """
+    def currents(source):
+        body = clip(source, 0, 1.0)
+        gates = clip(np.stack(np.broadcast_arrays(first - source, second - source)))
+        both = nfet.density(length, gates, 0.3, body) * width
+        return both[0], both[1]
+
+    # 24 halvings of about 1 V leave the tail node within 0.1 uV
+    low, high = 0.0, np.minimum(first, second) - 0.05
+    for _ in range(24):
+        middle = (low + high) / 2
+        first_current, second_current = currents(middle)
+        above = first_current + second_current > tail_current
+        low, high = np.where(above, middle, low), np.where(above, high, middle)
+    return currents((low + high) / 2)

@@ -1,18 +1,13 @@
-from ..devices import worst
-from ..devices.sweep import TEMPERATURES
-from . import core, rules
-from .core import FINGER, INPUT_L, LOAD_L, MIRROR_L, PASS_L, RES_CORNERS
+import numpy as np
 
-
-def _pair(nfets, pfets):
-    for nfet in nfets:
-        key = (nfet.meta["corner"], nfet.meta["temperature"])
-        pfet = next(p for p in pfets if (p.meta["corner"], p.meta["temperature"]) == key)
-        yield nfet, pfet
+from ..devices import table, worst
+from ..kit import FINGER, RES_CORNERS, TEMPERATURES
+from . import core, loops, rules
+from .core import INPUT_L, LOAD_L, MIRROR_L, PASS_L
 
 
 def _clip(value, low=0.0, high=1.8):
-    return round(min(max(value, low), high), 4)
+    return loops.clip(value, low, high)
 
 
 def charge_offset(nfet, pfet, vdd, vin, current, input_nf, load_nf):
@@ -31,24 +26,6 @@ def charge_offset(nfet, pfet, vdd, vin, current, input_nf, load_nf):
     return (diode - vdd / 2) / (gm / gds)
 
 
-def _split(nfet, first, second, tail_current, width):
-    """Currents of an input pair whose tail node settles where the two add up to the tail."""
-    def currents(source):
-        body = _clip(source, 0, 1.0)
-        return (nfet.density(INPUT_L, _clip(first - source), 0.3, body) * width,
-                nfet.density(INPUT_L, _clip(second - source), 0.3, body) * width)
-
-    # 24 halvings of about 1 V leave the tail node within 0.1 uV
-    low, high = 0.0, min(first, second) - 0.05
-    for _ in range(24):
-        middle = (low + high) / 2
-        if sum(currents(middle)) > tail_current:
-            low = middle
-        else:
-            high = middle
-    return currents((low + high) / 2)
-
-
 def _diode(made, current, width, length):
     vgs = made.vgs_for(current / width, length, 0.6)
     return made.vgs_for(current / width, length, _clip(vgs, 0.05))
@@ -64,7 +41,7 @@ def discharge_offset(nfet, pfet, vdd, vin, current, input_nf, load_nf, mirror_nf
     half = vdd / 2
 
     def excess(vout):
-        high_side, out_side = _split(nfet, vin, vout, 2 * current, w_in)
+        high_side, out_side = loops.pair_split(nfet, INPUT_L, vin, vout, 2 * current, w_in)
         vsg_up = _diode(pfet, high_side, w_load, LOAD_L)
         up = high_side * _copy(pfet, LOAD_L, vsg_up, half, vsg_up)
 
@@ -80,18 +57,19 @@ def discharge_offset(nfet, pfet, vdd, vin, current, input_nf, load_nf, mirror_nf
     low, high = vin - 0.03, vin + 0.03
     for _ in range(14):
         middle = (low + high) / 2
-        if excess(middle) > 0:
-            low = middle
-        else:
-            high = middle
+        rising = excess(middle) > 0
+        low, high = np.where(rising, middle, low), np.where(rising, high, middle)
     return (low + high) / 2 - vin
 
 
 def thresholds(spec, ladder, blocks, report, nfets, pfets):
     """Tap voltage plus systematic comparator offset at every corner, temperature, resistor corner and supply."""
-    rows = []
+    rows, points = [], []
     unit = blocks["a"]["bias_na"] * 1e-9
-    for nfet, pfet in _pair(nfets, pfets):
+    nfets, pfets = table.stacked(nfets), table.stacked(pfets)
+    for index, nfet in enumerate(nfets.tables):
+        key = (nfet.meta["corner"], nfet.meta["temperature"])
+        position = next(n for n, p in enumerate(pfets.tables) if (p.meta["corner"], p.meta["temperature"]) == key)
         temperature = nfet.meta["temperature"]
         for res in RES_CORNERS:
             taps = ladder.tap_voltages(res, temperature)
@@ -100,16 +78,22 @@ def thresholds(spec, ladder, blocks, report, nfets, pfets):
                 for name, block in blocks.items():
                     units = report["blocks"][name]["units"]
                     devices = block["devices"]
-                    side = units["charge_tail"] * unit * factor / 2
-                    d_side = units["discharge_tail"] * unit * factor / 2
-                    low = taps[f"low_{name}"] + charge_offset(
-                        nfet, pfet, vdd, taps[f"low_{name}"], side,
-                        devices["charge_input"]["nf"], devices["charge_load"]["nf"])
-                    high = taps[f"high_{name}"] + discharge_offset(
-                        nfet, pfet, vdd, taps[f"high_{name}"], d_side, devices["discharge_input"]["nf"],
-                        devices["discharge_load"]["nf"], devices["discharge_mirror"]["nf"])
+                    points.append((index, position, vdd, taps[f"low_{name}"], taps[f"high_{name}"],
+                                   units["charge_tail"] * unit * factor / 2, units["discharge_tail"] * unit * factor / 2,
+                                   devices["charge_input"]["nf"], devices["charge_load"]["nf"],
+                                   devices["discharge_input"]["nf"], devices["discharge_load"]["nf"],
+                                   devices["discharge_mirror"]["nf"]))
                     rows.append({"corner": nfet.meta["corner"], "temperature": temperature, "res": res,
-                                 "vdd": vdd, "block": name, "vlow": round(low, 5), "vhigh": round(high, 5)})
+                                 "vdd": vdd, "block": name})
+
+    # every row in one batch
+    (which_n, which_p, supply, vlow, vhigh, side, d_side, input_nf, load_nf,
+     d_input_nf, d_load_nf, mirror_nf) = (np.array(column) for column in zip(*points))
+    nfet, pfet = nfets.select(which_n), pfets.select(which_p)
+    lows = vlow + charge_offset(nfet, pfet, supply, vlow, side, input_nf, load_nf)
+    highs = vhigh + discharge_offset(nfet, pfet, supply, vhigh, d_side, d_input_nf, d_load_nf, mirror_nf)
+    for row, low, high in zip(rows, lows, highs):
+        row.update(vlow=round(float(low), 5), vhigh=round(float(high), 5))
     return rows
 
 

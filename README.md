@@ -6,7 +6,7 @@ The output is held by three blocks. Each block has a charge comparator that turn
 
 ## Status
 
-`fcoc tables` sweeps nfet_01v8 and pfet_01v8 into lookup tables at every corner, temperature and drawn finger width (`doc/devices/README.md`). `fcoc size` sizes the regulator from `specs/fcoc3.toml` and those tables into `build/fcoc3/design.json` (`doc/fcoc3/sizing.md`, with block A's light-load and discharge design in `doc/fcoc3/light-load.md`). The three block cells are written from Jinja2 templates and drawn with gdstk from the project's own primitives, and the ladder is written as a netlist. The core, the servo, the bias and the top cell are not built yet. Everything not built yet is listed in `signoff/pending`.
+`fcoc tables` sweeps nfet_01v8 and pfet_01v8 into lookup tables at every corner, temperature and drawn finger width (`doc/devices/README.md`). `fcoc size` sizes the regulator from `specs/fcoc3.toml` and those tables into the record of sizes `build/fcoc3/design.json` and the report of predictions `build/fcoc3/report.json` (`doc/fcoc3/sizing.md`, with block A's light-load and discharge design in `doc/fcoc3/light-load.md`). The three block cells are written from Jinja2 templates and drawn with gdstk from the project's own primitives, and the ladder is written as a netlist. The core, the servo, the bias and the top cell are not built yet. Everything not built yet is listed in `signoff/pending`.
 
 | Cell | Ports | Contents |
 |---|---|---|

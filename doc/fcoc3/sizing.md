@@ -1,6 +1,6 @@
 # FCOC3 sizing
 
-`fcoc size specs/fcoc3.toml` reads the specification and the device tables and writes `build/fcoc3/design.json`. The file holds the devices of the three blocks, the ladder, the margins, the headroom of every stage, the predicted thresholds and quiescent current at every corner, the start-up path, the quarter-width prediction and the predicted core area. `fcoc netlist` and `fcoc layout` build the cells from it. Every figure on this page comes from `fcoc size` on tables built by `fcoc tables` on this machine (run S below), except where a bench is named.
+`fcoc size specs/fcoc3.toml` reads the specification and the device tables and writes two files. `build/fcoc3/design.json` is the record of sizes: the devices of the three blocks, VSET and the ladder. `build/fcoc3/report.json` holds the predictions: the margins, the loops, the headroom of every stage, the predicted thresholds and quiescent current at every corner, the start-up path and the quarter-width prediction. `fcoc netlist` and `fcoc layout` build the cells from the record, and `fcoc layout` writes the predicted core area from the drawn blocks into `build/fcoc3/area.json`. Every figure on this page comes from `fcoc size` on tables built by `fcoc tables` on this machine (run S below), except where a bench is named.
 
 | Run | What was run |
 |---|---|
