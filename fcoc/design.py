@@ -58,12 +58,6 @@ class Block:
     bias_na: float
     devices: dict
 
-    def __getattr__(self, role):
-        try:
-            return self.__dict__["devices"][role]
-        except KeyError:
-            raise AttributeError(role) from None
-
 
 @dataclass(frozen=True)
 class Design:

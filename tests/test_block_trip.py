@@ -211,16 +211,16 @@ def test_predicted_offsets_match_the_bench(runs):
 
 def test_predicted_block_current_matches_the_bench(runs):
     from fcoc.devices import table
-    from fcoc.sizing import core, predict
+    from fcoc.sizing import block_sizing, predict
 
     # the bench holds VOUT at 1.0 V, where the discharge pair's VOUT side carries more than at rest
     record, report, _, _ = design_record(runs)
     report = report["blocks"]["a"]
     devices = record["block"]["a"]["devices"]
     unit = record["block"]["a"]["bias_na"] * 1e-9
-    nfet = table.load(runs["tables"] / f"nfet_w{core.FINGER:g}_{CORNER}_{TEMP}.npz")
-    share = core.rest_share([nfet], 1.0, 1.02, report["units"]["discharge_tail"] * unit,
-                            devices["discharge_input"]["nf"] * core.FINGER)[0]
+    nfet = table.load(runs["tables"] / f"nfet_w{block_sizing.FINGER:g}_{CORNER}_{TEMP}.npz")
+    share = block_sizing.rest_share([nfet], 1.0, 1.02, report["units"]["discharge_tail"] * unit,
+                            devices["discharge_input"]["nf"] * block_sizing.FINGER)[0]
 
     # the clamp's bias comes from VOUT, which the bench forces, so iblock_ua leaves it out
     predicted = (predict.block_units(report, share) - report["units"]["clamp_bias"]) * unit * 1e6
@@ -233,7 +233,7 @@ def test_predicted_gate_p_rest_matches_the_operating_point(runs):
     import types
 
     from fcoc.devices import table
-    from fcoc.sizing import core
+    from fcoc.sizing import block_sizing
 
     # the clamp holds gate_p about 0.17 V above VOUT, so 40 mV catches half or twice that lift
     returncode, stdout, stderr = runs["results"]["operating_point"]
@@ -246,9 +246,9 @@ def test_predicted_gate_p_rest_matches_the_operating_point(runs):
     tables = [(table.load(folder / f"nfet_w2_{CORNER}_{TEMP}.npz"), table.load(folder / f"pfet_w2_{CORNER}_{TEMP}.npz"),
                table.load(folder / f"nfet_w7_{CORNER}_{TEMP}.npz"))]
     factors = {("high", TEMP): 1.0, ("low", TEMP): 1.0}
-    rows = core.clamp_rest(tables, types.SimpleNamespace(vdd_max=VDD), factors, block.vlow, block.bias_na * 1e-9,
-                           units["clamp_bias"], block.clamp_diode.nf, units["discharge_tail"] / 2,
-                           block.pass_p.total_width)
+    rows = block_sizing.clamp_rest(tables, types.SimpleNamespace(vdd_max=VDD), factors, block.vlow, block.bias_na * 1e-9,
+                           units["clamp_bias"], block.devices["clamp_diode"].nf, units["discharge_tail"] / 2,
+                           block.devices["pass_p"].total_width)
     predicted = rows[0]["rest"]
     assert simulated > block.vlow
     print(f"gate_p rest: simulated {simulated:.4f} V, predicted {predicted:.4f} V")

@@ -18,7 +18,7 @@ import fcoc.design  # noqa: E402
 import fcoc.netlist  # noqa: E402
 from fcoc import kit  # noqa: E402
 from fcoc.devices import table  # noqa: E402
-from fcoc.sizing import core, loops  # noqa: E402
+from fcoc.sizing import block_sizing, loops  # noqa: E402
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
@@ -166,7 +166,7 @@ def disagreements(model, bench):
 
 def model_loop(design, block, record, load, folder):
     finger = design.finger_width
-    passes = block.pass_n
+    passes = block.devices["pass_n"]
     tables = {}
     for name, width in (("nfet", finger), ("pfet", finger), ("pass", passes.w)):
         kind = "nfet" if name == "pass" else name
@@ -175,16 +175,16 @@ def model_loop(design, block, record, load, folder):
         tables[name] = made
     sizes = {
         "finger": finger, "pass_finger": passes.w,
-        "input_nf": block.charge_input.nf, "input_l": block.charge_input.l,
-        "load_nf": block.charge_load.nf, "load_l": block.charge_load.l,
+        "input_nf": block.devices["charge_input"].nf, "input_l": block.devices["charge_input"].l,
+        "load_nf": block.devices["charge_load"].nf, "load_l": block.devices["charge_load"].l,
         "pass_nf": passes.nf, "pass_l": passes.l,
-        "cap_nf": block.charge_compensation.nf, "cap_l": block.charge_compensation.l,
+        "cap_nf": block.devices["charge_compensation"].nf, "cap_l": block.devices["charge_compensation"].l,
         "load_capacitance": LOAD_CAPACITANCE,
     }
 
     # an ideal reference puts the ladder's current factor at 1
     side = record["units"]["charge_tail"] * REFERENCE / 2
-    vout = block.vlow - core.REGULATION_ERROR
+    vout = block.vlow - block_sizing.REGULATION_ERROR
     return loops.charge_loop(tables["nfet"], tables["pfet"], tables["pass"], None, sizes, VDD, vout, load, side)
 
 
@@ -231,7 +231,7 @@ def figures(tmp_path_factory, sized, report, swept_tables):
     for load, found in results.items():
         print(f"{load * 1e6:7g}  {found['vout']:.4f}  {found['model'][0] / 1e3:9.0f}  {found['model'][1]:9.1f}"
               f"  {found['bench'][0] / 1e3:6.0f}  {found['bench'][1]:6.1f}")
-    return {"nonlinear": nonlinear, "vout": block.vlow - core.REGULATION_ERROR, "results": results}
+    return {"nonlinear": nonlinear, "vout": block.vlow - block_sizing.REGULATION_ERROR, "results": results}
 
 
 def test_bench_regulates_where_the_model_is_evaluated(figures):

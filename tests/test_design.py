@@ -17,8 +17,8 @@ def data():
 def test_record_loads():
     record = design.load(RECORD)
     block = record.blocks["a"]
-    assert block.pass_n.nf == 700
-    assert block.pass_n.total_width == pytest.approx(1400)
+    assert block.devices["pass_n"].nf == 700
+    assert block.devices["pass_n"].total_width == pytest.approx(1400)
     assert block.vlow < block.vhigh
 
 
@@ -74,7 +74,7 @@ def test_wrong_kind_fails(data):
 def test_length_limits(data, l, accepted):
     data["block"]["a"]["devices"]["pass_n"]["l"] = l
     if accepted:
-        assert design.parse(data).blocks["a"].pass_n.l == l
+        assert design.parse(data).blocks["a"].devices["pass_n"].l == l
     else:
         with pytest.raises(design.DesignError, match="pass_n: l"):
             design.parse(data)
@@ -120,7 +120,7 @@ def test_design_json_holds_the_record_with_its_ladder(tmp_path, data):
     ladder = {"width": 0.35, "current": 2.5e-7, "taps": [], "sections": []}
     path.write_text(json.dumps(dict(data, generated="fcoc size x", vset=1.0, ladder=ladder)))
     record = design.load(path)
-    assert record.blocks["a"].pass_n.nf == data["block"]["a"]["devices"]["pass_n"]["nf"]
+    assert record.blocks["a"].devices["pass_n"].nf == data["block"]["a"]["devices"]["pass_n"]["nf"]
     assert (record.vset, record.ladder) == (1.0, ladder)
     assert design.parse(data).ladder is None
 
@@ -151,9 +151,9 @@ def test_garbled_json_fails(tmp_path):
 def test_device_width_overrides_the_finger(data):
     data["block"]["a"]["devices"]["pass_n"]["w"] = 7.0
     block = design.parse(data).blocks["a"]
-    assert block.pass_n.w == 7.0
-    assert block.pass_n.total_width == pytest.approx(4900)
-    assert block.pass_p.w == data["finger_width"]
+    assert block.devices["pass_n"].w == 7.0
+    assert block.devices["pass_n"].total_width == pytest.approx(4900)
+    assert block.devices["pass_p"].w == data["finger_width"]
 
 
 @pytest.mark.parametrize("width, message", [("wide", "'w' must be a number"), (float("nan"), "'w' must be finite")])

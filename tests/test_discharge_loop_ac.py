@@ -18,7 +18,7 @@ import fcoc.design  # noqa: E402
 import fcoc.netlist  # noqa: E402
 from fcoc import kit  # noqa: E402
 from fcoc.devices import table  # noqa: E402
-from fcoc.sizing import core, loops  # noqa: E402
+from fcoc.sizing import block_sizing, loops  # noqa: E402
 from test_charge_loop_ac import (  # noqa: E402
     BREAK_LINES, CORNER, LOAD_CAPACITANCE, MARGIN_DEG, POINTS, REFERENCE, SPICEINIT,
     SWEEP, TEMP, VDD, disagreements, parse_figure, read_loop_gain, unity_crossing,
@@ -59,7 +59,7 @@ def capacitor_fingers(netlist):
 
 
 def with_capacitor(design, block, fingers):
-    compensation = dataclasses.replace(block.compensation, nf=fingers)
+    compensation = dataclasses.replace(block.devices["compensation"], nf=fingers)
     changed = dataclasses.replace(block, devices={**block.devices, "compensation": compensation})
     return fcoc.netlist.block_netlist(design, changed)
 
@@ -119,10 +119,10 @@ def model_loop(design, block, record, fingers, folder):
         tables[kind] = made
     sizes = {
         "finger": finger,
-        "input_nf": block.discharge_input.nf, "input_l": block.discharge_input.l,
-        "load_nf": block.discharge_load.nf, "load_l": block.discharge_load.l,
-        "pass_nf": block.pass_p.nf, "pass_l": block.pass_p.l,
-        "cap_nf": fingers, "cap_l": block.compensation.l,
+        "input_nf": block.devices["discharge_input"].nf, "input_l": block.devices["discharge_input"].l,
+        "load_nf": block.devices["discharge_load"].nf, "load_l": block.devices["discharge_load"].l,
+        "pass_nf": block.devices["pass_p"].nf, "pass_l": block.devices["pass_p"].l,
+        "cap_nf": fingers, "cap_l": block.devices["compensation"].l,
         "load_capacitance": LOAD_CAPACITANCE,
     }
 
@@ -140,7 +140,7 @@ def figures(tmp_path_factory, sized, report, swept_tables):
     design = fcoc.design.load(sized)
     block = design.blocks["a"]
     record = report["blocks"]["a"]
-    design_count = block.compensation.nf
+    design_count = block.devices["compensation"].nf
     counts = sorted({*COUNTS, design_count})
 
     folder = tmp_path_factory.mktemp("discharge_loop_ac")
@@ -212,7 +212,7 @@ def test_model_matches_the_ac_run(figures):
     f"the tt 27 C ac run gives {BENCH_MARGIN} degrees at the design's 3 fingers. The sink-peak row"
     " (block_sink_peak, at most 1.2 V) leaves no room for the capacitor that 45 degrees would need"))
 def test_ac_margin_meets_the_design_rule(figures):
-    assert figures["results"][figures["design_count"]]["bench"][1] >= core.PHASE_MARGIN
+    assert figures["results"][figures["design_count"]]["bench"][1] >= block_sizing.PHASE_MARGIN
 
 
 @pytest.mark.xfail(strict=False, reason=(

@@ -17,14 +17,14 @@ def on_grid(part):
     return all(tech.on_grid(v) for rect in part.shapes.rects for v in rect[1:])
 
 
-def test_mos_on_grid():
-    part = primitives.mos("nfet", 2.0, 0.15, 5, NETS, source_tied=False)
+def test_transistor_on_grid():
+    part = primitives.transistor("nfet", 2.0, 0.15, 5, NETS, source_tied=False)
     assert on_grid(part)
     assert {pin.net for pin in part.pins} == {"D", "G", "S"}
 
 
-def test_mos_gate_count():
-    part = primitives.mos("pfet", 2.0, 0.5, 7, NETS, source_tied=True)
+def test_transistor_gate_count():
+    part = primitives.transistor("pfet", 2.0, 0.5, 7, NETS, source_tied=True)
     gates = [r for r in part.shapes.rects if r[0] == "poly" and abs((r[3] - r[1]) - 0.5) < 1e-9]
     assert len(gates) == 7
     diff = [r for r in part.shapes.rects if r[0] == "diff"]
@@ -37,42 +37,42 @@ def test_mos_gate_count():
     (2.0, 0.145, "below the 0.15 um minimum"),
     (0.415, 0.5, "below the 0.42 um minimum"),
 ])
-def test_mos_refuses_bad_size(w, l, message):
+def test_transistor_refuses_bad_size(w, l, message):
     with pytest.raises(primitives.LayoutError, match=message):
-        primitives.mos("nfet", w, l, 2, NETS, source_tied=False)
+        primitives.transistor("nfet", w, l, 2, NETS, source_tied=False)
 
 
 @pytest.mark.parametrize("w, l", [(0.42, 0.15), (2.0, 0.15)])
-def test_mos_accepts_minimum(w, l):
-    primitives.mos("nfet", w, l, 3, NETS, source_tied=False)
+def test_transistor_accepts_minimum(w, l):
+    primitives.transistor("nfet", w, l, 3, NETS, source_tied=False)
 
 
 @pytest.mark.parametrize("bad", [None, "2", float("nan")])
-def test_mos_refuses_garbled_size(bad):
+def test_transistor_refuses_garbled_size(bad):
     with pytest.raises(primitives.LayoutError):
-        primitives.mos("nfet", bad, 0.5, 2, NETS, source_tied=False)
+        primitives.transistor("nfet", bad, 0.5, 2, NETS, source_tied=False)
 
 
 @pytest.mark.parametrize("nf", [0, 1.5, None])
-def test_mos_refuses_garbled_fingers(nf):
+def test_transistor_refuses_garbled_fingers(nf):
     with pytest.raises(primitives.LayoutError, match="whole number of fingers"):
-        primitives.mos("nfet", 2.0, 0.5, nf, NETS, source_tied=False)
+        primitives.transistor("nfet", 2.0, 0.5, nf, NETS, source_tied=False)
 
 
 def test_short_single_finger_has_no_pin_room():
     with pytest.raises(primitives.LayoutError, match="no room"):
-        primitives.mos("nfet", 2.0, 0.15, 1, NETS, source_tied=False)
+        primitives.transistor("nfet", 2.0, 0.15, 1, NETS, source_tied=False)
 
 
 def test_row_refuses_mixed_kinds():
-    n = primitives.mos("nfet", 2.0, 1.0, 2, NETS, source_tied=True)
-    p = primitives.mos("pfet", 2.0, 1.0, 2, NETS, source_tied=True)
+    n = primitives.transistor("nfet", 2.0, 1.0, 2, NETS, source_tied=True)
+    p = primitives.transistor("pfet", 2.0, 1.0, 2, NETS, source_tied=True)
     with pytest.raises(primitives.LayoutError, match="only nfet"):
         primitives.row("nfet", [n, p], "VSS")
 
 
 def test_pfet_row_has_well_around_diffusion():
-    part = primitives.row("pfet", [primitives.mos("pfet", 2.0, 0.5, 3, NETS, True)], "VDD")
+    part = primitives.row("pfet", [primitives.transistor("pfet", 2.0, 0.5, 3, NETS, True)], "VDD")
     well = part.shapes.bbox(["nwell"])
     diff = part.shapes.bbox(["diff", "tap"])
     assert well[0] <= diff[0] - 0.18 and well[1] <= diff[1] - 0.18
@@ -199,8 +199,8 @@ def test_built_design_has_three_blocks():
 
 # gate pads along the li bar
 def test_gate_pad_slides_only_where_it_clears():
-    wide = primitives.mos("nfet", 2.0, 0.5, 6, NETS, source_tied=True)
-    short = primitives.mos("nfet", 2.0, 0.15, 2, {"d": "E", "g": "F", "s": "S"}, source_tied=True)
+    wide = primitives.transistor("nfet", 2.0, 0.5, 6, NETS, source_tied=True)
+    short = primitives.transistor("nfet", 2.0, 0.15, 2, {"d": "E", "g": "F", "s": "S"}, source_tied=True)
     part = primitives.row("nfet", [wide, short], "VSS")
     rects = layers(part.shapes.rects)
     gates = [slot for slot in block.slots(part.shapes, part.pins) if slot.contact is not None]
@@ -334,7 +334,7 @@ TINY_MN = design.Device("pass_n", "nfet", 2.0, 0.15, 12)
 
 
 def tiny_part(kind, role, nf, nets):
-    part = primitives.mos(kind, 2.0, 0.5, nf, nets, source_tied=True)
+    part = primitives.transistor(kind, 2.0, 0.5, nf, nets, source_tied=True)
     part.role = role
     part.name = role
     return part
@@ -458,7 +458,7 @@ def test_layout_places_the_netlist_devices(source, name):
     assert sorted([*placed, "XN"]) == sorted(expected)
     for device, entry in placed.items():
         assert entry == expected[device], device
-    mn = chosen.pass_n
+    mn = chosen.devices["pass_n"]
     assert expected["XN"][1:] == (mn.model, mn.w, mn.l, mn.nf)
 
 

@@ -33,9 +33,9 @@ def test_multiplier_only_on_kit_devices(text):
 def test_own_subcircuit_refuses_multiplier():
     device = design.Device("pass_n", "nfet", 2.0, 0.15, 4)
     own = type("Own", (), {"model": "fcoc3_block_a", "w": 2.0, "l": 0.15, "nf": 4})()
-    assert "m=4" in netlist.mos("XN", "a b c d", device)
+    assert "m=4" in netlist.instance("XN", "a b c d", device)
     with pytest.raises(ValueError, match="only kit devices"):
-        netlist.mos("XA", "a b c d", own)
+        netlist.instance("XA", "a b c d", own)
 
 
 def test_total_widths(text):

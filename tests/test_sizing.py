@@ -6,7 +6,7 @@ import pytest
 
 from fcoc import sizing, spec
 from fcoc.devices import table
-from fcoc.sizing import core, ladder, loops, rules
+from fcoc.sizing import block_sizing, ladder, loops, rules
 
 ROOT = Path(__file__).parent.parent
 
@@ -21,37 +21,37 @@ def product(**changes):
 
 def test_rule_cgd_just_past():
     rules.cgd(0.3e-12, 0.2e6, 180e-9, 1 / 3)
-    with pytest.raises(core.SizingError, match="^cgd:"):
+    with pytest.raises(block_sizing.SizingError, match="^cgd:"):
         rules.cgd(0.3e-12, 0.2e6, 179e-9, 1 / 3)
 
 
 def test_rule_headroom_just_past():
     rules.headroom(0.081, 0.080, "pair")
-    with pytest.raises(core.SizingError, match="^headroom:"):
+    with pytest.raises(block_sizing.SizingError, match="^headroom:"):
         rules.headroom(0.079, 0.080, "pair")
 
 
 def test_rule_budget_just_past():
     rules.budget(3.99e-6, 4e-6, "hot")
-    with pytest.raises(core.SizingError, match="^budget:"):
+    with pytest.raises(block_sizing.SizingError, match="^budget:"):
         rules.budget(4.01e-6, 4e-6, "hot")
 
 
 def test_rule_startup_just_past():
     rules.startup(10.1e-9, 10e-9, "cold")
-    with pytest.raises(core.SizingError, match="^start-up:"):
+    with pytest.raises(block_sizing.SizingError, match="^start-up:"):
         rules.startup(9.9e-9, 10e-9, "cold")
 
 
 def test_rule_startup_running_just_past():
     rules.startup_running(49.9e-9, 50e-9, "hot")
-    with pytest.raises(core.SizingError, match="^start-up:"):
+    with pytest.raises(block_sizing.SizingError, match="^start-up:"):
         rules.startup_running(50.1e-9, 50e-9, "hot")
 
 
 def test_budget_that_cannot_be_met_writes_nothing(tmp_path, swept_tables):
     out = tmp_path / "design.json"
-    with pytest.raises(core.SizingError, match="^budget:"):
+    with pytest.raises(block_sizing.SizingError, match="^budget:"):
         sizing.run(product(**{"budget.quiescent_max": 3.0e-6, "budget.quiescent_target": 2.5e-6}), swept_tables, out)
     assert not out.exists()
     assert not sizing.report_path(out).exists()
@@ -74,7 +74,7 @@ def test_worst_corner_comes_from_the_scan(report):
 
 def test_mn_a_carries_the_load_at_the_worst_corner(report):
     mn = report["blocks"]["a"]["pass_n"]
-    assert mn["width"] * mn["density"] >= 20e-6 * core.MN_MARGIN * 0.999
+    assert mn["width"] * mn["density"] >= 20e-6 * block_sizing.MN_MARGIN * 0.999
 
 
 def test_quarter_width_hands_the_load_to_block_b(report, record_data):
@@ -107,7 +107,7 @@ def test_headroom_picks_the_tighter_corner_in_both_orders(order, swept_tables):
     if order:
         nfets, pfets = nfets[::-1], pfets[::-1]
     sized_ladder = ladder.size({"low_a": 0.98, "high_a": 1.02}, 1.0, 0.5e-6)
-    pair, _ = core.charge_headroom(nfets, pfets, sized_ladder, 1.6, 0.98, 30e-9, 2, 10)
+    pair, _ = block_sizing.charge_headroom(nfets, pfets, sized_ladder, 1.6, 0.98, 30e-9, 2, 10)
     assert pair[2][0] == "two"
 
 
@@ -145,13 +145,13 @@ def test_startup_current_against_ngspice(report, tmp_path):
 
 def test_rule_gm_over_gate_just_past():
     rules.gm_over_gate(3.701e6, 3.7e6, "block a")
-    with pytest.raises(core.SizingError, match="^gm/C_gate: block a gives 3.699e"):
+    with pytest.raises(block_sizing.SizingError, match="^gm/C_gate: block a gives 3.699e"):
         rules.gm_over_gate(3.699e6, 3.7e6, "block a")
 
 
 def test_rule_phase_margin_just_past():
     rules.phase_margin(45.1, 45.0, "block a charge loop")
-    with pytest.raises(core.SizingError, match="^phase margin: block a charge loop keeps 44.9 degrees"):
+    with pytest.raises(block_sizing.SizingError, match="^phase margin: block a charge loop keeps 44.9 degrees"):
         rules.phase_margin(44.9, 45.0, "block a charge loop")
 
 
@@ -160,27 +160,27 @@ def test_rule_rest_level_just_past_either_end(value, passes):
     if passes:
         rules.rest_level(value, 0.98, 1.23, "gate_p")
     else:
-        with pytest.raises(core.SizingError, match="^rest level: gate_p rests at"):
+        with pytest.raises(block_sizing.SizingError, match="^rest level: gate_p rests at"):
             rules.rest_level(value, 0.98, 1.23, "gate_p")
 
 
 def test_rule_leakage_just_past():
     rules.leakage(6.24e-9, 6.25e-9, "Mp")
-    with pytest.raises(core.SizingError, match="^leakage: Mp passes 6.26 nA"):
+    with pytest.raises(block_sizing.SizingError, match="^leakage: Mp passes 6.26 nA"):
         rules.leakage(6.26e-9, 6.25e-9, "Mp")
 
 
 def test_sizing_holds_its_new_rules(report, record_data):
     block = report["blocks"]["a"]
     charge = block["charge_loop"]
-    assert charge["gm_over_gate"] >= charge["gm_over_gate_min"] == core.GM_OVER_GATE
-    assert charge["least_margin_deg"] >= core.PHASE_MARGIN
+    assert charge["gm_over_gate"] >= charge["gm_over_gate_min"] == block_sizing.GM_OVER_GATE
+    assert charge["least_margin_deg"] >= block_sizing.PHASE_MARGIN
     assert charge["i_nl_found_ua"] <= charge["i_nl_ua"]
     rest = block["rest"]
     vout = record_data["block"]["a"]["vlow"]
-    assert vout <= rest["gate_p_lowest_v"] <= rest["gate_p_highest_v"] <= vout + core.REST_ABOVE
-    assert block["discharge_loop"]["capacitor_fingers"] == core.DISCHARGE_CAP_FINGERS
-    assert record_data["block"]["a"]["devices"]["pass_n"]["w"] == core.PASS_N_FINGER
+    assert vout <= rest["gate_p_lowest_v"] <= rest["gate_p_highest_v"] <= vout + block_sizing.REST_ABOVE
+    assert block["discharge_loop"]["capacitor_fingers"] == block_sizing.DISCHARGE_CAP_FINGERS
+    assert record_data["block"]["a"]["devices"]["pass_n"]["w"] == block_sizing.PASS_N_FINGER
 
 
 class Stub:
@@ -204,9 +204,9 @@ def test_unreadable_loop_fails_the_scan():
         def margin(self):
             raise ValueError("loop gain never falls below one")
 
-    with pytest.raises(core.SizingError, match="^phase margin: cold: loop gain never falls below one"):
+    with pytest.raises(block_sizing.SizingError, match="^phase margin: cold: loop gain never falls below one"):
         loops.least_margin([("warm", Stub(1e6, 50.0)), ("cold", Broken())])
-    with pytest.raises(core.SizingError, match="no corner to check"):
+    with pytest.raises(block_sizing.SizingError, match="no corner to check"):
         loops.least_margin([])
 
 
@@ -232,7 +232,7 @@ def test_gate_capacitance_picks_the_larger_in_both_orders(corner_set, order):
     nfet, pfet, wide = corner_set
     tables = [(scaled_quantity(nfet, "one", "cgg_w", 1.0), pfet, wide),
               (scaled_quantity(nfet, "two", "cgg_w", 1.5), pfet, wide)][::order]
-    assert core.gate_capacitance(tables, SIZES, 1.6, 0.97)[1] == "two"
+    assert block_sizing.gate_capacitance(tables, SIZES, 1.6, 0.97)[1] == "two"
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -240,7 +240,7 @@ def test_least_gm_picks_the_weaker_in_both_orders(corner_set, order):
     nfet, pfet, wide = corner_set
     tables = [(scaled_quantity(nfet, "one", "gm_w", 1.0), pfet, wide),
               (scaled_quantity(nfet, "two", "gm_w", 0.5), pfet, wide)][::order]
-    assert core.least_gm(tables, SIZES, 0.97, 250e-9)[1] == "two"
+    assert block_sizing.least_gm(tables, SIZES, 0.97, 250e-9)[1] == "two"
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -248,18 +248,18 @@ def test_rest_share_picks_the_larger_in_both_orders(order, swept_tables):
     # the pair's slope differs with temperature, so the two corners give unequal shares
     warm = table.load(swept_tables / "nfet_w2_tt_27.npz")
     cold = table.load(swept_tables / "nfet_w2_fs_-40.npz")
-    alone = {made.meta["temperature"]: core.rest_share([made], 0.98, 1.02, 125e-9, 4.0)[0] for made in (warm, cold)}
+    alone = {made.meta["temperature"]: block_sizing.rest_share([made], 0.98, 1.02, 125e-9, 4.0)[0] for made in (warm, cold)}
     assert alone[27] != alone[-40]
-    picked = core.rest_share([warm, cold][::order], 0.98, 1.02, 125e-9, 4.0)
+    picked = block_sizing.rest_share([warm, cold][::order], 0.98, 1.02, 125e-9, 4.0)
     assert picked[0] == max(alone.values())
     assert picked[2] == max(alone, key=alone.get)
     assert 0 < picked[0] < 0.5
 
 
 def test_sizing_refuses_an_undrawn_finger_width(monkeypatch, swept_tables):
-    monkeypatch.setattr(core, "PASS_N_FINGER", 5.0)
+    monkeypatch.setattr(block_sizing, "PASS_N_FINGER", 5.0)
     with pytest.raises(table.TableError, match="no table is swept at w = 5 um for nfet; the generators draw 2, 7"):
-        core.size(product(), swept_tables)
+        block_sizing.size(product(), swept_tables)
 
 
 def test_block_units_by_hand():

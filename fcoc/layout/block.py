@@ -5,7 +5,7 @@ from dataclasses import dataclass, replace
 import gdstk
 
 from . import tech
-from .primitives import DEVICE_GAP, LayoutError, Part, Pin, Shapes, mos, row, via1
+from .primitives import DEVICE_GAP, LayoutError, Part, Pin, Shapes, row, transistor, via1
 from .tech import snap
 
 ROW_FINGERS = 100
@@ -40,7 +40,7 @@ def isolated_array(device, nets, row_fingers=ROW_FINGERS):
     pins = []
     y = 0.0
     for count in counts:
-        part = mos("nfet", device.w, device.l, count, nets, source_tied=True)
+        part = transistor("nfet", device.w, device.l, count, nets, source_tied=True)
         line = row("nfet", [part], nets["s"])
         shapes.extend(line.shapes, dy=y)
         pins += [pin.moved(0, y) for pin in line.pins]
@@ -111,7 +111,7 @@ def comparator_devices(block):
 
     def dev(role, name, nets, tied):
         device = d[role]
-        part = mos(device.kind, device.w, device.l, device.nf, nets, tied)
+        part = transistor(device.kind, device.w, device.l, device.nf, nets, tied)
         part.name = name
         part.role = role
         return part
@@ -567,7 +567,7 @@ def densest(groups, device):
 
 def block_layout(design, block):
     cell_name = f"{design.name}_block_{block.name}"
-    built = densest(comparator_devices(block), block.pass_n)
+    built = densest(comparator_devices(block), block.devices["pass_n"])
     if built is None:
         raise LayoutError(f"{cell_name}: no stack of rows leaves room for the stubs")
     shapes, stubs, track_y = built

@@ -95,7 +95,7 @@ IMPLANT_SPLIT = 0.855
 GATE_PAD_X = -0.46
 
 
-def mos(kind, w, l, nf, nets, source_tied):
+def transistor(kind, w, l, nf, nets, source_tied):
     """Multi-finger MOS on the shared row plan. nets maps d, g, s."""
     check_size(kind, w, l, nf)
     shapes = Shapes()

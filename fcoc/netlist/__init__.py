@@ -20,7 +20,7 @@ def fmt(value):
     return f"{value:.3f}".rstrip("0").rstrip(".")
 
 
-def mos(name, nets, device):
+def instance(name, nets, device):
     # kit devices take m=, own subcircuits never do
     if not device.model.startswith("sky130_fd_pr__"):
         raise ValueError(f"{name}: only kit devices may carry a multiplier")
@@ -33,7 +33,7 @@ def mos(name, nets, device):
 def block_netlist(design, block):
     template = _environment().get_template("block.spice.j2")
     cell = f"{design.name}_block_{block.name}"
-    return template.render(cell=cell, d=block, mos=mos, source=Path(design.source).name)
+    return template.render(cell=cell, d=block.devices, instance=instance, source=Path(design.source).name)
 
 
 def write(design, out_dir):

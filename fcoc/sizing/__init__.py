@@ -3,7 +3,7 @@ from pathlib import Path
 
 from .. import design as design_module
 from .. import kit
-from . import core, predict, rules
+from . import block_sizing, predict, rules
 from .rules import SizingError
 
 LADDER_PITCH = 1.0
@@ -39,14 +39,14 @@ def core_area(blocks, ladder):
 def design(spec, loaded):
     """The record of sizes with its ladder, the report of predictions, and the sized ladder."""
     nfets, pfets, passes = loaded
-    stacks = core.corner_stacks(nfets, pfets, passes)
-    ladder, blocks, report = core.size(spec, None, loaded, stacks)
+    stacks = block_sizing.corner_stacks(nfets, pfets, passes)
+    ladder, blocks, report = block_sizing.size(spec, None, loaded, stacks)
     generated = f"fcoc size {spec.source}"
     record = {
         "generated": generated,
         "name": spec.name,
         "kit": spec.kit,
-        "finger_width": core.FINGER,
+        "finger_width": block_sizing.FINGER,
         "vset": spec.vset,
         "ladder": {
             "width": kit.LADDER_WIDTH,
@@ -65,12 +65,12 @@ def design(spec, loaded):
     result = {
         "generated": generated,
         "margins": {
-            "mn": core.MN_MARGIN, "mp": core.MP_MARGIN, "gate_headroom_v": core.GATE_HEADROOM,
-            "regulation_error_v": core.REGULATION_ERROR, "sink_gate_v": core.SINK_GATE,
-            "cgd_share": core.CGD_SHARE, "slew_v_per_us": core.SLEW * 1e-6,
-            "headroom_vt": core.HEADROOM_VT, "dead_band_share": core.DEAD_BAND_SHARE,
-            "pass_n_finger": core.PASS_N_FINGER, "phase_margin_deg": core.PHASE_MARGIN, "i_nl_ua": core.I_NL * 1e6,
-            "gm_over_gate_min": core.GM_OVER_GATE, "rest_above_v": core.REST_ABOVE,
+            "mn": block_sizing.MN_MARGIN, "mp": block_sizing.MP_MARGIN, "gate_headroom_v": block_sizing.GATE_HEADROOM,
+            "regulation_error_v": block_sizing.REGULATION_ERROR, "sink_gate_v": block_sizing.SINK_GATE,
+            "cgd_share": block_sizing.CGD_SHARE, "slew_v_per_us": block_sizing.SLEW * 1e-6,
+            "headroom_vt": block_sizing.HEADROOM_VT, "dead_band_share": block_sizing.DEAD_BAND_SHARE,
+            "pass_n_finger": block_sizing.PASS_N_FINGER, "phase_margin_deg": block_sizing.PHASE_MARGIN, "i_nl_ua": block_sizing.I_NL * 1e6,
+            "gm_over_gate_min": block_sizing.GM_OVER_GATE, "rest_above_v": block_sizing.REST_ABOVE,
         },
         "blocks": report["blocks"],
         "startup": predict.startup(spec, ladder, nfets, pfets),
@@ -97,7 +97,7 @@ def write_json(path, data):
 
 def run(spec, tables_dir, out_path):
     """Sizes into out_path (the record) and report.json beside it; nothing is written on a refusal."""
-    record, report, ladder = design(spec, core.load_tables(tables_dir))
+    record, report, ladder = design(spec, block_sizing.load_tables(tables_dir))
     write_json(report_path(out_path), report)
     write_json(out_path, record)
     return record, report, ladder

@@ -5,7 +5,7 @@ import time
 from .. import design as design_module
 from .. import spec as spec_module
 from ..devices import table
-from . import block_areas, core, design, ladder
+from . import block_areas, block_sizing, design, ladder
 from .rules import SizingError
 
 
@@ -14,7 +14,7 @@ def measure(tables_dir, spec_path):
     specification = spec_module.load(spec_path)
 
     start = time.perf_counter()
-    loaded = core.load_tables(tables_dir)
+    loaded = block_sizing.load_tables(tables_dir)
     loading = time.perf_counter() - start
 
     start = time.perf_counter()

@@ -2,8 +2,8 @@ import numpy as np
 
 from ..devices import table, worst
 from ..kit import FINGER, RES_CORNERS, TEMPERATURES
-from . import core, loops, rules
-from .core import INPUT_L, LOAD_L, MIRROR_L, PASS_L
+from . import block_sizing, loops, rules
+from .block_sizing import INPUT_L, LOAD_L, MIRROR_L, PASS_L
 
 
 def _clip(value, low=0.0, high=1.8):
@@ -73,7 +73,7 @@ def thresholds(spec, ladder, blocks, report, nfets, pfets):
         temperature = nfet.meta["temperature"]
         for res in RES_CORNERS:
             taps = ladder.tap_voltages(res, temperature)
-            factor = core.current_factor(ladder, res, temperature)
+            factor = block_sizing.current_factor(ladder, res, temperature)
             for vdd in (spec.vdd_min, spec.vdd_max):
                 for name, block in blocks.items():
                     units = report["blocks"][name]["units"]
@@ -114,8 +114,8 @@ def quiescent(spec, ladder, blocks, report):
     units = sum(block_units(report["blocks"][name], report["blocks"][name]["rest_share"]) for name in blocks)
     for res in RES_CORNERS:
         for temperature in TEMPERATURES:
-            factor = core.current_factor(ladder, res, temperature)
-            total = (units * unit + core.SERVO_CURRENT + core.BIAS_CURRENT) * factor
+            factor = block_sizing.current_factor(ladder, res, temperature)
+            total = (units * unit + block_sizing.SERVO_CURRENT + block_sizing.BIAS_CURRENT) * factor
             total += ladder.ladder_current(res, temperature)
             rows.append({"res": res, "temperature": temperature, "iq_ua": round(total * 1e6, 4)})
     return rows
@@ -123,12 +123,12 @@ def quiescent(spec, ladder, blocks, report):
 
 def quarter_width(spec, blocks, nfets):
     """VOUT at full load with Mn,A a quarter as wide, at the corner with the least current."""
-    width = blocks["a"]["devices"]["pass_n"]["nf"] * core.PASS_N_FINGER / 4
-    vout = spec.low[0] * spec.vset - core.REGULATION_ERROR
+    width = blocks["a"]["devices"]["pass_n"]["nf"] * block_sizing.PASS_N_FINGER / 4
+    vout = spec.low[0] * spec.vset - block_sizing.REGULATION_ERROR
     for _ in range(4):
         vds = round(spec.vdd_min - vout, 4)
         pick = worst.largest_vgs(nfets, spec.load_max / width, PASS_L, vds)
-        vout = spec.vdd_min - core.GATE_HEADROOM - pick.value
+        vout = spec.vdd_min - block_sizing.GATE_HEADROOM - pick.value
     below = [name for name, block in blocks.items() if name != "a" and vout < block["vlow"]]
     return {"width": width, "vout": round(vout, 4), "worst": str(pick),
             "blocks_joining": below,
@@ -142,16 +142,16 @@ def startup(spec, ladder, nfets, pfets):
     low_top = min(max(ladder.tap_voltages(res, t).values()) for res in RES_CORNERS for t in TEMPERATURES)
     cold = min(t.meta["temperature"] for t in pfets)
     cold_tables = [t for t in pfets if t.meta["temperature"] == cold]
-    dead = worst.least_density(cold_tables, core.STARTUP_L, spec.vdd_min, spec.vdd_min)
-    running = worst.greatest(pfets, lambda t: t.density(core.STARTUP_L, round(spec.vdd_max - low_top, 4),
+    dead = worst.least_density(cold_tables, block_sizing.STARTUP_L, spec.vdd_min, spec.vdd_min)
+    running = worst.greatest(pfets, lambda t: t.density(block_sizing.STARTUP_L, round(spec.vdd_max - low_top, 4),
                                                            round(spec.vdd_max - low_top, 4)))
     least_ladder = min(ladder.ladder_current(res, t) for res in RES_CORNERS for t in TEMPERATURES)
     running_current = running.value * width
-    rules.startup_running(running_current, core.STARTUP_MAX_SHARE * least_ladder,
+    rules.startup_running(running_current, block_sizing.STARTUP_MAX_SHARE * least_ladder,
                           f"{running.corner}, {running.temperature} C and {spec.vdd_max} V")
     start = dead.value * width
-    rules.startup(start, core.STARTUP_MIN, f"{dead.corner}, {dead.temperature} C and {spec.vdd_min} V")
-    return {"device": "pfet", "w": width, "l": core.STARTUP_L,
+    rules.startup(start, block_sizing.STARTUP_MIN, f"{dead.corner}, {dead.temperature} C and {spec.vdd_min} V")
+    return {"device": "pfet", "w": width, "l": block_sizing.STARTUP_L,
             "dead_current_na": round(start * 1e9, 3), "dead_worst": f"{dead.corner}, {dead.temperature} C",
             "running_current_na": round(running_current * 1e9, 3),
             "running_worst": f"{running.corner}, {running.temperature} C",
