@@ -1,7 +1,7 @@
 Review findings and their tests
 ===============================
 
-The table holds every finding of the design review of the plan (DR1 to DR17) and the three cases of a second review (R1 to R3), each with the fix as built and the test or run that covers it. The fixes of DR13, DR14 and DR16 are built, and DR15 and DR17 give the fix in the plan. DR13 to DR17 carry the severity that the review gave them, and every other row carries the severity that its failing case implies. Rows N1 to N14 are the failing cases found while the light-load and discharge changes were built and checked. N4 to N14, except N7, come from one reviewer, a helper given only the requirements, the specification, the plan and the block's netlist, who checked each case with the shortest ngspice run on block A's schematic (decks kept outside the repository). Where a part is not built, the row names the step of the plan's order of work that brings it, and the open item stands in ``signoff/pending``.
+The table holds every finding of the design review of the plan (DR1 to DR17) and the three cases of a second review (R1 to R3), each with the fix as built and the test or run that covers it. The fixes of DR13, DR14 and DR16 are built, DR15 is built as far as the tool's own decks go, and DR17 gives the fix in the plan. DR13 to DR17 carry the severity that the review gave them, and every other row carries the severity that its failing case implies. Rows N1 to N14 are the failing cases found while the light-load and discharge changes were built and checked. N4 to N14, except N7, come from one reviewer, a helper given only the requirements, the specification, the plan and the block's netlist, who checked each case with the shortest ngspice run on block A's schematic (decks kept outside the repository). Where a part is not built, the row names the step of the plan's order of work that brings it, and the open item stands in ``signoff/pending``.
 
 Figures in the failing case column are those of the reviews' own checks. Figures in the fix column come from run S of ``doc/fcoc3/sizing.md`` (``fcoc tables`` then ``fcoc size specs/fcoc3.toml``, 25 December 2026) unless another run is named. Runs named T, D, F and E are those of ``doc/fcoc3/light-load.md``. The second review raised its cases by reading the plan and the specification, and checked each with the shortest simulation that would show it.
 
@@ -87,8 +87,8 @@ Figures in the failing case column are those of the reviews' own checks. Figures
    * - DR15
      - The CI budget left out the proof and assumed 8 cores. A deck that loads the models through the ngspice library spends 13 s before any analysis, so a proof of several hundred such runs would cost minutes of all cores in loading alone.
      - serious
-     - The budget is planned and measured on 2 cores (60 minutes), with 20 minutes the target on 8. Every deck of the tool includes the models as the sign-off's decks do, and the proof runs one ngspice process per corner that loops over loads, loops and seeds. ``doc/ci-budget.md`` lists every CI step, the proof included.
-     - ``doc/ci-budget.md``, measured on 8 cores and under ``taskset -c 0,1``.
+     - The budget is planned and measured on 2 cores (60 minutes), with 20 minutes the target on 8. Every deck of the tool and its tests includes the models as the sign-off's decks do (``fcoc.kit.model_lines``), which loads them in about 0.2 s against about 4 s through the library. The proof, which is not built, is to run one ngspice process per corner that loops over loads, loops and seeds.
+     - ``tests/test_kit.py`` (a deck with a ``.lib`` line or without the includes is refused) and ``doc/ci-budget.md``, measured on 8 cores and under ``taskset -c 0,1``.
    * - DR16
      - Widening the output fingers late undoes the damping designed on 2 µm fingers, because the nfet_01v8 model is binned by width. Mn,A and its gate capacitance would shrink 2 to 3 times and every loop figure would move after the ripple rows were met.
      - serious

@@ -20,7 +20,7 @@ IBN sinks the block's bias current (62.5 nA at nominal), which the block mirrors
     make            # Python environment in .venv, device tables, sizing, netlists and layouts into build/
     make test       # build from source, unit tests, signoff run signoff/fcoc3.toml, print signoff/pending
 
-`make views` refreshes the committed netlists under `views/`, which the sign-off compares with fresh builds. `make plots` draws the device table figures under `doc/devices/`.
+`make unit` runs the unit tests alone on a clean tree: they sweep their own device tables and size their own design in a temporary folder, unless `FCOC_TABLES` names a folder of tables, as `make test` does with the ones it has just built. `python -m fcoc.sizing.benchmark build/tables specs/fcoc3.toml` prints the time of loading the tables and of sizing from them. `make views` refreshes the committed netlists under `views/`, which the sign-off compares with fresh builds. `make plots` draws the device table figures under `doc/devices/`.
 
 ## Tools
 
