@@ -73,7 +73,7 @@ Figures in the failing case column are those of the reviews' own checks. Figures
      - One ngspice process per pair of L and Vbs over 30 tables would load the models thousands of times, and a fine grid gives tens of MB a table.
      - moderate
      - ``fcoc tables`` runs 45 processes, one per device, finger width, corner and temperature. Each loads the models once and solves all 48 pairs of L and body bias as separate instances on one gate and drain sweep. A table is 1.3 MB.
-     - ``tests/test_tables.py::test_one_model_load_per_table`` on the deck. The 45 runs took 36 s on 8 cores and 128 s under ``taskset -c 0,1`` in the runs of ``doc/ci-budget.md``.
+     - ``tests/test_tables.py::test_one_model_load_per_table`` on the deck. The 45 runs took 7 s on 8 cores and 18 s under ``taskset -c 0,1`` in the runs of ``doc/ci-budget.md``, once their decks included the model files instead of the library.
    * - DR13
      - The charge loop cannot be made linear and damped down to zero load. Near zero load the ripple is set by the comparator's gm over the gate capacitance of Mn,A as the gate follows the load through zero. The refuted part is the small-signal limit on the tail (at most 43 nA for 45° at 0.2 µA), because the ripple fell as the tail rose.
      - serious, partly refuted
