@@ -60,6 +60,19 @@ def break_charge_loop(netlist):
     return broken
 
 
+def loop_gain_lines(data_name):
+    """ac sweep of the broken loop with its gain written to data_name."""
+    return [
+        f"ac {SWEEP}",
+        "let loop_gain = -v(vout) / v(xdut.loop_in)",
+        "let gain_real = real(loop_gain)",
+        "let gain_imag = imag(loop_gain)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {data_name} gain_real gain_imag",
+    ]
+
+
 def deck(netlist_path, load, data_name):
     lines = [f"* block A charge loop broken at the gate of XC2, {load * 1e6:g} uA load"]
     lines += kit.model_lines(CORNER)
@@ -78,13 +91,7 @@ def deck(netlist_path, load, data_name):
         "op",
         "let vout_v = v(vout)",
         'echo "vout_v = $&vout_v"',
-        f"ac {SWEEP}",
-        "let loop_gain = -v(vout) / v(xdut.loop_in)",
-        "let gain_real = real(loop_gain)",
-        "let gain_imag = imag(loop_gain)",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {data_name} gain_real gain_imag",
+        *loop_gain_lines(data_name),
         ".endc",
         ".end",
         "",

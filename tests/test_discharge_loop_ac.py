@@ -21,7 +21,7 @@ from fcoc.devices import table  # noqa: E402
 from fcoc.sizing import block_sizing, loops  # noqa: E402
 from test_charge_loop_ac import (  # noqa: E402
     BREAK_LINES, CORNER, LOAD_CAPACITANCE, MARGIN_DEG, POINTS, REFERENCE, SPICEINIT,
-    SWEEP, TEMP, VDD, disagreements, parse_figure, read_loop_gain, unity_crossing,
+    TEMP, VDD, disagreements, loop_gain_lines, parse_figure, read_loop_gain, unity_crossing,
 )
 
 INJECTED = 10e-6
@@ -94,13 +94,7 @@ def deck(netlist_path, fingers, data_name):
         'echo "gate_p_v = $&gate_p_v"',
         "let mp_id = @m.xdut.xp.msky130_fd_pr__pfet_01v8[id]",
         'echo "mp_id = $&mp_id"',
-        f"ac {SWEEP}",
-        "let loop_gain = -v(vout) / v(xdut.loop_in)",
-        "let gain_real = real(loop_gain)",
-        "let gain_imag = imag(loop_gain)",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {data_name} gain_real gain_imag",
+        *loop_gain_lines(data_name),
         ".endc",
         ".end",
         "",

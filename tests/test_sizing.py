@@ -2,11 +2,13 @@ import json
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from fcoc import sizing, spec
 from fcoc.devices import table
 from fcoc.sizing import block_sizing, ladder, loops, rules
+from fcoc.sizing.loop import FollowerLoop
 
 ROOT = Path(__file__).parent.parent
 
@@ -271,3 +273,37 @@ def test_block_units_by_hand():
     # 1 + 14 + 4 / (1 - 1.3 x 0.3) + 1
     assert predict.block_units(report, 0.3) == pytest.approx(22.5574, abs=1e-4)
     assert predict.block_units(report, 0.0) == pytest.approx(20.0)
+
+
+def batch(**figures):
+    base = {"gm": 4e-6, "output_conductance": 2e-9, "mirror_gm": 3e-6, "mirror_capacitance": 60e-15,
+            "gate_ground": 1.0e-12, "gate_source": 0.4e-12, "follower_gm": 400e-6, "follower_gds": 1e-6,
+            "load_capacitance": 30e-12}
+    base.update(figures)
+    return FollowerLoop(**{name: np.asarray(value, dtype=float) for name, value in base.items()})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_batched_margins_equal_single_margins_in_both_orders(order):
+    # the gate capacitance spread gives unequal margins, and the weak gm one loop with no crossing
+    gate = np.array([0.2e-12, 1.0e-12, 5.0e-12, 1.0e-12])[::order]
+    gm = np.array([4e-6, 4e-6, 4e-6, 1e-12])[::order]
+    found = batch(gate_ground=gate, gm=gm).margins()
+    assert len(found) == 4
+    for made, result in zip((batch(gate_ground=g, gm=m) for g, m in zip(gate, gm)), found):
+        try:
+            expected = FollowerLoop(**{name: float(getattr(made, name)) for name in vars(made)}).margin()
+        except ValueError as error:
+            assert "below one at the lowest frequency" in str(error)
+            with pytest.raises(ValueError, match=str(error)):
+                result.margin()
+        else:
+            assert result.margin() == expected
+    margins = [result.margin()[1] for result, m in zip(found, gm) if m > 1e-9]
+    assert len(set(margins)) == 3
+
+
+@pytest.mark.parametrize("value", [0.12345, 0.00005, 1.00015, 0.98765, -0.00015, 0.3, 1.8, 2.675])
+def test_rounded_matches_round(value):
+    assert loops.rounded([value, value])[0] == round(value, 4)
+    assert loops.clip(value) == loops.clip(np.array([value]))[0]
