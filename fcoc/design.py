@@ -28,6 +28,17 @@ ROLES = {
     "compensation": "pfet",
 }
 
+# the servo, bias and start-up cells, each with its own roles
+CELL_ROLES = {
+    "servo": {"input": "nfet", "load": "pfet", "tail": "nfet", "driver": "pfet"},
+    "bias": {"copy": "pfet", "diode": "nfet"},
+    "startup": {"pull_down": "nfet", "pull_up": "pfet", "switch": "pfet", "release": "nfet",
+                "sense": "pfet", "sense_reset": "nfet"},
+}
+CELL_CAPACITORS = {"servo": ("miller",), "bias": (), "startup": ()}
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+MIM_MIN = 1.0                    # capm.1, um
+
 
 class DesignError(ValueError):
     pass
@@ -51,6 +62,23 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Capacitor:
+    role: str
+    w: float
+    l: float
+    units: int
+
+    model = MIM_MODEL
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    devices: dict
+    capacitors: dict
+
+
+@dataclass(frozen=True)
 class Block:
     name: str
     vlow: float
@@ -67,6 +95,7 @@ class Design:
     source: str
     vset: float = None
     ladder: dict = None
+    cells: dict = None
 
 
 def on_grid(value):
@@ -98,15 +127,15 @@ def check_size(kind, w, l, where):
         raise DesignError(f"{where}: l = {l} um is above {MAX_L} um")
 
 
-def device(role, table, finger_width, where):
+def device(role, table, finger_width, where, roles=ROLES):
     if not isinstance(table, dict):
         raise DesignError(f"{where}: expected a table, got {table!r}")
     unknown = set(table) - {"kind", "l", "nf", "w"}
     if unknown:
         raise DesignError(f"{where}: unknown key '{sorted(unknown)[0]}'")
     kind = table.get("kind")
-    if kind != ROLES[role]:
-        raise DesignError(f"{where}: 'kind' must be '{ROLES[role]}', not {kind!r}")
+    if kind != roles[role]:
+        raise DesignError(f"{where}: 'kind' must be '{roles[role]}', not {kind!r}")
     l = number(table, "l", where)
     nf = table.get("nf")
     if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
@@ -124,7 +153,7 @@ def parse(data, source="<design>"):
             raise DesignError(f"{source}: missing key '{key}'")
     if data["kit"] not in KITS:
         raise DesignError(f"{source}: kit '{data['kit']}' is not supported (only {', '.join(KITS)})")
-    unknown = set(data) - {"generated", "name", "kit", "finger_width", "vset", "ladder", "block"}
+    unknown = set(data) - {"generated", "name", "kit", "finger_width", "vset", "ladder", "block"} - set(CELL_ROLES)
     if unknown:
         raise DesignError(f"{source}: unknown key '{sorted(unknown)[0]}'")
     finger_width = number(data, "finger_width", source)
@@ -160,7 +189,63 @@ def parse(data, source="<design>"):
     if ladder is not None and not isinstance(ladder, dict):
         raise DesignError(f"{source}: 'ladder' must be a table")
     vset = number(data, "vset", source) if "vset" in data else None
-    return Design(str(data["name"]), finger_width, blocks, source, vset, ladder)
+
+    # a hand record of blocks alone may leave out every cell, but not some of them
+    present = [name for name in CELL_ROLES if name in data]
+    if present and len(present) != len(CELL_ROLES):
+        missing = sorted(set(CELL_ROLES) - set(present))[0]
+        raise DesignError(f"{source}: missing key '{missing}'")
+    cells = {name: cell(name, data[name], finger_width, f"{source}: {name}") for name in present} or None
+    return Design(str(data["name"]), finger_width, blocks, source, vset, ladder, cells)
+
+
+def capacitor(role, table, where):
+    if not isinstance(table, dict):
+        raise DesignError(f"{where}: expected a table, got {table!r}")
+    unknown = set(table) - {"w", "l", "units"}
+    if unknown:
+        raise DesignError(f"{where}: unknown key '{sorted(unknown)[0]}'")
+    w, l = number(table, "w", where), number(table, "l", where)
+    for key, value in (("w", w), ("l", l)):
+        if not on_grid(value):
+            raise DesignError(f"{where}: {key} = {value} um is off the {GRID} um grid")
+        if value < MIM_MIN - 1e-9:
+            raise DesignError(f"{where}: {key} = {value} um is below the MIM minimum of {MIM_MIN} um")
+    units = table.get("units")
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise DesignError(f"{where}: 'units' must be a whole number of capacitors, not {units!r}")
+    return Capacitor(role, w, l, units)
+
+
+def cell(name, table, finger_width, where):
+    if not isinstance(table, dict):
+        raise DesignError(f"{where}: expected a table")
+    unknown = set(table) - {"devices", "capacitors"}
+    if unknown:
+        raise DesignError(f"{where}: unknown key '{sorted(unknown)[0]}'")
+    roles = CELL_ROLES[name]
+    devices_table = table.get("devices")
+    if not isinstance(devices_table, dict):
+        raise DesignError(f"{where}: missing key 'devices'")
+    for role in roles:
+        if role not in devices_table:
+            raise DesignError(f"{where}.devices: missing key '{role}'")
+    extra = set(devices_table) - set(roles)
+    if extra:
+        raise DesignError(f"{where}.devices: unknown key '{sorted(extra)[0]}'")
+    devices = {role: device(role, devices_table[role], finger_width, f"{where}.devices.{role}", roles) for role in roles}
+    capacitors_table = table.get("capacitors", {})
+    if not isinstance(capacitors_table, dict):
+        raise DesignError(f"{where}: 'capacitors' must be a table")
+    for role in CELL_CAPACITORS[name]:
+        if role not in capacitors_table:
+            raise DesignError(f"{where}.capacitors: missing key '{role}'")
+    extra = set(capacitors_table) - set(CELL_CAPACITORS[name])
+    if extra:
+        raise DesignError(f"{where}.capacitors: unknown key '{sorted(extra)[0]}'")
+    capacitors = {role: capacitor(role, capacitors_table[role], f"{where}.capacitors.{role}")
+                  for role in CELL_CAPACITORS[name]}
+    return Cell(name, devices, capacitors)
 
 
 def load(path):

@@ -30,6 +30,26 @@ def instance(name, nets, device):
     return line
 
 
+def capacitor(name, nets, part):
+    # a kit capacitor may repeat with m=, like the kit's transistors
+    line = f"{name} {nets} {part.model} w={fmt(part.w)} l={fmt(part.l)}"
+    if part.units > 1:
+        line += f" m={part.units}"
+    return line
+
+
+def references(design):
+    """Bias ports, one for each block."""
+    return [f"IBN_{name.upper()}" for name in design.blocks]
+
+
+def cell_netlist(design, part):
+    template = _environment().get_template(f"{part.name}.spice.j2")
+    return template.render(cell=f"{design.name}_{part.name}", d=part.devices, c=part.capacitors,
+                           instance=instance, capacitor=capacitor, references=references(design),
+                           source=Path(design.source).name)
+
+
 def block_netlist(design, block):
     template = _environment().get_template("block.spice.j2")
     cell = f"{design.name}_block_{block.name}"
@@ -43,6 +63,10 @@ def write(design, out_dir):
     for block in design.blocks.values():
         path = out_dir / f"{design.name}_block_{block.name}.spice"
         path.write_text(block_netlist(design, block))
+        written.append(path)
+    for part in (design.cells or {}).values():
+        path = out_dir / f"{design.name}_{part.name}.spice"
+        path.write_text(cell_netlist(design, part))
         written.append(path)
     return written
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 from .. import design as design_module
 from .. import kit
-from . import block_sizing, predict, rules
+from . import block_sizing, predict, rules, servo
 from .rules import SizingError
 
 LADDER_PITCH = 1.0
@@ -57,6 +57,9 @@ def design(spec, loaded):
         },
         "block": blocks,
     }
+    cells, cell_report, _ = servo.size(spec, loaded, ladder, blocks, report)
+    record["ladder"]["tap_load_ff"] = cell_report["servo"]["tap_load_ff"]
+    record.update(cells)
     design_module.parse(record, f"sizing of {spec.source}")
 
     quiescent = predict.quiescent(spec, ladder, blocks, report)
@@ -73,7 +76,9 @@ def design(spec, loaded):
             "gm_over_gate_min": block_sizing.GM_OVER_GATE, "rest_above_v": block_sizing.REST_ABOVE,
         },
         "blocks": report["blocks"],
-        "startup": predict.startup(spec, ladder, nfets, pfets),
+        "servo": cell_report["servo"],
+        "bias": cell_report["bias"],
+        "startup": cell_report["startup"],
         "quiescent": {"rows": quiescent, "highest": highest,
                       "nominal_ua": next(r["iq_ua"] for r in quiescent if r["res"] == "nom" and r["temperature"] == 27),
                       "target_ua": spec.quiescent_target * 1e6},

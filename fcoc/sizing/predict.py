@@ -2,7 +2,7 @@ import numpy as np
 
 from ..devices import table, worst
 from ..kit import FINGER, RES_CORNERS, TEMPERATURES
-from . import block_sizing, loops, rules
+from . import block_sizing, loops, rules, servo
 from .block_sizing import INPUT_L, LOAD_L, MIRROR_L, PASS_L
 
 
@@ -115,7 +115,7 @@ def quiescent(spec, ladder, blocks, report):
     for res in RES_CORNERS:
         for temperature in TEMPERATURES:
             factor = block_sizing.current_factor(ladder, res, temperature)
-            total = (units * unit + block_sizing.SERVO_CURRENT + block_sizing.BIAS_CURRENT) * factor
+            total = (units + servo.TAIL_UNITS + servo.DIODE_UNITS) * unit * factor
             total += ladder.ladder_current(res, temperature)
             rows.append({"res": res, "temperature": temperature, "iq_ua": round(total * 1e6, 4)})
     return rows
@@ -133,26 +133,3 @@ def quarter_width(spec, blocks, nfets):
     return {"width": width, "vout": round(vout, 4), "worst": str(pick),
             "blocks_joining": below,
             "expected": "ripple row fails, block B takes the load" if below else "no row predicted to fail"}
-
-
-def startup(spec, ladder, nfets, pfets):
-    """Diode-connected pfet from VDD to the ladder top: on when the ladder is dead, weak when it runs."""
-    width = FINGER
-    top = max(max(ladder.tap_voltages(res, t).values()) for res in RES_CORNERS for t in TEMPERATURES)
-    low_top = min(max(ladder.tap_voltages(res, t).values()) for res in RES_CORNERS for t in TEMPERATURES)
-    cold = min(t.meta["temperature"] for t in pfets)
-    cold_tables = [t for t in pfets if t.meta["temperature"] == cold]
-    dead = worst.least_density(cold_tables, block_sizing.STARTUP_L, spec.vdd_min, spec.vdd_min)
-    running = worst.greatest(pfets, lambda t: t.density(block_sizing.STARTUP_L, round(spec.vdd_max - low_top, 4),
-                                                           round(spec.vdd_max - low_top, 4)))
-    least_ladder = min(ladder.ladder_current(res, t) for res in RES_CORNERS for t in TEMPERATURES)
-    running_current = running.value * width
-    rules.startup_running(running_current, block_sizing.STARTUP_MAX_SHARE * least_ladder,
-                          f"{running.corner}, {running.temperature} C and {spec.vdd_max} V")
-    start = dead.value * width
-    rules.startup(start, block_sizing.STARTUP_MIN, f"{dead.corner}, {dead.temperature} C and {spec.vdd_min} V")
-    return {"device": "pfet", "w": width, "l": block_sizing.STARTUP_L,
-            "dead_current_na": round(start * 1e9, 3), "dead_worst": f"{dead.corner}, {dead.temperature} C",
-            "running_current_na": round(running_current * 1e9, 3),
-            "running_worst": f"{running.corner}, {running.temperature} C",
-            "ladder_top_v": round(top, 4)}

@@ -23,10 +23,11 @@ def budget(current, limit, where):
                           f"exceeds budget.quiescent_max {limit * 1e6:.3f} uA")
 
 
-def startup(current, minimum, where):
-    if current < minimum:
-        raise SizingError("start-up", f"start-up path gives {current * 1e9:.2f} nA at {where}, "
-                          f"below {minimum * 1e9:.1f} nA")
+def startup_pull(ratio, minimum, where):
+    """In the dead state each start-up pull must beat the leakage that opposes it."""
+    if ratio < minimum:
+        raise SizingError("start-up", f"dead-state pull on {where} is {ratio:.3g} times the opposing "
+                          f"leakage, below {minimum:g}")
 
 
 def startup_running(current, limit, where):

@@ -1,0 +1,383 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from ..devices import table
+from ..kit import FINGER, RES_CORNERS
+from . import loops, rules
+from .block_sizing import (AVT_N, AVT_P, HEADROOM_VT, INPUT_L, LADDER_CURRENT, MIRROR_L, UNIT_DIVIDER,
+                           corner_pairs, current_factor, offset_sigma, thermal_voltage)
+from .loop import FREQUENCIES, crossing
+from .rules import SizingError
+
+# one length for the loads, the driver and every copy, so that each copy follows the driver
+# and the mirror load rests where the driver's gate does
+P_L = 2.0
+TAIL_UNITS = 1
+DIODE_UNITS = 1                  # the servo tail's diode in the bias cell
+SHARE = 0.010                    # the servo's share of the window error, V
+PHASE_MARGIN_TARGET = 60.0       # rows hold 45 degrees; the rest covers the model and the layout
+MAX_FINGERS = 16
+MIM_STEP = 1.0                   # side of the square Miller capacitor, um
+MIM_SMALLEST = 4.0
+MIM_LARGEST = 40.0
+MIM_AREA = 2e-15                 # F/um2, and the model adds 0.15 um to each side
+MIM_GROWTH = 0.15
+LADDER_FRINGE = 0.12e-15         # F per um of xhigh_po bar to the substrate, about; only the estimate uses it
+REFERENCE_TOLERANCE = 0.10
+
+# start-up: short devices, each one finger; the sense copy shares the driver's length
+STARTUP = {
+    "pull_down": ("nfet", 1.0),
+    "pull_up": ("pfet", 0.5),
+    "switch": ("pfet", 1.0),
+    "release": ("nfet", 1.0),
+    "sense": ("pfet", P_L),
+    "sense_reset": ("nfet", 1.0),
+}
+STARTUP_PULL_RATIO = 10.0
+STARTUP_RUNNING_SHARE = 0.01
+
+
+def mim_capacitance(side, units=1):
+    return MIM_AREA * (side + MIM_GROWTH) ** 2 * units
+
+
+@dataclass(frozen=True)
+class ServoLoop:
+    """Two-stage servo: the OTA into DRV, the driver into the ladder top, the Miller capacitor across it.
+
+    gm is one input device's; the mirror returns the diode side's half after its own pole.
+    """
+
+    gm: float
+    mirror_gm: float
+    mirror_capacitance: float
+    drv_conductance: float
+    drv_capacitance: float
+    miller: float
+    driver_gm: float
+    top_conductance: float
+    top_capacitance: float
+    feedback: float
+    tap_resistance: float
+    tap_capacitance: float
+
+    def gain(self, frequency):
+        s = 2j * math.pi * np.asarray(frequency, dtype=float)
+        mirror = 1 / (1 + s * self.mirror_capacitance / self.mirror_gm)
+        drive = self.gm / 2 * (1 + mirror)
+        a11 = self.drv_conductance + s * (self.drv_capacitance + self.miller)
+        a22 = self.top_conductance + s * (self.top_capacitance + self.miller)
+        determinant = a11 * a22 + s * self.miller * (self.driver_gm - s * self.miller)
+        top = (self.driver_gm - s * self.miller) / determinant
+        tap = self.feedback / (1 + s * self.tap_resistance * self.tap_capacitance)
+        return drive * top * tap
+
+    def margin(self):
+        gain = self.gain(FREQUENCIES)
+        return crossing(np.abs(gain), np.unwrap(np.angle(gain)))
+
+
+def clip(value, low=0.0, high=1.8):
+    return loops.clip(value, low, high)
+
+
+def sizes_for(spec):
+    """Input and load fingers from the offset share, the driver and copies from the load's density."""
+    side = LADDER_CURRENT / UNIT_DIVIDER * TAIL_UNITS / 2
+    ratio = LADDER_CURRENT / side
+    if abs(ratio - round(ratio)) > 1e-9:
+        raise SizingError("servo", f"ladder current is {ratio:.3f} times a load side, not a whole number")
+    for load_nf in range(1, MAX_FINGERS + 1):
+        for input_nf in range(1, MAX_FINGERS + 1):
+            sigma = offset_sigma(input_nf * FINGER, INPUT_L, load_nf * FINGER, P_L, 1.0)
+            if 3 * sigma <= SHARE / 2:
+                return {"input_nf": input_nf, "load_nf": load_nf, "driver_nf": load_nf * round(ratio),
+                        "copy_nf": load_nf * round(ratio) // UNIT_DIVIDER, "sigma": sigma}
+    raise SizingError("offset", f"servo: no pair of up to {MAX_FINGERS} fingers keeps 3 sigma within "
+                      f"{SHARE / 2 * 1e3:.1f} mV")
+
+
+def gate_load(nfets, block, role, vin, side):
+    """Greatest gate capacitance of one comparator input over the corners, F."""
+    device = block["devices"][role]
+    width = device["nf"] * FINGER
+    found = 0.0
+    for nfet in nfets:
+        vgs, tail = loops.input_bias(nfet, device["l"], side, width, vin)
+        found = max(found, nfet.at("cgg_w", device["l"], vgs, 0.3, tail) * width)
+    return found
+
+
+def tap_loads(nfets, ladder, blocks, report, sizes, spec):
+    """Gate capacitance on each tap, from the comparator input wired to it."""
+    unit = LADDER_CURRENT / UNIT_DIVIDER
+    taps = ladder.tap_voltages()
+    loads = {}
+    for name, block in blocks.items():
+        units = report["blocks"][name]["units"]
+        loads[f"low_{name}"] = gate_load(nfets, block, "charge_input", taps[f"low_{name}"],
+                                         units["charge_tail"] * unit / 2)
+        loads[f"high_{name}"] = gate_load(nfets, block, "discharge_input", taps[f"high_{name}"],
+                                          units["discharge_tail"] * unit / 2)
+    servo_block = {"devices": {"input": {"nf": sizes["input_nf"], "l": INPUT_L}}}
+    loads["servo"] = gate_load(nfets, servo_block, "input", spec.vset, unit * TAIL_UNITS / 2)
+    return {tap: loads[tap] for tap in ladder.taps}
+
+
+def points(tables, ladder, spec):
+    """Every corner, temperature, resistor corner and supply of the tables."""
+    for nfet, pfet, _ in tables:
+        temperature = nfet.meta["temperature"]
+        for res in RES_CORNERS:
+            for vdd in (spec.vdd_min, spec.vdd_max):
+                yield nfet, pfet, res, vdd, f"{nfet.meta['corner']}, {temperature} C, res {res}, {vdd} V"
+
+
+def diode_voltage(made, current, width, length):
+    vgs = made.vgs_for(current / width, length, 0.6)
+    return made.vgs_for(current / width, length, clip(vgs, 0.05))
+
+
+def operating_point(nfet, pfet, ladder, spec, sizes, res, vdd):
+    """Ladder, driver and copy currents and node voltages of the live servo at one point."""
+    temperature = nfet.meta["temperature"]
+    current = ladder.ladder_current(res, temperature)
+    top = max(ladder.tap_voltages(res, temperature).values())
+    driver_w = sizes["driver_nf"] * FINGER
+    vsg = pfet.vgs_for(current / driver_w, P_L, clip(vdd - top))
+    copy_w = sizes["copy_nf"] * FINGER
+
+    # each copy drives an nfet diode of one finger at the mirror length
+    copy = current * copy_w / driver_w
+    for _ in range(4):
+        diode = diode_voltage(nfet, copy, FINGER, MIRROR_L)
+        copy = pfet.density(P_L, vsg, clip(vdd - diode)) * copy_w
+    tail_vgs = diode
+    side = copy * TAIL_UNITS / DIODE_UNITS / 2
+    vgs_in, tail_node = loops.input_bias(nfet, INPUT_L, side, sizes["input_nf"] * FINGER, spec.vset)
+    tail = copy * nfet.density(MIRROR_L, tail_vgs, tail_node) / nfet.density(MIRROR_L, tail_vgs, clip(tail_vgs))
+    return {"current": current, "top": top, "vsg": vsg, "drv": vdd - vsg, "copy": copy, "diode": diode,
+            "tail": tail, "tail_node": tail_node, "vgs_in": vgs_in}
+
+
+def systematic_offset(nfet, pfet, spec, sizes, point, vdd):
+    """Tap less VSET at which the mirror's pull-up on DRV equals the VSET side's pull-down."""
+    w_in, w_load = sizes["input_nf"] * FINGER, sizes["load_nf"] * FINGER
+    tail, drv = point["tail"], point["drv"]
+
+    def excess(error):
+        tap_side, set_side = loops.pair_split(table.stacked([nfet]), INPUT_L, np.array([spec.vset + error]),
+                                              np.array([spec.vset]), tail, w_in)
+        tap_side, set_side = float(tap_side[0]), float(set_side[0])
+        vsg = diode_voltage(pfet, tap_side, w_load, P_L)
+        up = tap_side * pfet.density(P_L, vsg, clip(vdd - drv)) / pfet.density(P_L, vsg, clip(vsg))
+        return up - set_side
+
+    low, high = -0.05, 0.05
+    if excess(low) > 0 or excess(high) < 0:
+        raise SizingError("servo", "mirror never balances within 50 mV of VSET")
+    for _ in range(30):
+        middle = (low + high) / 2
+        if excess(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def loop_at(nfet, pfet, ladder, spec, sizes, point, vdd, side_length, loads, res, copies):
+    """Small-signal servo loop at one operating point."""
+    temperature = nfet.meta["temperature"]
+    w_in, w_load = sizes["input_nf"] * FINGER, sizes["load_nf"] * FINGER
+    w_driver, w_copy = sizes["driver_nf"] * FINGER, sizes["copy_nf"] * FINGER
+    side = point["tail"] / 2
+    tail_node = point["tail_node"]
+    vgs_in = point["vgs_in"]
+    drv, top, vsg = point["drv"], point["top"], point["vsg"]
+    gm = nfet.at("gm_w", INPUT_L, vgs_in, clip(drv - tail_node), tail_node) * w_in
+    gds_in = nfet.at("gds_w", INPUT_L, vgs_in, clip(drv - tail_node), tail_node) * w_in
+    load_vsg = diode_voltage(pfet, side, w_load, P_L)
+    gds_load = pfet.at("gds_w", P_L, load_vsg, clip(vdd - drv)) * w_load
+    mirror_gm = pfet.at("gm_w", P_L, load_vsg, clip(load_vsg)) * w_load
+    mirror_c = 2 * pfet.at("cgg_w", P_L, load_vsg, clip(load_vsg)) * w_load
+    driver_gm = pfet.at("gm_w", P_L, vsg, clip(vdd - top)) * w_driver
+    driver_gds = pfet.at("gds_w", P_L, vsg, clip(vdd - top)) * w_driver
+    driver_cgd = pfet.at("cgd_w", P_L, vsg, clip(vdd - top)) * w_driver
+
+    # DRV carries the driver, every copy and the start-up's sense copy
+    drv_c = (pfet.at("cgg_w", P_L, vsg, clip(vdd - top)) - pfet.at("cgd_w", P_L, vsg, clip(vdd - top))) * w_driver
+    drv_c += pfet.at("cgg_w", P_L, vsg, 0.9) * (w_copy * copies + FINGER)
+    drv_c += nfet.at("cgd_w", INPUT_L, vgs_in, clip(drv - tail_node), tail_node) * w_in
+    drv_c += pfet.at("cgd_w", P_L, load_vsg, clip(vdd - drv)) * w_load
+
+    resistance = ladder.resistance(res, temperature)
+    below = resistance * spec.vset / top
+    above = resistance - below
+    bar_length = sum(section.bars * section.length for section in ladder.sections)
+    top_c = loads[ladder.taps[-1]] + LADDER_FRINGE * bar_length / 2
+    return ServoLoop(gm=gm, mirror_gm=mirror_gm, mirror_capacitance=mirror_c, drv_conductance=gds_in + gds_load,
+                     drv_capacitance=drv_c, miller=mim_capacitance(side_length) + driver_cgd, driver_gm=driver_gm,
+                     top_conductance=1 / resistance + driver_gds, top_capacitance=top_c,
+                     feedback=spec.vset / top, tap_resistance=above * below / resistance,
+                     tap_capacitance=loads["servo"])
+
+
+def headroom(nfet, pfet, spec, sizes, point, vdd, temperature):
+    """Vds of every device of the servo and bias that must stay saturated, against 4 VT."""
+    drv, tail_node = point["drv"], point["tail_node"]
+    load_vsg = diode_voltage(pfet, point["tail"] / 2, sizes["load_nf"] * FINGER, P_L)
+    return {
+        "input_tap": vdd - load_vsg - tail_node,
+        "input_set": drv - tail_node,
+        "tail": tail_node,
+        "driver": vdd - point["top"],
+        "copy": vdd - point["diode"],
+    }, HEADROOM_VT * thermal_voltage(temperature)
+
+
+def startup_currents(nfet, pfet, spec, point, vdd):
+    """Dead-state pulls against the leakage that opposes each, and the path's draw while the bias runs."""
+    def current(role, vgs, vds, vsb=0.0):
+        kind, length = STARTUP[role]
+        made = nfet if kind == "nfet" else pfet
+        return made.density(length, clip(vgs), clip(vds), clip(vsb, 0.0, 1.0)) * FINGER
+
+    # dead: DRV at VDD, the ladder top at VSS, sense low and su high
+    low = spec.vdd_min
+    half = low / 2
+    opposing_drv = pfet.density(P_L, 0.0, clip(low)) * FINGER * 2
+    pulls = {
+        "drv": (current("pull_down", low, half), opposing_drv),
+        "sense": (current("sense_reset", low, half), current("sense", 0.0, half)),
+        "su": (min(current("pull_up", low, half), current("switch", low, half)), current("release", 0.0, half)),
+    }
+
+    # running: su low, sense at VDD
+    drv, top = point["drv"], point["top"]
+    draw = (current("switch", 0.0, vdd) + current("sense_reset", drv - top, vdd - top, top)
+            + current("pull_down", 0.0, drv))
+    return pulls, draw
+
+
+def size(spec, loaded, ladder, blocks, report):
+    """Servo, bias and start-up cells for the record, and their predictions."""
+    nfets, pfets, passes = loaded
+    tables = list(corner_pairs(nfets, pfets, passes))
+    sizes = sizes_for(spec)
+    loads = tap_loads([n for n, _, _ in tables], ladder, blocks, report, sizes, spec)
+    copies = len(blocks) + 1
+
+    found = []
+    for nfet, pfet, res, vdd, place in points(tables, ladder, spec):
+        point = operating_point(nfet, pfet, ladder, spec, sizes, res, vdd)
+        found.append((nfet, pfet, res, vdd, place, point))
+
+    # headroom at the lowest supply
+    least = None
+    for nfet, pfet, res, vdd, place, point in found:
+        if vdd != spec.vdd_min:
+            continue
+        room, need = headroom(nfet, pfet, spec, sizes, point, vdd, nfet.meta["temperature"])
+        for stage, value in room.items():
+            if least is None or value - need < least[0] - least[1]:
+                least = (value, need, f"{stage} at {place}")
+    rules.headroom(least[0], least[1], f"servo {least[2]}")
+
+    # systematic error of the tap and the Miller capacitor for the margin
+    offsets = [(systematic_offset(nfet, pfet, spec, sizes, point, vdd), place)
+               for nfet, pfet, res, vdd, place, point in found]
+    worst_offset = max(offsets, key=lambda row: abs(row[0]))
+    allowed = SHARE - 3 * sizes["sigma"]
+    if abs(worst_offset[0]) > allowed:
+        raise SizingError("servo", f"systematic tap error {worst_offset[0] * 1e3:.2f} mV at {worst_offset[1]} "
+                          f"leaves less than 3 sigma of the {SHARE * 1e3:.1f} mV share")
+
+    side_length = MIM_SMALLEST
+    while True:
+        margins = []
+        for nfet, pfet, res, vdd, place, point in found:
+            made = loop_at(nfet, pfet, ladder, spec, sizes, point, vdd, side_length, loads, res, copies)
+            try:
+                frequency, degrees = made.margin()
+            except ValueError as error:
+                raise SizingError("phase margin", f"servo at {place}: {error}") from None
+            margins.append((degrees, frequency, place))
+        least_margin = min(margins)
+        if least_margin[0] >= PHASE_MARGIN_TARGET or side_length >= MIM_LARGEST:
+            break
+        side_length += MIM_STEP
+    rules.phase_margin(least_margin[0], PHASE_MARGIN_TARGET, f"servo at {least_margin[2]}")
+
+    # start-up
+    least_pull = None
+    greatest_draw = None
+    for nfet, pfet, res, vdd, place, point in found:
+        pulls, draw = startup_currents(nfet, pfet, spec, point, vdd)
+        if vdd == spec.vdd_min:
+            for node, (pull, opposing) in pulls.items():
+                ratio = pull / max(opposing, 1e-30)
+                if least_pull is None or ratio < least_pull[0]:
+                    least_pull = (ratio, node, place, pull, opposing)
+        if greatest_draw is None or draw > greatest_draw[0]:
+            greatest_draw = (draw, place)
+    least_ladder = min(point["current"] for *_, point in found)
+    rules.startup_pull(least_pull[0], STARTUP_PULL_RATIO, f"{least_pull[1]} at {least_pull[2]}")
+    rules.startup_running(greatest_draw[0], STARTUP_RUNNING_SHARE * least_ladder, greatest_draw[1])
+
+    # predicted ranges
+    def spread(values):
+        return {"least": min(values), "greatest": max(values)}
+
+    ladder_range = spread([point["current"] for *_, point in found])
+    copy_range = spread([point["copy"] for *_, point in found])
+    tail_range = spread([point["tail"] for *_, point in found])
+    nominal = next(point for nfet, pfet, res, vdd, place, point in found
+                   if nfet.meta["corner"] == "tt" and nfet.meta["temperature"] == 27 and res == "nom"
+                   and vdd == spec.vdd_min)
+
+    cells = {
+        "servo": {"devices": {
+            "input": {"kind": "nfet", "l": INPUT_L, "nf": sizes["input_nf"]},
+            "load": {"kind": "pfet", "l": P_L, "nf": sizes["load_nf"]},
+            "tail": {"kind": "nfet", "l": MIRROR_L, "nf": TAIL_UNITS},
+            "driver": {"kind": "pfet", "l": P_L, "nf": sizes["driver_nf"]},
+        }, "capacitors": {"miller": {"w": side_length, "l": side_length, "units": 1}}},
+        "bias": {"devices": {
+            "copy": {"kind": "pfet", "l": P_L, "nf": sizes["copy_nf"]},
+            "diode": {"kind": "nfet", "l": MIRROR_L, "nf": DIODE_UNITS},
+        }},
+        "startup": {"devices": {role: {"kind": kind, "l": length, "nf": 1} for role, (kind, length) in STARTUP.items()}},
+    }
+
+    def na(value):
+        return round(value * 1e9, 3)
+
+    predicted = {
+        "servo": {
+            "share_mv": SHARE * 1e3, "sigma_mv": round(sizes["sigma"] * 1e3, 3),
+            "systematic_mv": round(worst_offset[0] * 1e3, 3), "systematic_at": worst_offset[1],
+            "phase_margin_deg": round(least_margin[0], 2), "phase_margin_at": least_margin[2],
+            "crossover_hz": round(least_margin[1], 0), "phase_margin_target_deg": PHASE_MARGIN_TARGET,
+            "miller_pf": round(mim_capacitance(side_length) * 1e12, 4),
+            "headroom": {"vds": round(least[0], 4), "needed": round(least[1], 4), "at": least[2]},
+            "tap_load_ff": {tap: round(value * 1e15, 2) for tap, value in loads.items()},
+        },
+        "bias": {
+            "ladder_ua": {key: round(value * 1e6, 4) for key, value in ladder_range.items()},
+            "reference_na": {key: na(value) for key, value in copy_range.items()},
+            "servo_tail_na": {key: na(value) for key, value in tail_range.items()},
+            "tolerance": REFERENCE_TOLERANCE,
+            "nominal": {"ladder_ua": round(nominal["current"] * 1e6, 4), "reference_na": na(nominal["copy"]),
+                        "servo_tail_na": na(nominal["tail"]), "drv_v": round(nominal["drv"], 4)},
+        },
+        "startup": {
+            "least_pull_ratio": float(f"{least_pull[0]:.3g}"), "least_pull_node": least_pull[1],
+            "least_pull_at": least_pull[2], "pull_ratio_min": STARTUP_PULL_RATIO,
+            "running_draw_na": float(f"{greatest_draw[0] * 1e9:.3g}"), "running_draw_at": greatest_draw[1],
+            "running_limit_na": na(STARTUP_RUNNING_SHARE * least_ladder),
+        },
+    }
+    return cells, predicted, found
