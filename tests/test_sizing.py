@@ -39,12 +39,6 @@ def test_rule_budget_just_past():
         rules.budget(4.01e-6, 4e-6, "hot")
 
 
-def test_rule_startup_just_past():
-    rules.startup(10.1e-9, 10e-9, "cold")
-    with pytest.raises(block_sizing.SizingError, match="^start-up:"):
-        rules.startup(9.9e-9, 10e-9, "cold")
-
-
 def test_rule_startup_running_just_past():
     rules.startup_running(49.9e-9, 50e-9, "hot")
     with pytest.raises(block_sizing.SizingError, match="^start-up:"):
@@ -66,7 +60,7 @@ def test_design_rules_hold(report):
     for stage in block["headroom"].values():
         assert stage["vds"] >= stage["needed"]
     assert report["quiescent"]["highest"]["iq_ua"] <= 4.0
-    assert report["startup"]["dead_current_na"] >= 10
+    assert report["startup"]["least_pull_ratio"] >= report["startup"]["pull_ratio_min"]
 
 
 def test_worst_corner_comes_from_the_scan(report):
@@ -116,33 +110,6 @@ def test_headroom_picks_the_tighter_corner_in_both_orders(order, swept_tables):
 def test_missing_tables_fail(tmp_path):
     with pytest.raises(table.TableError, match="no nfet tables"):
         sizing.run(product(), tmp_path, tmp_path / "design.json")
-
-
-def test_startup_current_against_ngspice(report, tmp_path):
-    from fcoc import kit
-    from fcoc.sim import runner
-
-    start = report["startup"]
-    corner, temperature = [part.strip() for part in start["dead_worst"].split(",")]
-    temperature = int(temperature.split()[0])
-    deck = "\n".join([
-        "* start-up pfet with the ladder dead",
-        *kit.model_lines(corner),
-        f".option temp={temperature}",
-        "vdd vdd 0 1.6",
-        f"xq 0 0 vdd vdd {kit.MODELS['pfet']} w={start['w']} l={start['l']}",
-        ".control",
-        "op",
-        "let start_na = -i(vdd) * 1e9",
-        "echo \"start_na = $&start_na\"",
-        ".endc",
-        ".end",
-        "",
-    ])
-    kit.check_deck(deck)
-    result = runner.run([runner.Job("startup", deck)], tmp_path)[0]
-    value = next(float(line.split(" = ")[1]) for line in result.log.splitlines() if line.startswith("start_na = "))
-    assert value == pytest.approx(start["dead_current_na"], rel=0.02)
 
 
 def test_rule_gm_over_gate_just_past():

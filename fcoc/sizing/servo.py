@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -57,6 +57,7 @@ class ServoLoop:
     drv_conductance: float
     drv_capacitance: float
     miller: float
+    driver_cgd: float
     driver_gm: float
     top_conductance: float
     top_capacitance: float
@@ -68,10 +69,11 @@ class ServoLoop:
         s = 2j * math.pi * np.asarray(frequency, dtype=float)
         mirror = 1 / (1 + s * self.mirror_capacitance / self.mirror_gm)
         drive = self.gm / 2 * (1 + mirror)
-        a11 = self.drv_conductance + s * (self.drv_capacitance + self.miller)
-        a22 = self.top_conductance + s * (self.top_capacitance + self.miller)
-        determinant = a11 * a22 + s * self.miller * (self.driver_gm - s * self.miller)
-        top = (self.driver_gm - s * self.miller) / determinant
+        across = self.miller + self.driver_cgd
+        a11 = self.drv_conductance + s * (self.drv_capacitance + across)
+        a22 = self.top_conductance + s * (self.top_capacitance + across)
+        determinant = a11 * a22 + s * across * (self.driver_gm - s * across)
+        top = (self.driver_gm - s * across) / determinant
         tap = self.feedback / (1 + s * self.tap_resistance * self.tap_capacitance)
         return drive * top * tap
 
@@ -163,28 +165,29 @@ def operating_point(nfet, pfet, ladder, spec, sizes, res, vdd):
             "tail": tail, "tail_node": tail_node, "vgs_in": vgs_in}
 
 
-def systematic_offset(nfet, pfet, spec, sizes, point, vdd):
-    """Tap less VSET at which the mirror's pull-up on DRV equals the VSET side's pull-down."""
+def systematic_offsets(nfets, pfets, which, spec, sizes, tail, drv, vdd):
+    """Tap less VSET at which the mirror's pull-up on DRV equals the VSET side's pull-down, for each point.
+
+    nfets and pfets are stacks in one order, and point n reads table which[n] of each.
+    """
+    nfet, pfet = nfets.select(which), pfets.select(which)
     w_in, w_load = sizes["input_nf"] * FINGER, sizes["load_nf"] * FINGER
-    tail, drv = point["tail"], point["drv"]
 
     def excess(error):
-        tap_side, set_side = loops.pair_split(table.stacked([nfet]), INPUT_L, np.array([spec.vset + error]),
-                                              np.array([spec.vset]), tail, w_in)
-        tap_side, set_side = float(tap_side[0]), float(set_side[0])
-        vsg = diode_voltage(pfet, tap_side, w_load, P_L)
-        up = tap_side * pfet.density(P_L, vsg, clip(vdd - drv)) / pfet.density(P_L, vsg, clip(vsg))
+        tap_side, set_side = loops.pair_split(nfet, INPUT_L, spec.vset + error, np.full(len(which), spec.vset),
+                                              tail, w_in)
+        vsg = pfet.vgs_for(tap_side / w_load, P_L, 0.6)
+        vsg = pfet.vgs_for(tap_side / w_load, P_L, loops.clip(vsg, 0.05))
+        up = tap_side * pfet.density(P_L, vsg, loops.clip(vdd - drv)) / pfet.density(P_L, vsg, loops.clip(vsg))
         return up - set_side
 
-    low, high = -0.05, 0.05
-    if excess(low) > 0 or excess(high) < 0:
+    low, high = np.full(len(which), -0.05), np.full(len(which), 0.05)
+    if np.any(excess(low) > 0) or np.any(excess(high) < 0):
         raise SizingError("servo", "mirror never balances within 50 mV of VSET")
-    for _ in range(30):
+    for _ in range(24):
         middle = (low + high) / 2
-        if excess(middle) > 0:
-            high = middle
-        else:
-            low = middle
+        rising = excess(middle) > 0
+        low, high = np.where(rising, low, middle), np.where(rising, middle, high)
     return (low + high) / 2
 
 
@@ -219,10 +222,30 @@ def loop_at(nfet, pfet, ladder, spec, sizes, point, vdd, side_length, loads, res
     bar_length = sum(section.bars * section.length for section in ladder.sections)
     top_c = loads[ladder.taps[-1]] + LADDER_FRINGE * bar_length / 2
     return ServoLoop(gm=gm, mirror_gm=mirror_gm, mirror_capacitance=mirror_c, drv_conductance=gds_in + gds_load,
-                     drv_capacitance=drv_c, miller=mim_capacitance(side_length) + driver_cgd, driver_gm=driver_gm,
+                     drv_capacitance=drv_c, miller=mim_capacitance(side_length), driver_cgd=driver_cgd,
+                     driver_gm=driver_gm,
                      top_conductance=1 / resistance + driver_gds, top_capacitance=top_c,
                      feedback=spec.vset / top, tap_resistance=above * below / resistance,
                      tap_capacitance=loads["servo"])
+
+
+def worst_error(rows):
+    """(error, place) of greatest size; the first such row on a tie."""
+    return max(rows, key=lambda row: abs(row[0]))
+
+
+def least_room(rows):
+    """(vds, needed, where) with the least room above what it needs."""
+    return min(rows, key=lambda row: row[0] - row[1])
+
+
+def least_first(rows):
+    """The row whose first figure is least: a margin or a pull ratio with its place."""
+    return min(rows, key=lambda row: row[0])
+
+
+def greatest_first(rows):
+    return max(rows, key=lambda row: row[0])
 
 
 def headroom(nfet, pfet, spec, sizes, point, vdd, temperature):
@@ -276,53 +299,56 @@ def size(spec, loaded, ladder, blocks, report):
         found.append((nfet, pfet, res, vdd, place, point))
 
     # headroom at the lowest supply
-    least = None
+    rooms = []
     for nfet, pfet, res, vdd, place, point in found:
-        if vdd != spec.vdd_min:
-            continue
-        room, need = headroom(nfet, pfet, spec, sizes, point, vdd, nfet.meta["temperature"])
-        for stage, value in room.items():
-            if least is None or value - need < least[0] - least[1]:
-                least = (value, need, f"{stage} at {place}")
+        if vdd == spec.vdd_min:
+            room, need = headroom(nfet, pfet, spec, sizes, point, vdd, nfet.meta["temperature"])
+            rooms += [(value, need, f"{stage} at {place}") for stage, value in room.items()]
+    least = least_room(rooms)
     rules.headroom(least[0], least[1], f"servo {least[2]}")
 
     # systematic error of the tap and the Miller capacitor for the margin
-    offsets = [(systematic_offset(nfet, pfet, spec, sizes, point, vdd), place)
-               for nfet, pfet, res, vdd, place, point in found]
-    worst_offset = max(offsets, key=lambda row: abs(row[0]))
+    nfet_stack = table.stacked([n for n, _, _ in tables])
+    pfet_stack = table.stacked([p for _, p, _ in tables])
+    which = np.array([next(k for k, (n, _, _) in enumerate(tables) if n is row[0]) for row in found])
+    columns = [np.array([row[5][key] for row in found]) for key in ("tail", "drv")]
+    errors = systematic_offsets(nfet_stack, pfet_stack, which, spec, sizes, *columns,
+                                np.array([row[3] for row in found]))
+    worst_offset = worst_error(list(zip(errors.tolist(), [row[4] for row in found])))
     allowed = SHARE - 3 * sizes["sigma"]
     if abs(worst_offset[0]) > allowed:
         raise SizingError("servo", f"systematic tap error {worst_offset[0] * 1e3:.2f} mV at {worst_offset[1]} "
                           f"leaves less than 3 sigma of the {SHARE * 1e3:.1f} mV share")
 
     side_length = MIM_SMALLEST
+    made_loops = [(loop_at(nfet, pfet, ladder, spec, sizes, point, vdd, side_length, loads, res, copies), place)
+                  for nfet, pfet, res, vdd, place, point in found]
     while True:
         margins = []
-        for nfet, pfet, res, vdd, place, point in found:
-            made = loop_at(nfet, pfet, ladder, spec, sizes, point, vdd, side_length, loads, res, copies)
+        for made, place in made_loops:
+            made = replace(made, miller=mim_capacitance(side_length))
             try:
                 frequency, degrees = made.margin()
             except ValueError as error:
                 raise SizingError("phase margin", f"servo at {place}: {error}") from None
             margins.append((degrees, frequency, place))
-        least_margin = min(margins)
+        least_margin = least_first(margins)
         if least_margin[0] >= PHASE_MARGIN_TARGET or side_length >= MIM_LARGEST:
             break
         side_length += MIM_STEP
     rules.phase_margin(least_margin[0], PHASE_MARGIN_TARGET, f"servo at {least_margin[2]}")
 
-    # start-up
-    least_pull = None
-    greatest_draw = None
+    # start-up: the dead state at the lowest supply, the running draw everywhere
+    ratios, draws = [], []
     for nfet, pfet, res, vdd, place, point in found:
         pulls, draw = startup_currents(nfet, pfet, spec, point, vdd)
         if vdd == spec.vdd_min:
-            for node, (pull, opposing) in pulls.items():
-                ratio = pull / max(opposing, 1e-30)
-                if least_pull is None or ratio < least_pull[0]:
-                    least_pull = (ratio, node, place, pull, opposing)
-        if greatest_draw is None or draw > greatest_draw[0]:
-            greatest_draw = (draw, place)
+            ratios += [(pull / max(opposing, 1e-30), node, place, pull, opposing)
+                       for node, (pull, opposing) in pulls.items()]
+        draws.append((draw, place))
+    least_pull = least_first(ratios)
+    greatest_draw = greatest_first(draws)
+    weakest = {node: least_first([row for row in ratios if row[1] == node]) for node in ("drv", "sense", "su")}
     least_ladder = min(point["current"] for *_, point in found)
     rules.startup_pull(least_pull[0], STARTUP_PULL_RATIO, f"{least_pull[1]} at {least_pull[2]}")
     rules.startup_running(greatest_draw[0], STARTUP_RUNNING_SHARE * least_ladder, greatest_draw[1])
@@ -376,6 +402,8 @@ def size(spec, loaded, ladder, blocks, report):
         "startup": {
             "least_pull_ratio": float(f"{least_pull[0]:.3g}"), "least_pull_node": least_pull[1],
             "least_pull_at": least_pull[2], "pull_ratio_min": STARTUP_PULL_RATIO,
+            "pulls": {node: {"ratio": float(f"{row[0]:.3g}"), "at": row[2], "pull_na": na(row[3]),
+                             "opposing_na": float(f"{row[4] * 1e9:.3g}")} for node, row in weakest.items()},
             "running_draw_na": float(f"{greatest_draw[0] * 1e9:.3g}"), "running_draw_at": greatest_draw[1],
             "running_limit_na": na(STARTUP_RUNNING_SHARE * least_ladder),
         },
