@@ -8,7 +8,7 @@ CELLS := fcoc3_block_a fcoc3_block_b fcoc3_block_c
 PARTS := fcoc3_servo fcoc3_bias fcoc3_startup
 
 NETLISTS := $(CELLS:%=$(BUILD)/%.spice) $(PARTS:%=$(BUILD)/%.spice) $(BUILD)/fcoc3_ladder.spice
-LAYOUTS := $(CELLS:%=$(BUILD)/%.gds)
+LAYOUTS := $(CELLS:%=$(BUILD)/%.gds) $(PARTS:%=$(BUILD)/%.gds)
 SOURCES := $(shell find fcoc -name '*.py' -o -name '*.j2')
 
 TABLES := build/tables/.done

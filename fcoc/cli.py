@@ -5,13 +5,14 @@ from pathlib import Path
 from . import design as design_module
 from . import netlist
 from .layout import block as block_layout
+from .layout import cell as cell_layout
 from .layout.primitives import LayoutError
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="fcoc")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, about in (("netlist", "write the block netlists"), ("layout", "draw the block layouts")):
+    for name, about in (("netlist", "write the block netlists"), ("layout", "draw the block and cell layouts")):
         command = commands.add_parser(name, help=about)
         command.add_argument("design", help="design record (TOML)")
         command.add_argument("--out", default=None, help="output folder (default build/NAME)")
@@ -41,6 +42,7 @@ def main(argv=None):
             written = block_layout.write(record, out)
             if record.ladder is not None:
                 written.append(write_area(record, out, written))
+            written += cell_layout.write(record, out)
     except (design_module.DesignError, LayoutError) as error:
         print(f"fcoc: {error}", file=sys.stderr)
         return 1

@@ -326,7 +326,7 @@ def order_side(lines, next_to_array):
     return ordered
 
 
-def stacks(lines, array_pins, capacity):
+def stacks(lines, array_pins, capacity, next_to_array=True):
     """Splits of the lines above and below the channel, most even stub count first."""
     counts = [len(line.slots) for line in lines]
     found = []
@@ -341,7 +341,7 @@ def stacks(lines, array_pins, capacity):
     tried = 0
     for load, _, above, below in found:
         top = order_side([lines[i] for i in above], False)
-        bottom = order_side([lines[i] for i in below], True)
+        bottom = order_side([lines[i] for i in below], next_to_array)
         if top is None or bottom is None:
             continue
         yield top, bottom
@@ -429,12 +429,16 @@ def place_stubs(groups, track_y, width):
 
 
 def build(array, above, below, width):
-    """Heights of lines, channel and array, then the stubs; None if the stubs do not fit."""
+    """Heights of lines, channel and array, then the stubs; None if the stubs do not fit.
+    A cell without an array passes None and starts with its lowest line."""
     # array at the bottom, the lower lines over it
-    ax0, ay0, ax1, ay1 = array.bbox()
-    shift = snap(-ay0)
     placed = []
-    y = snap(ay1 - ay0)
+    if array is None:
+        y = -ROW_GAP
+    else:
+        ax0, ay0, ax1, ay1 = array.bbox()
+        shift = snap(-ay0)
+        y = snap(ay1 - ay0)
     for line in reversed(below):
         origin = snap(y + ROW_GAP - line.bottom)
         placed.append((line, origin))
@@ -442,7 +446,7 @@ def build(array, above, below, width):
 
     # channel, then the upper lines
     sides = defaultdict(set)
-    for pin in array.pins:
+    for pin in array.pins if array else []:
         sides[pin.net].add("below")
     for line in below:
         for slot in line.slots:
@@ -452,7 +456,7 @@ def build(array, above, below, width):
             sides[slot.net].add("above")
     order = track_order(sides)
     channel = snap(2 * CHANNEL_MARGIN + len(order) * tech.TRACK_PITCH)
-    if not below:
+    if array is not None and not below:
         clearance = tech.DNWELL_NWELL_SPACE - (ay1 - array.deep[3])
         channel = snap(max(channel, clearance + 0.5))
     track_y = {net: grid(y + CHANNEL_MARGIN + i * tech.TRACK_PITCH) for i, net in enumerate(order)}
@@ -463,8 +467,10 @@ def build(array, above, below, width):
         y = snap(origin + line.top + ROW_GAP)
 
     # stubs, every line and the array slid sideways until they clear
-    array_slots = [s.moved(-grid(ax0), grid(shift)) for s in slots(array.shapes, array.pins)]
-    groups = [Group("array", grid(ax1 - ax0), array_slots)]
+    groups = []
+    if array is not None:
+        array_slots = [s.moved(-grid(ax0), grid(shift)) for s in slots(array.shapes, array.pins)]
+        groups.append(Group("array", grid(ax1 - ax0), array_slots))
     for index, (line, origin) in enumerate(placed):
         groups.append(Group(index, grid(line.width), [s.moved(0, grid(origin)) for s in line.slots]))
     found = place_stubs(groups, track_y, grid(width))
@@ -473,7 +479,8 @@ def build(array, above, below, width):
     stubs, offsets = found
 
     shapes = Shapes()
-    shapes.extend(array.shapes, dx=um(offsets["array"]) - ax0, dy=shift)
+    if array is not None:
+        shapes.extend(array.shapes, dx=um(offsets["array"]) - ax0, dy=shift)
     for index, (line, origin) in enumerate(placed):
         shapes.extend(line.shapes, dx=um(offsets[index]), dy=origin)
     return shapes, stubs, track_y
@@ -531,15 +538,20 @@ def array_rows(device, widths):
     return sorted(counts)
 
 
-def densest(groups, device):
-    """Every width and Mn shape, smallest area first, until the stubs fit."""
+def densest(groups, device=None, beside=(0.0, 0.0)):
+    """Every width and Mn shape, smallest area first, until the stubs fit. Without a device
+    there is no array; beside is the width and height of a column to be drawn right of the rows."""
     parts = [part for members in groups.values() for part in members]
     widest = max(part.right - part.left for part in parts)
     whole = sum(part.right - part.left + DEVICE_GAP for part in parts)
     widths = [snap(widest + i * WIDTH_STEP) for i in range(int(min(WIDTH_RANGE, whole) / WIDTH_STEP) + 1)]
-    nets = {"d": "VDD", "g": "gate_n", "s": "VOUT"}
-    tracks = len({pin.net for part in parts for pin in part.pins} | set(nets.values()))
-    arrays = [isolated_array(device, nets, math.ceil(device.nf / rows)) for rows in array_rows(device, widths)]
+    if device is None:
+        nets = {}
+        arrays = [None]
+    else:
+        nets = {"d": "VDD", "g": "gate_n", "s": "VOUT"}
+        arrays = [isolated_array(device, nets, math.ceil(device.nf / rows)) for rows in array_rows(device, widths)]
+    tracks = len({pin.net for part in parts for pin in part.pins} | set(nets.values()) | set(groups))
 
     ranked = []
     for line_width in widths:
@@ -547,19 +559,21 @@ def densest(groups, device):
         if lines is None:
             continue
         for index, array in enumerate(arrays):
-            ax0, ay0, ax1, ay1 = array.bbox()
+            ax0, ay0, ax1, ay1 = array.bbox() if array else (0.0, 0.0, 0.0, 0.0)
             height = ay1 - ay0 + sum(line.top - line.bottom + ROW_GAP for line in lines)
             height += 2 * CHANNEL_MARGIN + tracks * tech.TRACK_PITCH
             for slack in SLACK:
                 width = snap(max([line.width for line in lines] + [ax1 - ax0]) + slack)
-                slender = max(width / height, height / width) > ASPECT
-                ranked.append((slender, snap(width * height), index, width, lines))
+                outer_width, outer_height = width + beside[0], max(height, beside[1])
+                slender = max(outer_width / outer_height, outer_height / outer_width) > ASPECT
+                ranked.append((slender, snap(outer_width * outer_height), index, width, lines))
     ranked.sort(key=lambda c: c[:4])
 
     for _, _, index, width, lines in ranked:
+        array = arrays[index]
         capacity = grid(width) // STUB_PITCH * FILL
-        for above, below in stacks(lines, len(arrays[index].pins), capacity):
-            built = build(arrays[index], above, below, width)
+        for above, below in stacks(lines, len(array.pins) if array else 0, capacity, array is not None):
+            built = build(array, above, below, width)
             if built is not None:
                 return built
     return None
@@ -572,16 +586,20 @@ def block_layout(design, block):
         raise LayoutError(f"{cell_name}: no stack of rows leaves room for the stubs")
     shapes, stubs, track_y = built
     label_x = draw_stubs(shapes, stubs, track_y)
+    return gds(cell_name, shapes, {net: (x, um(track_y[net])) for net, x in label_x.items()}, PORTS + PROBED)
 
+
+def gds(cell_name, shapes, labels, nets):
+    """A GDS library of one cell, each of nets labelled on met1 where labels puts it."""
     library = gdstk.Library(unit=1e-6, precision=5e-9)
     cell = library.new_cell(cell_name)
     for layer, x0, y0, x1, y1 in shapes.rects:
         number, datatype = tech.LAYERS[layer]
         cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
-    for net in PORTS + PROBED:
-        if net not in label_x:
+    for net in nets:
+        if net not in labels:
             raise LayoutError(f"{cell_name}: net {net} has no track to label")
-        x, y = label_x[net], um(track_y[net])
+        x, y = labels[net]
         number, datatype = tech.LABELS["met1"]
         cell.add(gdstk.Label(net, (x, y), layer=number, texttype=datatype))
         pin_layer, pin_type = tech.PINS["met1"]

@@ -226,3 +226,100 @@ def row(kind, devices, rail_net):
     part.top = top
     part.kind = kind
     return part
+
+
+def check_capacitor(w, l, units):
+    for name, value in (("w", w), ("l", l)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise LayoutError(f"capacitor: {name} must be a number, not {value!r}")
+        if not math.isfinite(value):
+            raise LayoutError(f"capacitor: {name} must be finite, not {value!r}")
+        if not tech.on_grid(value):
+            raise LayoutError(f"capacitor: {name} = {value} um is off the {tech.GRID} um grid")
+        if value < tech.CAPM_MIN - 1e-9:
+            raise LayoutError(f"capacitor: {name} = {value} um is below the {tech.CAPM_MIN} um minimum")
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise LayoutError(f"capacitor: units must be a whole number of capacitors, not {units!r}")
+
+
+# MIM landings: x from the first capm's left edge, or from the island's right edge
+# the kit's KLayout deck measures capm.11 to met2, so the flange's met2 stays 0.165 um clear
+PLATE_VIA = -0.35
+FLANGE = 0.55                    # bottom plate met3 left of the capm
+ISLAND = -1.4                    # capm.11 asks 1.34
+ISLAND_WIDTH = 0.8
+ISLAND_VIA3 = -0.19
+ISLAND_VIA2 = -0.59
+LANDING_STEP = 0.45              # via2 to the via1 under the met1 pin
+LANDING_MARGIN = 0.3
+PLATE_INSET = 0.07               # met4 inside the capm, via3.4 and met4.3 both met
+STRAP = 0.4
+MIM_LEFT = snap(LANDING_STEP - ISLAND - ISLAND_VIA2 + tech.VIA_PAD / 2)
+
+
+def mim_extent(w, l, units):
+    """Width and height of a MIM drawing, and the lowest and highest pin it takes."""
+    check_capacitor(w, l, units)
+    span = units * w + (units - 1) * tech.CAPM_SPACE
+    low = tech.CAPM_MET3 + LANDING_MARGIN
+    height = l + 2 * tech.CAPM_MET3
+    return snap(MIM_LEFT + span + tech.CAPM_MET3), snap(height), (snap(low), snap(height - low))
+
+
+def landing(shapes, x, y):
+    """Via2 at (x, y) with a met2 strap to a via1 on its left; the via1 is the pin."""
+    half = tech.VIA2 / 2
+    pin_x = snap(x - LANDING_STEP)
+    shapes.add("via2", x - half, y - half, x + half, y + half)
+    shapes.add("met2", pin_x - tech.VIA_PAD / 2, y - half - tech.VIA2_MET2,
+               x + half + tech.VIA2_MET2, y + half + tech.VIA2_MET2)
+    via1(shapes, pin_x, y)
+    return pin_x
+
+
+def mim_capacitor(w, l, units, top, bottom):
+    """sky130_fd_pr__cap_mim_m3_1 units in a row on one met3 bottom plate, w along x, the capm
+    top plates joined in met4. top and bottom are (net, y) of the met1 pins on the left side."""
+    width, height, (low, high) = mim_extent(w, l, units)
+    for net, y in (top, bottom):
+        if not low - 1e-9 <= y <= high + 1e-9:
+            raise LayoutError(f"capacitor: pin {net} at y = {y} um lies outside {low} to {high} um")
+    if abs(top[1] - bottom[1]) < tech.TRACK_PITCH - 1e-9:
+        raise LayoutError(f"capacitor: pins {top[0]} and {bottom[0]} are closer than {tech.TRACK_PITCH} um")
+    shapes = Shapes()
+    x0 = MIM_LEFT
+    y0 = tech.CAPM_MET3
+    right = snap(width - tech.CAPM_MET3)
+    shapes.add("met3", x0 - FLANGE, 0, width, height)
+
+    # top plates and their contacts
+    columns, column_start = contact_row(w, tech.VIA3, tech.VIA3_SPACE, tech.CAPM_VIA3)
+    rows, row_start = contact_row(l, tech.VIA3, tech.VIA3_SPACE, tech.CAPM_VIA3)
+    pitch = tech.VIA3 + tech.VIA3_SPACE
+    for unit in range(units):
+        left = snap(x0 + unit * (w + tech.CAPM_SPACE))
+        shapes.add("capm", left, y0, left + w, y0 + l)
+        for i in range(columns):
+            for k in range(rows):
+                cx = left + column_start + i * pitch
+                cy = y0 + row_start + k * pitch
+                shapes.add("via3", cx, cy, cx + tech.VIA3, cy + tech.VIA3)
+    shapes.add("met4", x0 + PLATE_INSET, y0 + PLATE_INSET, right - PLATE_INSET, y0 + l - PLATE_INSET)
+
+    # bottom plate pin through the flange
+    bottom_x = landing(shapes, x0 + PLATE_VIA, bottom[1])
+
+    # top plate pin: met4 strap, via3 down to a met3 island, then via2
+    island = x0 + ISLAND
+    y = top[1]
+    half = tech.VIA3 / 2
+    cut = island + ISLAND_VIA3
+    shapes.add("met3", island - ISLAND_WIDTH, y - half - tech.VIA3_MET3, island, y + half + tech.VIA3_MET3)
+    shapes.add("via3", cut - half, y - half, cut + half, y + half)
+    shapes.add("met4", cut - half - tech.VIA3_MET4, y - STRAP / 2, x0 + PLATE_INSET + 2 * STRAP, y + STRAP / 2)
+    top_x = landing(shapes, island + ISLAND_VIA2, y)
+
+    part = Part(shapes, [Pin(top[0], top_x, y), Pin(bottom[0], bottom_x, bottom[1])])
+    part.width = width
+    part.height = height
+    return part

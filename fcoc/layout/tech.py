@@ -12,6 +12,11 @@ LAYERS = {
     "met1": (68, 20),
     "via1": (68, 44),
     "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
@@ -47,6 +52,22 @@ NWELL_NDIFF = 0.34               # diff/tap.9
 MET_SPACE = 0.14                 # met1.2, met2.2
 MET1_TRACK = 0.32
 TRACK_PITCH = 0.50
+
+# via2, via3 and the MIM capacitor
+VIA2 = 0.20                      # via2.1a
+VIA2_MET2 = 0.085                # via2.4a on two opposite sides
+VIA2_MET3 = 0.065                # met3.4
+VIA3 = 0.20                      # via3.1
+VIA3_SPACE = 0.20                # via3.2
+VIA3_MET3 = 0.09                 # via3.5 on two opposite sides, via3.4 asks 0.06 elsewhere
+VIA3_MET4 = 0.065                # met4.3
+CAPM_MIN = 1.0                   # capm.1
+CAPM_SPACE = 0.84                # capm.2a
+CAPM_MET3 = 0.14                 # capm.3
+CAPM_VIA3 = 0.14                 # capm.4 holds 0.08 to the contact, which Magic grows 0.06 past the cut
+CAPM_VIA2 = 0.14                 # capm.8 with via2.4
+CAPM_MET3_SPACE = 1.34           # capm.11
+MET3_WIDE_SPACE = 0.40           # met3.3d
 
 # deep n-well: ring overlap and spacing to other n-wells
 DNWELL_RING_INSIDE = 1.5         # nwell.6 asks 1.03
