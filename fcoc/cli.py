@@ -39,10 +39,11 @@ def main(argv=None):
             if record.ladder is not None:
                 written.append(write_ladder(record, out))
         else:
-            written = block_layout.write(record, out)
+            blocks = block_layout.write(record, out)
+            parts = cell_layout.write(record, out)
+            written = blocks + parts
             if record.ladder is not None:
-                written.append(write_area(record, out, written))
-            written += cell_layout.write(record, out)
+                written.append(write_area(record, out, blocks, parts))
     except (design_module.DesignError, LayoutError) as error:
         print(f"fcoc: {error}", file=sys.stderr)
         return 1
@@ -66,18 +67,20 @@ def write_ladder(record, out):
     return target
 
 
-def write_area(record, out, cells):
+def write_area(record, out, blocks, parts):
     import json
 
     import gdstk
 
     from . import sizing
 
-    blocks = {}
-    for name, path in zip(record.blocks, cells):
+    def area(path):
         (x0, y0), (x1, y1) = gdstk.read_gds(path).top_level()[0].bounding_box()
-        blocks[name] = round((x1 - x0) * (y1 - y0), 1)
-    areas = sizing.core_area(blocks, sized_ladder(record))
+        return round((x1 - x0) * (y1 - y0), 1)
+
+    drawn = {f"block_{name}": area(path) for name, path in zip(record.blocks, blocks)}
+    drawn.update({name: area(path) for name, path in zip(record.cells or {}, parts)})
+    areas = sizing.core_area(drawn, sized_ladder(record))
     target = Path(out) / "area.json"
     target.write_text(json.dumps(areas, indent=1) + "\n")
     return target

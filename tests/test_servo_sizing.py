@@ -164,3 +164,13 @@ def test_cell_netlists(record):
     assert sum(line.split()[2] == "DRV" for line in bias_text.splitlines() if line.startswith("XB")) == 4
     startup_text = netlist.cell_netlist(record, record.cells["startup"])
     assert "XU6 sense DRV TOP VSS" in startup_text
+
+
+def test_core_area_takes_drawn_cells_and_estimates_the_rest():
+    from fcoc import sizing
+    from fcoc.sizing import ladder
+
+    bars = ladder.size({"low_a": 0.98, "high_a": 1.02}, 1.0, 0.25e-6)
+    drawn = sizing.core_area({"block_a": 1000.0, "servo": 50.0}, bars)["parts_um2"]
+    assert drawn["servo"] == 50.0
+    assert drawn["bias"] == drawn["startup"] == sizing.CELL_AREA

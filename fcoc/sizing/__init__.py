@@ -8,8 +8,8 @@ from .rules import SizingError
 
 LADDER_PITCH = 1.0
 LADDER_CONTACT_ROOM = 2.0
-SERVO_AREA = 400.0
-BIAS_AREA = 400.0
+# each of servo, bias and start-up until they are drawn
+CELL_AREA = 400.0
 PLACEMENT_OVERHEAD = 1.2
 
 
@@ -25,13 +25,13 @@ def block_areas(record):
     return areas
 
 
-def core_area(blocks, ladder):
-    """Core area from the drawn blocks, the ladder's bars and the estimates of the parts not yet drawn."""
-    areas = {f"block_{name}": area for name, area in blocks.items()}
+def core_area(drawn, ladder):
+    """Core area from the drawn cells, the ladder's bars and an estimate of each cell not yet drawn."""
+    areas = dict(drawn)
     bars = sum(section.bars * (section.length + LADDER_CONTACT_ROOM) for section in ladder.sections)
     areas["ladder"] = round(bars * LADDER_PITCH, 1)
-    areas["servo_estimate"] = SERVO_AREA
-    areas["bias_estimate"] = BIAS_AREA
+    for name in ("servo", "bias", "startup"):
+        areas.setdefault(name, CELL_AREA)
     total = sum(areas.values()) * PLACEMENT_OVERHEAD
     return {"parts_um2": areas, "overhead": PLACEMENT_OVERHEAD, "core_um2": round(total, 1)}
 
