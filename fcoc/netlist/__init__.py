@@ -25,8 +25,10 @@ def instance(name, nets, device):
     if not device.model.startswith("sky130_fd_pr__"):
         raise ValueError(f"{name}: only kit devices may carry a multiplier")
     line = f"{name} {nets} {device.model} w={fmt(device.w)} l={fmt(device.l)}"
+
+    # the kit scales each device's mismatch by its mult, which m= leaves at one
     if device.nf > 1:
-        line += f" m={device.nf}"
+        line += f" mult={device.nf} m={device.nf}"
     return line
 
 

@@ -59,23 +59,34 @@ class ServoLoop:
     miller: float
     driver_cgd: float
     driver_gm: float
-    top_conductance: float
-    top_capacitance: float
-    feedback: float
-    tap_resistance: float
-    tap_capacitance: float
+    driver_gds: float
+    resistances: tuple
+    capacitances: tuple
+    servo_index: int
+
+    def ladder(self, s):
+        """Admittance of the ladder at its top, with each tap's capacitance, and the servo tap's share of the top."""
+        below = 0.0
+        looking_down = []
+        for resistance, capacitance in zip(self.resistances, self.capacitances):
+            below = 1 / (s * capacitance + 1 / (resistance + below))
+            looking_down.append(below)
+        share = 1.0
+        for index in range(len(self.resistances) - 1, self.servo_index, -1):
+            share = share * looking_down[index - 1] / (self.resistances[index] + looking_down[index - 1])
+        return 1 / looking_down[-1], share
 
     def gain(self, frequency):
         s = 2j * math.pi * np.asarray(frequency, dtype=float)
         mirror = 1 / (1 + s * self.mirror_capacitance / self.mirror_gm)
         drive = self.gm / 2 * (1 + mirror)
         across = self.miller + self.driver_cgd
+        admittance, share = self.ladder(s)
         a11 = self.drv_conductance + s * (self.drv_capacitance + across)
-        a22 = self.top_conductance + s * (self.top_capacitance + across)
+        a22 = self.driver_gds + admittance + s * across
         determinant = a11 * a22 + s * across * (self.driver_gm - s * across)
         top = (self.driver_gm - s * across) / determinant
-        tap = self.feedback / (1 + s * self.tap_resistance * self.tap_capacitance)
-        return drive * top * tap
+        return drive * top * share
 
     def margin(self):
         gain = self.gain(FREQUENCIES)
@@ -216,17 +227,14 @@ def loop_at(nfet, pfet, ladder, spec, sizes, point, vdd, side_length, loads, res
     drv_c += nfet.at("cgd_w", INPUT_L, vgs_in, clip(drv - tail_node), tail_node) * w_in
     drv_c += pfet.at("cgd_w", P_L, load_vsg, clip(vdd - drv)) * w_load
 
-    resistance = ladder.resistance(res, temperature)
-    below = resistance * spec.vset / top
-    above = resistance - below
-    bar_length = sum(section.bars * section.length for section in ladder.sections)
-    top_c = loads[ladder.taps[-1]] + LADDER_FRINGE * bar_length / 2
+    # the ladder as one resistor and one capacitor a section, the bars' own capacitance at their top
+    resistances = tuple(section.resistance(res, temperature) for section in ladder.sections)
+    capacitances = tuple(loads[section.top] + LADDER_FRINGE * section.bars * section.length
+                         for section in ladder.sections)
     return ServoLoop(gm=gm, mirror_gm=mirror_gm, mirror_capacitance=mirror_c, drv_conductance=gds_in + gds_load,
                      drv_capacitance=drv_c, miller=mim_capacitance(side_length), driver_cgd=driver_cgd,
-                     driver_gm=driver_gm,
-                     top_conductance=1 / resistance + driver_gds, top_capacitance=top_c,
-                     feedback=spec.vset / top, tap_resistance=above * below / resistance,
-                     tap_capacitance=loads["servo"])
+                     driver_gm=driver_gm, driver_gds=driver_gds, resistances=resistances,
+                     capacitances=capacitances, servo_index=ladder.taps.index("servo"))
 
 
 def worst_error(rows):

@@ -1,0 +1,234 @@
+fcoc3 ladder servo with its bias and start-up, tap error, reference currents, start-up and loop margin
+
+* supply and set point
+vdd vdd 0 {vdd}
+vset vset 0 1.0
+
+* servo, bias and start-up, the servo's VSS through vtail
+xservo vdd servo_vss vset tap_servo top_servo drv nbias fcoc3_servo
+vtail servo_vss 0 0
+xbias vdd 0 drv ibn_a ibn_b ibn_c nbias fcoc3_bias
+xstartup vdd 0 drv top_servo fcoc3_startup
+
+* ladder with its current meter, and the loop break, which the transients leave closed
+xladder low_c low_b low_a tap_ladder high_a high_b top_ladder 0 fcoc3_ladder
+vladder top_servo top_ladder 0
+vbreak tap_servo tap_ladder dc 0 ac 1
+
+* comparator inputs on the other taps, from the record's ladder.tap_load_ff
+cload_low_c low_c 0 34.17f
+cload_low_b low_b 0 36.08f
+cload_low_a low_a 0 40.77f
+cload_high_a high_a 0 35.9f
+cload_high_b high_b 0 35.84f
+cload_high_c top_ladder 0 35.78f
+
+* block bias diodes
+vibn_a ibn_a diode_a 0
+xdiode_a diode_a diode_a 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
+vibn_b ibn_b diode_b 0
+xdiode_b diode_b diode_b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
+vibn_c ibn_c diode_c 0
+xdiode_c diode_c diode_c 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
+
+* every node starts at zero in the ramps. the dead-state run sets vdd_start to the supply, which
+* puts VDD and DRV at the supply from the first instant and leaves the rest at zero
+.param vdd_start = 0
+.ic v(vdd)={vdd_start} v(drv)={vdd_start}
+.csparam vdd_end = {vdd}
+
+* the op starts from the 100 us ramp's end. a transient loads nodesets as its initial node
+* voltages even with uic, so every guess is 0 until the op
+.param guess_tap = 0 guess_top = 0 guess_drv = 0 guess_nbias = 0
+.nodeset v(tap_ladder)={guess_tap} v(tap_servo)={guess_tap} v(top_ladder)={guess_top}
++ v(top_servo)={guess_top} v(drv)={guess_drv} v(nbias)={guess_nbias}
+
+* a tenth of the least ladder current that the sizing predicts, 184 nA
+.csparam ladder_dead = 18.4n
+
+* trapezoidal integration rings on the settled branch currents after the dead-state start. at the
+* default reltol of 1e-3, a step across the moment the servo takes the ladder top over can settle
+* on a false solution with the ladder nodes hundreds of volts out, where the voltage coefficient
+* of the kit's xhigh_po bars makes their resistance negative. that happened at tt, ss and sf at
+* -40 C and 1.8 V and in mismatch samples
+.option method=gear reltol=1e-4
+
+.control
+* figures are kept in the constant plot. a failed meas leaves no vector, so a run counts as
+* measured only when each of its meas results exists, and a run that is measured but dead,
+* unsettled or off the rails says so and prints nothing
+let fast_live = 0
+let slow_live = 0
+let dead_live = 0
+let loop_live = 0
+let tap_error_mv = 0
+let ladder_ua = 0
+let ibn_a_na = 0
+let ibn_b_na = 0
+let ibn_c_na = 0
+let servo_tail_na = 0
+let settle_fast_us = 0
+let tap_error_slow_mv = 0
+let settle_slow_ms = 0
+let settle_dead_us = 0
+let pm_deg = 0
+let fast_ladder = 0
+let fast_tap = 0
+let fast_top = 0
+let fast_drv = 0
+let fast_nbias = 0
+let op_ladder = 0
+
+* a run whose analysis fails must not be measured on the plot before it
+foreach run fast slow dead
+  setplot const
+  strcmp differs $run fast
+  if $differs eq 0
+    alter @vdd[pwl] = [ 0 0 100u $&vdd_end ]
+    tran 1u 240u uic
+    set stop = "240u"
+    set hold = "216u"
+    set what = "the 100 us ramp"
+  end
+  strcmp differs $run slow
+  if $differs eq 0
+    alter @vdd[pwl] = [ 0 0 100m $&vdd_end ]
+    tran 1m 120m uic
+    set stop = "120m"
+    set hold = "108m"
+    set what = "the 100 ms ramp"
+  end
+  strcmp differs $run dead
+  if $differs eq 0
+    alterparam vdd_start = $&vdd_end
+    reset
+    tran 0.5u 120u uic
+    set stop = "120u"
+    set hold = "108u"
+    set what = "the dead-state start"
+  end
+
+  * end point and the tap's swing over the last tenth of the run
+  let measured = 0
+  meas tran finish find v(tap_ladder) at=$stop > /dev/null
+  meas tran tap_top max v(tap_ladder) from=$hold to=$stop > /dev/null
+  meas tran tap_bottom min v(tap_ladder) from=$hold to=$stop > /dev/null
+  let measured = length(finish) * length(tap_top) * length(tap_bottom)
+  if measured eq 0
+    echo "servo: a measure of $what failed, no figure of that run"
+  else
+    let last = length(time) - 1
+    let tap_end = v(tap_ladder)[last]
+    let ladder_end = i(vladder)[last]
+    let swing_mv = (tap_top - tap_bottom) * 1e3
+    let live = 0
+    if ladder_end lt ladder_dead
+      echo "servo: $what ends with the bias dead, ladder current $&ladder_end A, no figure of that run"
+    else
+      if (tap_end lt 0) or (tap_end gt vdd_end)
+        echo "servo: $what ends with the tap at $&tap_end V, off the rails, no figure of that run"
+      else
+        if swing_mv gt 0.1
+          echo "servo: the tap moves $&swing_mv mV over the last tenth of $what, no figure of that run"
+        else
+          let deviation = abs(v(tap_ladder) - tap_end)
+          meas tran settle when deviation=1m cross=last > /dev/null
+          let live = length(settle)
+        end
+      end
+    end
+    strcmp differs $run fast
+    if (live gt 0) and ($differs eq 0)
+      let const.fast_live = 1
+      let const.tap_error_mv = (tap_end - v(vset)[last]) * 1e3
+      let const.ladder_ua = ladder_end * 1e6
+      let const.ibn_a_na = i(vibn_a)[last] * 1e9
+      let const.ibn_b_na = i(vibn_b)[last] * 1e9
+      let const.ibn_c_na = i(vibn_c)[last] * 1e9
+      let const.servo_tail_na = i(vtail)[last] * 1e9
+      let const.settle_fast_us = settle * 1e6
+      let const.fast_ladder = ladder_end
+      let const.fast_tap = tap_end
+      let const.fast_top = v(top_servo)[last]
+      let const.fast_drv = v(drv)[last]
+      let const.fast_nbias = v(nbias)[last]
+    end
+    strcmp differs $run slow
+    if (live gt 0) and ($differs eq 0)
+      let const.slow_live = 1
+      let const.tap_error_slow_mv = (tap_end - v(vset)[last]) * 1e3
+      let const.settle_slow_ms = settle * 1e3
+    end
+    strcmp differs $run dead
+    if (live gt 0) and ($differs eq 0)
+      let const.dead_live = 1
+      let const.settle_dead_us = settle * 1e6
+    end
+  end
+end
+
+* run d, operating point and loop gain at the full supply, from the 100 us ramp's end
+if fast_live eq 0
+  echo "servo: no live end of the 100 us ramp to start the operating point from, no pm_deg"
+else
+  alterparam guess_tap = $&fast_tap
+  alterparam guess_top = $&fast_top
+  alterparam guess_drv = $&fast_drv
+  alterparam guess_nbias = $&fast_nbias
+  reset
+  setplot const
+  op
+  let op_ladder = i(vladder)
+  let drift = abs(op_ladder / fast_ladder - 1)
+  if drift gt 0.01
+    echo "servo: the operating point's ladder current $&op_ladder A is not the 100 us ramp's $&fast_ladder A, no pm_deg"
+  else
+    * a negative feedback with its dominant pole below 1 kHz starts near -90 degrees
+    setplot const
+    let low_db = 0
+    let low_phase = 0
+    ac dec 40 1k 100meg
+    let loop_gain = -v(tap_ladder) / v(tap_servo)
+    let gain_db = db(loop_gain)
+    let phase_deg = cph(loop_gain) * 180 / pi
+    let low_db = gain_db[0]
+    let low_phase = phase_deg[0]
+    if (low_db le 0) or (low_phase ge 0) or (low_phase le -180)
+      echo "servo: the loop gain at 1 kHz is $&low_db dB at $&low_phase degrees, not a negative feedback, no pm_deg"
+    else
+      let crossed = 0
+      meas ac crossover when gain_db=0 fall=1 > /dev/null
+      let crossed = length(crossover)
+      if crossed eq 0
+        echo "servo: the loop gain does not fall through unity below 100 MHz, no pm_deg"
+      else
+        meas ac phase_at find phase_deg at=crossover > /dev/null
+        let const.pm_deg = 180 + phase_at
+        let const.loop_live = length(phase_at)
+      end
+    end
+  end
+end
+
+if fast_live eq 1
+  echo "tap_error_mv = $&tap_error_mv"
+  echo "ladder_ua = $&ladder_ua"
+  echo "ibn_a_na = $&ibn_a_na"
+  echo "ibn_b_na = $&ibn_b_na"
+  echo "ibn_c_na = $&ibn_c_na"
+  echo "servo_tail_na = $&servo_tail_na"
+  echo "settle_fast_us = $&settle_fast_us"
+end
+if slow_live eq 1
+  echo "tap_error_slow_mv = $&tap_error_slow_mv"
+  echo "settle_slow_ms = $&settle_slow_ms"
+end
+if dead_live eq 1
+  echo "settle_dead_us = $&settle_dead_us"
+end
+if loop_live eq 1
+  echo "pm_deg = $&pm_deg"
+end
+.endc
+
+.end

@@ -1,6 +1,6 @@
 # FCOC3 sizing
 
-`fcoc size specs/fcoc3.toml` reads the specification and the device tables and writes two files. `build/fcoc3/design.json` is the record of sizes: the devices of the three blocks, VSET and the ladder. `build/fcoc3/report.json` holds the predictions: the margins, the loops, the headroom of every stage, the predicted thresholds and quiescent current at every corner, the start-up path and the quarter-width prediction. `fcoc netlist` and `fcoc layout` build the cells from the record, and `fcoc layout` writes the predicted core area from the drawn blocks into `build/fcoc3/area.json`. Every figure on this page comes from `fcoc size` on tables built by `fcoc tables` on this machine (run S below), except where a bench is named.
+`fcoc size specs/fcoc3.toml` reads the specification and the device tables and writes two files. `build/fcoc3/design.json` is the record of sizes: the devices of the three blocks and of the servo, bias and start-up, VSET, and the ladder with the gate capacitance on each tap. `build/fcoc3/report.json` holds the predictions: the margins, the loops, the headroom of every stage, the predicted thresholds and quiescent current at every corner, the servo, bias and start-up predictions and the quarter-width prediction. `fcoc netlist` and `fcoc layout` build the cells from the record, and `fcoc layout` writes the predicted core area from the drawn cells into `build/fcoc3/area.json`. Every figure on this page comes from `fcoc size` on tables built by `fcoc tables` on this machine (run S below), except where a bench is named.
 
 | Run | What was run |
 |---|---|
@@ -62,19 +62,19 @@ The discharge loop has the same model with Mp. Its margin at 10 µA sunk stays b
 
 ## Quiescent current
 
-The prediction sums the block references, tails, clamp biases and discharge outputs at their ratio of the ladder current, the ladder itself, and 0.2 µA each for the servo and the bias, which are estimates until those parts are sized. The adaptive tail lifts each discharge tail and its outputs by 1 / (1 − gain × share), where the share of the tail on the VOUT side is found from the tables with VOUT resting at V_low,A (0.30 for block A, 0.18 for B and 0.10 for C, greatest at fs, 85 °C). Leakage of the output devices is not included.
+The prediction sums the block references, tails, clamp biases and discharge outputs at their ratio of the ladder current, the ladder itself, and the servo's tail with the diode branch that feeds it (one reference unit each). The adaptive tail lifts each discharge tail and its outputs by 1 / (1 − gain × share), where the share of the tail on the VOUT side is found from the tables with VOUT resting at V_low,A (0.30 for block A, 0.18 for B and 0.10 for C, greatest at fs, 85 °C). Leakage of the output devices and of the start-up path is not included.
 
 | Resistance | −40 °C | 27 °C | 85 °C |
 |---|---|---|---|
-| nominal | 2.41 µA | 2.84 µA | 3.28 µA |
-| high | 2.08 µA | 2.47 µA | 2.88 µA |
-| low | 2.86 µA | 3.34 µA | 3.82 µA |
+| nominal | 2.18 µA | 2.56 µA | 2.96 µA |
+| high | 1.88 µA | 2.23 µA | 2.60 µA |
+| low | 2.58 µA | 3.02 µA | 3.45 µA |
 
-The nominal 2.84 µA lies above the 2.5 µA design target, because block A's charge tail carries 12 units for the ripple target. The highest, 3.82 µA at low resistance and 85 °C, lies within the 4 µA row by 4.5 %. Against an operating point of block A's schematic with VOUT forced to 1.0 V, the prediction of the block's supply current lies within 10 % (`tests/test_block_trip.py`).
+The nominal 2.56 µA lies just above the 2.5 µA design target, because block A's charge tail carries 12 units for the ripple target. The highest, 3.45 µA at low resistance and 85 °C, lies within the 4 µA row by 14 %. Before the servo and bias were sized, they were entered as 0.2 µA each, which gave 2.84 µA and 3.82 µA. Against an operating point of block A's schematic with VOUT forced to 1.0 V, the prediction of the block's supply current lies within 10 % (`tests/test_block_trip.py`).
 
-## Start-up
+## Servo, bias and start-up
 
-The bias start-up path is a diode-connected pfet_01v8 (W = 2 µm, L = 4 µm) from VDD to the ladder top. With the ladder dead it passes at least 4.3 µA at 1.6 V at every cold corner (least at sf, −40 °C), and with the ladder running at 1.8 V at most 7.2 nA (fs, 85 °C), within the 10 % of the least ladder current that the servo can absorb. The servo and bias that it starts are not built yet.
+The servo, the bias copies and the start-up are sized in `fcoc/sizing/servo.py` and described, with their bench, in `doc/fcoc3/servo.md`.
 
 ## Quarter-width Mn,A
 
@@ -87,8 +87,10 @@ With Mn,A a quarter as wide (206.5 µm) the worst corner (fs, −40 °C) needs V
 | `fcoc3_block_a` | 2842 µm² | generated layout |
 | `fcoc3_block_b` | 1573 µm² | generated layout |
 | `fcoc3_block_c` | 1488 µm² | generated layout |
+| `fcoc3_servo` | 1990 µm² | generated layout |
+| `fcoc3_bias` | 1164 µm² | generated layout |
+| `fcoc3_startup` | 162 µm² | generated layout |
 | ladder | 624 µm² | bars at 1 µm pitch with 2 µm for contacts |
-| servo, bias | 400 µm² each | estimate |
-| core | 8,793 µm² | sum × 1.2 for placement |
+| core | 11,811 µm² | sum × 1.2 for placement |
 
-The blocks stack their comparator rows above and below one routing channel, with the Mn array below, so each block is about as wide as its widest row. The prediction leaves more than half of the 20,000 µm² row to the core's wiring and the parts not yet drawn.
+The blocks stack their comparator rows above and below one routing channel, with the Mn array below, so each block is about as wide as its widest row. The prediction leaves about 40 % of the 20,000 µm² row to the core's wiring and the ladder's layout.
