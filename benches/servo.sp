@@ -39,9 +39,29 @@ xdiode_c diode_c diode_c 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
 
 * the op starts from the 100 us ramp's end. a transient loads nodesets as its initial node
 * voltages even with uic, so every guess is 0 until the op
-.param guess_tap = 0 guess_top = 0 guess_drv = 0 guess_nbias = 0
+.param guess_tap = 0 guess_top = 0 guess_drv = 0 guess_nbias = 0 guess_vdd = 0
+* with guesses on the first four alone the op at fs, 27 C, 1.6 V found the ladder at -1.5 mA, so
+* every tap, bar node, diode and inner node of the servo and start-up is guessed too. the taps
+* and bars take their share of the top, at the ratios of the ladder's sections
 .nodeset v(tap_ladder)={guess_tap} v(tap_servo)={guess_tap} v(top_ladder)={guess_top}
 + v(top_servo)={guess_top} v(drv)={guess_drv} v(nbias)={guess_nbias}
++ v(low_c)={guess_top * 0.92 / 1.08} v(low_b)={guess_top * 0.95 / 1.08} v(low_a)={guess_top * 0.98 / 1.08}
++ v(high_a)={guess_top * 1.02 / 1.08} v(high_b)={guess_top * 1.05 / 1.08}
++ v(xservo.diode)={guess_drv} v(xstartup.sense)={guess_vdd} v(xstartup.mid)={guess_vdd} v(xstartup.su)=0
++ v(ibn_a)={guess_nbias} v(ibn_b)={guess_nbias} v(ibn_c)={guess_nbias}
++ v(diode_a)={guess_nbias} v(diode_b)={guess_nbias} v(diode_c)={guess_nbias}
++ v(xladder.low_c_0)={guess_top * 0.92 / 1.08 * 1 / 13}
++ v(xladder.low_c_1)={guess_top * 0.92 / 1.08 * 2 / 13}
++ v(xladder.low_c_2)={guess_top * 0.92 / 1.08 * 3 / 13}
++ v(xladder.low_c_3)={guess_top * 0.92 / 1.08 * 4 / 13}
++ v(xladder.low_c_4)={guess_top * 0.92 / 1.08 * 5 / 13}
++ v(xladder.low_c_5)={guess_top * 0.92 / 1.08 * 6 / 13}
++ v(xladder.low_c_6)={guess_top * 0.92 / 1.08 * 7 / 13}
++ v(xladder.low_c_7)={guess_top * 0.92 / 1.08 * 8 / 13}
++ v(xladder.low_c_8)={guess_top * 0.92 / 1.08 * 9 / 13}
++ v(xladder.low_c_9)={guess_top * 0.92 / 1.08 * 10 / 13}
++ v(xladder.low_c_10)={guess_top * 0.92 / 1.08 * 11 / 13}
++ v(xladder.low_c_11)={guess_top * 0.92 / 1.08 * 12 / 13}
 
 * a tenth of the least ladder current that the sizing predicts, 184 nA
 .csparam ladder_dead = 18.4n
@@ -175,6 +195,7 @@ else
   alterparam guess_top = $&fast_top
   alterparam guess_drv = $&fast_drv
   alterparam guess_nbias = $&fast_nbias
+  alterparam guess_vdd = $&vdd_end
   reset
   setplot const
   op

@@ -206,9 +206,14 @@ def replace_once(text, old, new):
 
 
 def without_startup(bench_text):
-    """Deliberate test bug: the start-up is left out, so nothing pulls DRV out of the dead state."""
+    """Deliberate test bug: the start-up is left out, so nothing pulls DRV out of the dead state.
+
+    Its inner nodes leave the op's guesses with it, as ngspice refuses a guess on a missing node.
+    """
     cut, count = re.subn(r"(?m)^xstartup .*\n", "", bench_text)
     assert count == 1
+    cut, guesses = re.subn(r" v\(xstartup\.\w+\)=\S+", "", cut)
+    assert guesses == 3
     return cut
 
 
