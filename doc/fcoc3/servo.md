@@ -5,8 +5,7 @@ The servo holds the ladder's ratio-1 tap at VSET, so every threshold is a fixed 
 | Run | What was run |
 |---|---|
 | S2 | `fcoc tables` then `fcoc size specs/fcoc3.toml`, 25 December 2026, with the servo, bias and start-up sized |
-| V1 | `signoff run signoff/fcoc3.toml --only spec`, bench `servo` at the 42 points of `signoff/fcoc3.toml` and 30 mismatch samples at tt, 27 °C, 1.6 V, on the schematic (the ladder has no layout yet) |
-| V2 | `signoff sim signoff/fcoc3.toml servo` at every corner, with the extracted servo, bias and start-up and the ladder's netlist |
+| V1 | `signoff run signoff/fcoc3.toml --only spec`, bench `servo` at the 42 points of `signoff/fcoc3.toml` and 30 mismatch samples at tt, 27 °C, 1.6 V, with the extracted servo, bias and start-up and the ladder's netlist |
 | U1 | supply step of 0.2 V in 1 µs on the schematic of the four cells at tt, 27 °C, with the bench's tap loads (deck kept outside the repository) |
 
 ## Cells
@@ -76,7 +75,25 @@ A ramp from VDD = 0 with every node at zero never reaches the dead state, becaus
 
 A run that ends with the ladder current below a tenth of its least prediction, the tap off the rails or still moving prints no figure of that run, and the ac figure is printed only when the operating point's ladder current lies within 1 % of the ramp's.
 
-RESULTS
+## Results
+
+Run V1 meets every servo row at all 42 points. The rows stay in `signoff/pending` until the ladder is drawn (step 4), because the sign-off signs a row off only on extracted cells.
+
+| Row | Worst | Where | 42 points |
+|---|---|---|---|
+| servo_tap_error | 0.026 mV | sf, 85 °C, 1.6 V | −0.019 mV to 0.026 mV |
+| servo_tap_error_slow | 0.026 mV | sf, 85 °C, 1.6 V | −0.019 mV to 0.026 mV |
+| servo_ladder | 0.217 µA | tt_res_high, 27 °C, 1.6 V | 0.217 µA to 0.294 µA |
+| servo_reference_a to _c | 54.9 nA | tt_res_high, 27 °C, 1.8 V | 54.9 nA to 74.4 nA |
+| servo_tail | 53.1 nA | tt_res_high, −40 °C, 1.8 V | 53.1 nA to 75.1 nA |
+| servo_phase_margin | 61.7° | tt_res_low, −40 °C, 1.8 V | 61.7° to 70.0° |
+| servo_start_fast | 131.6 µs | tt_res_high, −40 °C, 1.6 V | 102.3 µs to 131.6 µs |
+| servo_start_slow | 92.4 ms | sf, −40 °C, 1.6 V | 64.0 ms to 92.4 ms |
+| servo_start_dead | 22.5 µs | tt_res_high, 85 °C, 1.8 V | 10.8 µs to 22.5 µs |
+
+Over the 30 mismatch samples at tt, 27 °C and 1.6 V the tap error spreads from −4.82 mV to 3.53 mV (the stretch row servo_tap_error_mc), the references from 60.4 nA to 66.0 nA and the margin from 62.8° to 69.1°. The 30 samples give a σ of 1.99 mV, 1.2 times the predicted 1.66 mV, and their worst lies 2.4σ from their mean. The schematic gave 4.74 mV of σ before `fcoc netlist` wrote `mult=` beside `m=`: the kit scales each device's mismatch by its `mult`, and `m=` alone left every multi-finger device with one finger's mismatch. The extracted cells draw each finger as its own device and never had the fault.
+
+The slowest start of the 100 µs ramp comes at high resistance and −40 °C, where the tap settles 32 µs after the ramp has ended, and the slow ramp settles as VDD passes 1.2 V to 1.5 V. One run of the bench (three transients, an operating point and an ac sweep) takes 0.6 s to 0.8 s of one core.
 
 ## Supply step
 
