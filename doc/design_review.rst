@@ -1,7 +1,7 @@
 Review findings and their tests
 ===============================
 
-The table holds every finding of the design review of the plan (DR1 to DR17) and the three cases of a second review (R1 to R3), each with the fix as built and the test or run that covers it. The fixes of DR13, DR14 and DR16 are built, DR15 is built as far as the tool's own decks go, and DR17 gives the fix in the plan. DR13 to DR17 carry the severity that the review gave them, and every other row carries the severity that its failing case implies. Rows N1 to N14 are the failing cases found while the light-load and discharge changes were built and checked. N4 to N14, except N7, come from one reviewer, a helper given only the requirements, the specification, the plan and the block's netlist, who checked each case with the shortest ngspice run on block A's schematic (decks kept outside the repository). Where a part is not built, the row names the step of the plan's order of work that brings it, and the open item stands in ``signoff/pending``.
+The table holds every finding of the design review of the plan (DR1 to DR17) and the three cases of a second review (R1 to R3), each with the fix as built and the test or run that covers it. The fixes of DR13, DR14, DR16 and DR17 are built, and DR15 is built as far as the tool's own decks go. DR13 to DR17 carry the severity that the review gave them, and every other row carries the severity that its failing case implies. Rows N1 to N14 are the failing cases found while the light-load and discharge changes were built and checked, and N15 and N16 those found while the servo, bias and start-up were built. N4 to N14, except N7, come from one reviewer, a helper given only the requirements, the specification, the plan and the block's netlist, who checked each case with the shortest ngspice run on block A's schematic (decks kept outside the repository). Where a part is not built, the row names the step of the plan's order of work that brings it, and the open item stands in ``signoff/pending``.
 
 Figures in the failing case column are those of the reviews' own checks. Figures in the fix column come from run S of ``doc/fcoc3/sizing.md`` (``fcoc tables`` then ``fcoc size specs/fcoc3.toml``, 25 December 2026) unless another run is named. Runs named T, D, F and E are those of ``doc/fcoc3/light-load.md``. The second review raised its cases by reading the plan and the specification, and checked each with the shortest simulation that would show it.
 
@@ -52,8 +52,8 @@ Figures in the failing case column are those of the reviews' own checks. Figures
    * - DR8
      - The bias loop can rest at zero current, and a bench that starts from an operating point can be solved into the live state. A regulator that stays dead after power-up could then sign off.
      - serious
-     - The sizing's start-up rule asks for at least 10 nA through the start-up path at 1.6 V at every cold corner (4.3 µA predicted). The dc bench that powers up from VDD = 0 with every node at zero is not built, nor is the bias block.
-     - ``tests/test_sizing.py::test_rule_startup_just_past`` and ``test_startup_current_against_ngspice``. The dc rows at every corner and sample come with the dc bench of step 2c (``fcoc3:spec:vout_noload``, ``fcoc3:spec:vout_fullload``, ``fcoc3:spec:quiescent`` and their ``_mc`` rows in ``signoff/pending``).
+     - The start-up cell ``fcoc3_startup`` pulls DRV down whenever DRV is high and the ladder top low, and the sizing holds each of its dead-state pulls at least ten times the opposing leakage at 1.6 V at every corner (least 4.9e6 at sf, 85 °C). The servo bench powers the servo, bias and start-up up from VDD = 0 with every node at zero and starts them once from the dead state itself, and a run that ends dead prints no figure (``doc/fcoc3/servo.md``). The dc bench on the whole regulator is not built.
+     - Run V1 of ``doc/fcoc3/servo.md``, rows servo_start_fast, servo_start_slow and servo_start_dead at 42 points (``signoff/pending`` until the ladder is drawn), ``tests/test_servo.py::test_dead_start_without_startup_prints_no_settle_time`` and ``test_ladder_just_below_the_dead_threshold_prints_nothing``. The dc rows at every corner and sample come with the dc bench of step 2c (``fcoc3:spec:vout_noload``, ``fcoc3:spec:vout_fullload``, ``fcoc3:spec:quiescent`` and their ``_mc`` rows in ``signoff/pending``).
    * - DR9
      - With the tap order taken from the specification, swapped V_low and V_high give negative segment lengths. The sizing stops, no netlist is written and the proof compares nothing, which the sign-off counts as no catch.
      - moderate
@@ -97,8 +97,8 @@ Figures in the failing case column are those of the reviews' own checks. Figures
    * - DR17
      - A start-up pull-up that is always on but weak in operation must be long and slow. Holding it to 1 % of the ladder current takes about 36 long pfet_01v8 in series with some 12 pF of gate, and the start-up acts only after about 0.6 ms.
      - moderate
-     - The pull-up is a short pMOS in series with a pMOS switch that a bias copy turns off, so the path draws almost nothing in operation and acts within microseconds.
-     - The start-up cell comes with step 2b. Power-up at ss, −40 °C, 1.6 V and at ff, 85 °C, 1.8 V with the start-up gate's delay in ``fcoc proof``, and the startup bench, come with step 3 (``proof:thresholds`` in ``signoff/pending``).
+     - The pull-up is a pfet at L = 0.5 µm in series with a pfet switch. A copy of the bias current (XU5) opens the switch and, through XU4, holds the pull-down's gate low once the bias runs, so the path draws leakage alone in operation (5.2 pA predicted at worst, against 1.84 nA, 1 % of the least ladder current). From the dead state the tap settles within 10.8 µs to 22.5 µs at every point.
+     - ``tests/test_servo_sizing.py::test_rule_startup_pull_just_past``, ``test_startup_pull_just_past``, ``test_startup_running_draw_just_past`` and ``test_dead_state_pull_against_ngspice``, and row servo_start_dead in run V1 of ``doc/fcoc3/servo.md``. Power-up at ss, −40 °C, 1.6 V and at ff, 85 °C, 1.8 V in ``fcoc proof`` and the startup bench come with step 3 (``proof:thresholds`` and ``stretch:startup`` in ``signoff/pending``).
    * - R1
      - The discharge loop of block A can oscillate, and a constant injected current from an operating point would hide it. The case held. Block A alone on 30 pF with 10 µA pushed in as a step runs into a limit cycle of 285 mV peak to peak at tt and 27 °C (run I of ``doc/fcoc3/sizing.md``).
      - serious
@@ -107,13 +107,13 @@ Figures in the failing case column are those of the reviews' own checks. Figures
    * - R2
      - Every bias current follows the ladder resistor, whose corners were never sized or simulated. The case held. The model's resistor corners and temperature coefficient move the ladder current, and every bias copy with it, from 0.37 µA to 0.68 µA.
      - moderate
-     - The sizing predicts every figure at the three resistor corners, and takes the least tail for DR1 and the highest current for the budget. ``signoff/fcoc3.toml`` adds tt corners with high and with low resistance and capacitance, so every row is held there too.
-     - ``tests/test_ladder.py::test_resistor_corners_move_current_not_ratios``, and every row of ``signoff run signoff/fcoc3.toml`` at the corners tt_res_high and tt_res_low. The proof runs at the resistor corners come with step 3 (``proof:thresholds`` and ``proof:quiescent`` in ``signoff/pending``).
+     - The sizing predicts the ladder current, each reference and the servo's tail at the three resistor corners, every process corner, temperature and supply, from the copies' own drain voltages (``doc/fcoc3/servo.md``), and the quiescent prediction takes the servo's tail from it. ``signoff/fcoc3.toml`` adds tt corners with high and with low resistance and capacitance, so every row is held there too. ngspice drops the xhigh_po model's temperature coefficients, so the benches see the resistor corners but not the temperature spread, which stands on the sizing alone.
+     - Rows servo_ladder, servo_reference_a to _c and servo_tail at 42 points in run V1 of ``doc/fcoc3/servo.md`` (54.9 nA to 74.4 nA against a predicted 46.4 nA to 85.4 nA), ``tests/test_servo.py`` (the predicted currents against an operating point of the schematic at tt, 27 °C, 1.6 V) and ``tests/test_ladder.py::test_resistor_corners_move_current_not_ratios``. The proof runs at the resistor corners come with step 3 (``proof:thresholds`` and ``proof:quiescent`` in ``signoff/pending``).
    * - R3
-     - Power-up is shown only with a 100 µs ramp, which can start a dead bias loop by coupling through gate capacitances. The case held for the plan, and the part is not built.
+     - Power-up is shown only with a 100 µs ramp, which can start a dead bias loop by coupling through gate capacitances. The case held for the plan.
      - serious
-     - The sizing's start-up rule asks for a stated minimum (10 nA at 1.6 V at every cold corner, with 4.3 µA predicted) and a running current below 10 % of the least ladder current. The slow power-up and the comparison with the worst opposing leakage come with the bias block and ``fcoc proof``.
-     - ``tests/test_sizing.py::test_rule_startup_just_past``, ``test_rule_startup_running_just_past`` and ``test_startup_current_against_ngspice``. The 100 ms power-up at every corner and temperature in ``fcoc proof`` comes with step 3 (``proof:thresholds`` in ``signoff/pending``).
+     - The servo bench powers up with a 100 µs and a 100 ms ramp, and starts once from the dead state, which a ramp from zero never reaches because DRV starts at VSS. The start-up's dead-state pulls and running draw are sizing rules. The slowest start is 131.6 µs for the fast ramp, 92.4 ms for the slow one and 22.5 µs from the dead state.
+     - Rows servo_start_fast, servo_start_slow and servo_start_dead at 42 points in run V1 of ``doc/fcoc3/servo.md`` (``signoff/pending`` until the ladder is drawn). The 100 ms power-up of the whole regulator at every corner and temperature in ``fcoc proof`` comes with step 3 (``proof:thresholds`` in ``signoff/pending``).
    * - N1
      - The fault ``gate_p_capacitor`` (the capacitor on ``gate_p`` at one finger instead of eight), drawn at random at review, passed every unit test and the block bench, because the only test of the discharge loop still settled at tt. Only the comparison of committed views caught it, and refreshed views would hide it.
      - serious
@@ -184,3 +184,13 @@ Figures in the failing case column are those of the reviews' own checks. Figures
      - minor
      - None yet. VOUT at 20 µA is still 0.966 V, so the rows hold. The headroom rule checks the input pair and tail, and not the load's output device near full load.
      - None yet.
+   * - N15
+     - ``fcoc netlist`` wrote the fingers of each kit device as ``m=N`` alone. The kit scales a device's mismatch by ``1/sqrt(l·w·mult)``, and ``m=`` leaves ``mult`` at one, so on the schematic every multi-finger device had the mismatch of one finger. The servo's tap error spread with a σ of 4.74 mV over 30 samples, three times the predicted 1.66 mV. Figures of mismatch on a block's schematic, N8's among them, are affected the same way.
+     - serious
+     - ``fcoc.netlist.instance`` writes ``mult=N m=N``. With it the schematic gives a σ of 2.19 mV, and the extracted servo, whose fingers are separate devices, 1.99 mV (run V1 of ``doc/fcoc3/servo.md``). LVS is unchanged. N8's figures are to be measured again with the change.
+     - ``tests/test_servo.py`` and the stretch row servo_tap_error_mc (−4.82 mV to 3.53 mV over 30 samples in run V1).
+   * - N16
+     - A VDD step moves every threshold through the servo's Miller capacitor. DRV must follow VDD to hold Mdrv's current, and the capacitor carries the step into the ladder top, which only the ladder's 4.3 MΩ and the servo's 62.5 nA tail pull back. In run U1 of ``doc/fcoc3/servo.md`` a step from 1.6 V to 1.8 V in 1 µs lifts the V_low,A tap from 0.980 V to 1.128 V, and the step back lowers it to 0.829 V, at tt and 27 °C. The line row allows 40 mV of VOUT.
+     - serious
+     - None yet. The servo is built as the plan asks, with the Miller capacitor across Mdrv. Compensation through a current buffer (the capacitor from the ladder top to a low-impedance node that does not follow VDD) or a servo tail that grows with the tap error would hold the taps; either changes the plan and needs a review of its own.
+     - The supply bench of step 3 (``fcoc3:spec:line`` in ``signoff/pending``) and the proof's movement of the V_low,A tap at tt.
