@@ -152,8 +152,8 @@ Figures in the failing case column are those of the reviews' own checks. Figures
    * - N8
      - Mismatch moves the discharge trip by more than the sizing's offset model allows. Over 100 samples the dead band is 46 ± 13 mV at tt, 27 °C, 1.6 V, and one sample at ff, 85 °C, 1.8 V rests with Mn and Mp both on, drawing 2.18 µA in block A. The charge trip spreads by 6.5 mV to 7 mV, against 2.4 mV modelled.
      - serious
-     - None yet. The assumed matching coefficients (3.4 mV·µm and 5.9 mV·µm) and the gm ratio of 0.75 for the loads understate the kit's mismatch by a factor of about 2.7. The fix is to fit the coefficients to a Monte Carlo of the kit's device pairs and re-size the pairs and loads, before the mismatch rows of step 2c.
-     - The stretch rows block_sink_peak_mc and block_ripple_mc (30 samples at tt, −40 °C, 1.8 V), and the quiescent_mc row of step 2c (``fcoc3:spec:quiescent_mc`` in ``signoff/pending``).
+     - The review's samples ran on block A's schematic, where every multi-finger device had one finger's mismatch (N15). Run M1 (``signoff sim signoff/fcoc3.toml block --corner tt --samples 30``, on the extracted block A, whose fingers are separate devices) gives a charge trip σ of 3.0 mV and a discharge trip σ of 4.3 mV at tt, 27 °C, 1.6 V, and a dead band of 36.2 ± 4.8 mV with its least sample at 28.8 mV. The sizing allows 4.7 mV for each comparator, 6.7 mV for the difference. The samples at ff, 85 °C, 1.8 V were not run again. The matching coefficients were not fitted to the kit.
+     - Run M1 (30 samples, not a row). The stretch rows block_sink_peak_mc and block_ripple_mc (30 samples at tt, −40 °C, 1.8 V), and the quiescent_mc row of step 2c (``fcoc3:spec:quiescent_mc`` in ``signoff/pending``).
    * - N9
      - The peak under mismatch comes close to 1.2 V. The review found up to 1.198 V on the schematic over 30 samples at ss, 85 °C, 1.8 V on an earlier design, and run E1 gives up to 1.186 V extracted at tt, −40 °C, 1.8 V.
      - serious
@@ -187,7 +187,7 @@ Figures in the failing case column are those of the reviews' own checks. Figures
    * - N15
      - ``fcoc netlist`` wrote the fingers of each kit device as ``m=N`` alone. The kit scales a device's mismatch by ``1/sqrt(l·w·mult)``, and ``m=`` leaves ``mult`` at one, so on the schematic every multi-finger device had the mismatch of one finger. The servo's tap error spread with a σ of 4.74 mV over 30 samples, three times the predicted 1.66 mV. Figures of mismatch on a block's schematic, N8's among them, are affected the same way.
      - serious
-     - ``fcoc.netlist.instance`` writes ``mult=N m=N``. With it the schematic gives a σ of 2.19 mV, and the extracted servo, whose fingers are separate devices, 1.99 mV (run V1 of ``doc/fcoc3/servo.md``). LVS is unchanged. N8's figures are to be measured again with the change.
+     - ``fcoc.netlist.instance`` writes ``mult=N m=N``. With it the schematic gives a σ of 2.19 mV, and the extracted servo, whose fingers are separate devices, 1.99 mV (run V1 of ``doc/fcoc3/servo.md``). LVS is unchanged. N8's figures, measured again on the extracted block A, lie within the sizing's allowance.
      - ``tests/test_servo.py`` and the stretch row servo_tap_error_mc (−4.82 mV to 3.53 mV over 30 samples in run V1).
    * - N16
      - A VDD step moves every threshold through the servo's Miller capacitor. DRV must follow VDD to hold Mdrv's current, and the capacitor carries the step into the ladder top, which only the ladder's 4.3 MΩ and the servo's 62.5 nA tail pull back. In run U1 of ``doc/fcoc3/servo.md`` a step from 1.6 V to 1.8 V in 1 µs lifts the V_low,A tap from 0.980 V to 1.128 V, and the step back lowers it to 0.829 V, at tt and 27 °C. The line row allows 40 mV of VOUT.
