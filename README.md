@@ -6,14 +6,17 @@ The output is held by three blocks. Each block has a charge comparator that turn
 
 ## Status
 
-`fcoc tables` sweeps nfet_01v8 and pfet_01v8 into lookup tables at every corner, temperature and drawn finger width (`doc/devices/README.md`). `fcoc size` sizes the regulator from `specs/fcoc3.toml` and those tables into the record of sizes `build/fcoc3/design.json` and the report of predictions `build/fcoc3/report.json` (`doc/fcoc3/sizing.md`, with block A's light-load and discharge design in `doc/fcoc3/light-load.md`). The three block cells are written from Jinja2 templates and drawn with gdstk from the project's own primitives, and the ladder is written as a netlist. The core, the servo, the bias and the top cell are not built yet. Everything not built yet is listed in `signoff/pending`.
+`fcoc tables` sweeps nfet_01v8 and pfet_01v8 into lookup tables at every corner, temperature and drawn finger width (`doc/devices/README.md`). `fcoc size` sizes the regulator from `specs/fcoc3.toml` and those tables into the record of sizes `build/fcoc3/design.json` and the report of predictions `build/fcoc3/report.json` (`doc/fcoc3/sizing.md`, with block A's light-load and discharge design in `doc/fcoc3/light-load.md`). The three block cells, the servo, the bias and the start-up are written from Jinja2 templates and drawn with gdstk from the project's own primitives, and the ladder is written as a netlist (`doc/fcoc3/servo.md` for the servo, bias and start-up). The core and the top cell are not built yet. Everything not built yet is listed in `signoff/pending`.
 
 | Cell | Ports | Contents |
 |---|---|---|
 | `fcoc3_block_a`, `_b`, `_c` | VDD, VSS, VOUT, VLOW, VHIGH, IBN | charge and discharge comparators, Mn in 7 µm fingers in an isolated p-well, Mp in its own n-well, MOS capacitors on both comparator outputs, a clamp that holds the discharge output just above VOUT, an adaptive discharge tail |
 | `fcoc3_ladder` | taps low_c to high_c, servo, VSS | sky130_fd_pr__res_xhigh_po bars, netlist only |
+| `fcoc3_servo` | VDD, VSS, VSET, TAP, TOP, DRV, NBIAS | nMOS-input OTA and the pMOS driver Mdrv into the ladder top, a MIM Miller capacitor across Mdrv |
+| `fcoc3_bias` | VDD, VSS, DRV, IBN_A, IBN_B, IBN_C, NBIAS | pMOS copies of Mdrv, one reference for each block and one for the servo's tail |
+| `fcoc3_startup` | VDD, VSS, DRV, TOP | pull-down on DRV while the bias is dead, switched off by a copy of the bias current |
 
-IBN sinks the block's bias current (62.5 nA at nominal), which the block mirrors into its tails.
+IBN sinks the block's bias current (62.5 nA at nominal), which the block mirrors into its tails and which the bias cell sources.
 
 ## Use
 
@@ -28,9 +31,9 @@ The project needs Python 3.11 or later, ngspice, Magic, Netgen, KLayout, the SKY
 
 | Path | Contents |
 |---|---|
-| `fcoc/` | the package: specification, device tables, sizing, netlist writer, layout primitives and block generator |
+| `fcoc/` | the package: specification, device tables, sizing, netlist writer, layout primitives, block and cell generators |
 | `specs/` | specifications |
-| `benches/` | ngspice decks for the sign-off: block A's trip points and current (`block.sp`), and its ripple, supply steps and injected current (`block_transient.sp`) |
+| `benches/` | ngspice decks for the sign-off: block A's trip points and current (`block.sp`), its ripple, supply steps and injected current (`block_transient.sp`), and the servo's tap, currents, power-up and loop margin (`servo.sp`) |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `views/` | committed netlists, checked against fresh builds |
 | `doc/` | datasheets (not built yet), studies and reports, the review table `doc/design_review.rst` and the CI budget `doc/ci-budget.md` |
