@@ -1,26 +1,28 @@
 # CI budget
 
-CI runs `.ci/run`, which calls `make test` in a fresh clone. The budget is 60 minutes on a 2-core machine, with a target of 20 minutes on 8 cores. The times below were read from the time stamps of two runs of `.ci/run` of commit 6ac4b1a in fresh clones with an empty HOME on 25 December 2026, one on all 8 cores of the development machine and one under `taskset -c 0,1`.
+CI runs `.ci/run`, which calls `make test` in a fresh clone. The budget is 60 minutes on a 2-core machine, with a target of 20 minutes on 8 cores. The times below were read from the time stamps of two runs of `.ci/run` in fresh clones with an empty HOME on 25 December 2026, one of commit ff6634f on all 8 cores of the development machine and one of commit 6a09e89 (the same code, with the README changed) under `taskset -c 0,1`.
 
 | Step | Runs | 8 cores | 2 cores |
 |---|---|---|---|
-| Python environment (venv, pip install of gdstk, jinja2, numpy, pytest) | 1 | 10 s | 10 s |
-| `fcoc tables` | 45 ngspice runs (nfet at 2 µm and 7 µm, pfet at 2 µm) | 7 s | 18 s |
+| Python environment (venv, pip install of gdstk, jinja2, numpy, pytest) | 1 | 8 s | 11 s |
+| `fcoc tables` | 45 ngspice runs (nfet at 2 µm and 7 µm, pfet at 2 µm) | 7 s | 22 s |
 | `fcoc size` | 1 | 2 s | 2 s |
-| `fcoc netlist`, `fcoc layout` (three blocks, the ladder and the area) | 1 each | 3 s | 2 s |
-| Unit tests (pytest, short ngspice runs among them, on the tables just built) | 380 tests, 4 listed misses | 23 s | 22 s |
-| Sign-off rebuilt, drc, lvs and pex (KLayout, Magic, Netgen) | 3 cells | 7 s | 6 s |
-| Sign-off spec: block and block_transient benches on the extracted block A, and 30 mismatch samples of block_transient | 42 + 42 + 30 | 88 s | 175 s |
-| Sign-off faults: `gate_p_capacitor` built and its row run at 42 points; four faults not built, each stops at once | 1 + 4 | 215 s | 187 s |
-| Whole `.ci/run` | | 5 min 55 s | 7 min 1 s |
+| `fcoc netlist`, `fcoc layout` (three blocks, servo, bias, start-up, the ladder and the area) | 1 each | 3 s | 3 s |
+| Unit tests (pytest, short ngspice runs among them, on the tables just built) | 499 tests, 4 listed misses | 29 s | 36 s |
+| Sign-off rebuilt, drc, lvs and pex (KLayout, Magic, Netgen) | 6 cells | 5 s | 7 s |
+| Sign-off spec: block and block_transient benches on the extracted block A with 30 mismatch samples of block_transient, and the servo bench on the extracted servo, bias and start-up with 30 mismatch samples | 42 + 42 + 30 + 42 + 30 | 81 s | 216 s |
+| Sign-off faults: `gate_p_capacitor` built and its row run at 42 points; four faults not built, each stops at once | 1 + 4 | 190 s | 202 s |
+| Whole `.ci/run` | | 5 min 25 s | 8 min 21 s |
 
-An earlier pair of runs of commits e7bff04 and c534d1b took 6 min 53 s on 8 cores and 11 min 34 s on 2 cores. Most of the difference is model loading. Those decks loaded the models through the kit's combined library, which takes about 4 s before any analysis, and every deck of the tool and its tests now includes the model files as the sign-off does, which takes about 0.2 s (one-device operating point on one core, two runs each way). The spec step on 8 cores took 52 s in the earlier run and 88 s in this one with the same benches, so it varies with the machine's other load.
+The servo bench takes 0.6 s to 0.8 s of one core a run, so its 72 runs add about a minute of core time. The spec step on 8 cores varies with the machine's other load (52 s and 88 s with the block benches alone in two earlier runs).
+
+Before the servo bench, commit 6ac4b1a took 5 min 55 s on 8 cores and 7 min 1 s on 2 cores, and commits e7bff04 and c534d1b took 6 min 53 s and 11 min 34 s. Most of the difference is model loading. Those decks loaded the models through the kit's combined library, which takes about 4 s before any analysis, and every deck of the tool and its tests now includes the model files as the sign-off does, which takes about 0.2 s (one-device operating point on one core, two runs each way).
 
 `make unit` on a fresh clone, before `make` has run, sweeps its own tables and sizes its own design, and took 46 s on 6 cores with the venv (commit 43191cd).
 
 ## Sizing time
 
-`fcoc size specs/fcoc3.toml` from cached tables took 28.7 s (median of three runs on cores 2 to 7) before the table look-ups were batched, and takes 1.8 s now (1.78 s, 1.69 s and 1.96 s on cores 4 to 7). The drawing of the three blocks, which the sizing once did for the area, now belongs to `fcoc layout` and takes about 2.2 s. `python -m fcoc.sizing.benchmark build/tables specs/fcoc3.toml` on cores 4 to 7 gave, in three runs of commit 6ac4b1a:
+`fcoc size specs/fcoc3.toml` from cached tables took 28.7 s (median of three runs on cores 2 to 7) before the table look-ups were batched, and 1.8 s after (1.78 s, 1.69 s and 1.96 s on cores 4 to 7). With the servo, bias and start-up sized it takes 2.4 s to 2.6 s (two runs, commit 26a60f0). The drawing of the three blocks, which the sizing once did for the area, now belongs to `fcoc layout` and takes about 2.2 s. `python -m fcoc.sizing.benchmark build/tables specs/fcoc3.toml` on cores 4 to 7 gave, in three runs of commit 6ac4b1a:
 
 | Run | Loading tables | Sizing | Sizing over loading |
 |---|---|---|---|
@@ -32,4 +34,4 @@ One run of the block bench, `benches/block_transient.sp` on the extracted `fcoc3
 
 ## Room for the regulator
 
-The present run leaves 53 minutes of the 2-core budget, which is 6,360 core-seconds. The regulator's 470 extracted runs of the plan may therefore take at most 13.5 s of one core each, with nothing else added. Block A's bench takes 4.9 s, and the regulator carries three blocks, the ladder, the servo and the bias, so a run of the same length is expected to take two to three times as long. That fits only if the regulator's benches keep to short forms (one period of the triangle, the supply steps at 1 µs, one ngspice process a point), and each further fault that re-runs a row at 42 points costs about 3.5 minutes on its own. The budget must be measured again when the dc and tri benches of step 2c exist.
+The present run leaves 51.6 minutes of the 2-core budget, which is 6,190 core-seconds. The regulator's 470 extracted runs of the plan may therefore take at most 13.2 s of one core each, with nothing else added. Block A's bench takes 4.9 s, and the regulator carries three blocks, the ladder, the servo and the bias, so a run of the same length is expected to take two to three times as long. That fits only if the regulator's benches keep to short forms (one period of the triangle, the supply steps at 1 µs, one ngspice process a point), and each further fault that re-runs a row at 42 points costs about 3.5 minutes on its own. The budget must be measured again when the dc and tri benches of step 2c exist.
