@@ -31,10 +31,11 @@ xdiode_b diode_b diode_b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
 vibn_c ibn_c diode_c 0
 xdiode_c diode_c diode_c 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
 
-* every node starts at zero in the ramps. the dead-state run sets vdd_start to the supply, which
-* puts VDD and DRV at the supply from the first instant and leaves the rest at zero
-.param vdd_start = 0
-.ic v(vdd)={vdd_start} v(drv)={vdd_start}
+* every node starts at zero in the ramps. the dead-state run puts VDD and DRV at the supply from
+* the first instant and leaves the rest at zero; the lifted run puts DRV at zero and the ladder
+* top at the supply, as a driver turned fully on before the bias settles leaves them
+.param vdd_start = 0 drv_start = 0 top_start = 0
+.ic v(vdd)={vdd_start} v(drv)={drv_start} v(top_servo)={top_start} v(top_ladder)={top_start}
 .csparam vdd_end = {vdd}
 
 * the op starts from the 100 us ramp's end. a transient loads nodesets as its initial node
@@ -80,6 +81,7 @@ xdiode_c diode_c diode_c 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
 let fast_live = 0
 let slow_live = 0
 let dead_live = 0
+let lifted_live = 0
 let loop_live = 0
 let tap_error_mv = 0
 let ladder_ua = 0
@@ -91,6 +93,7 @@ let settle_fast_us = 0
 let tap_error_slow_mv = 0
 let settle_slow_ms = 0
 let settle_dead_us = 0
+let settle_lifted_us = 0
 let pm_deg = 0
 let fast_ladder = 0
 let fast_tap = 0
@@ -100,7 +103,7 @@ let fast_nbias = 0
 let op_ladder = 0
 
 * a run whose analysis fails must not be measured on the plot before it
-foreach run fast slow dead
+foreach run fast slow dead lifted
   setplot const
   strcmp differs $run fast
   if $differs eq 0
@@ -121,11 +124,22 @@ foreach run fast slow dead
   strcmp differs $run dead
   if $differs eq 0
     alterparam vdd_start = $&vdd_end
+    alterparam drv_start = $&vdd_end
     reset
     tran 0.5u 120u uic
     set stop = "120u"
     set hold = "108u"
     set what = "the dead-state start"
+  end
+  strcmp differs $run lifted
+  if $differs eq 0
+    alterparam drv_start = 0
+    alterparam top_start = $&vdd_end
+    reset
+    tran 0.5u 120u uic
+    set stop = "120u"
+    set hold = "108u"
+    set what = "the lifted start"
   end
 
   * end point and the tap's swing over the last tenth of the run
@@ -183,6 +197,11 @@ foreach run fast slow dead
     if (live gt 0) and ($differs eq 0)
       let const.dead_live = 1
       let const.settle_dead_us = settle * 1e6
+    end
+    strcmp differs $run lifted
+    if (live gt 0) and ($differs eq 0)
+      let const.lifted_live = 1
+      let const.settle_lifted_us = settle * 1e6
     end
   end
 end
@@ -246,6 +265,9 @@ if slow_live eq 1
 end
 if dead_live eq 1
   echo "settle_dead_us = $&settle_dead_us"
+end
+if lifted_live eq 1
+  echo "settle_lifted_us = $&settle_lifted_us"
 end
 if loop_live eq 1
   echo "pm_deg = $&pm_deg"

@@ -29,8 +29,9 @@ AT = {"temp": [-40, 27, 85], "vdd": [1.6, 1.8]}
 FAST = ("tap_error_mv", "ladder_ua", "ibn_a_na", "ibn_b_na", "ibn_c_na", "servo_tail_na", "settle_fast_us")
 SLOW = ("tap_error_slow_mv", "settle_slow_ms")
 DEAD = ("settle_dead_us",)
+LIFTED = ("settle_lifted_us",)
 LOOP = ("pm_deg",)
-FIGURES = FAST + SLOW + DEAD + LOOP
+FIGURES = FAST + SLOW + DEAD + LIFTED + LOOP
 LADDER_PORTS = ("low_c", "low_b", "low_a", "servo", "high_a", "high_b", "high_c", "VSS")
 
 # the op and the sizing part on the tables' interpolation and the diode loads' drain voltage,
@@ -389,7 +390,7 @@ def test_dead_start_without_startup_prints_no_settle_time(runs):
     assert returncode == 0, stderr
     assert printed(stdout, "settle_dead_us") == 0
     assert "servo: the dead-state start ends with the bias dead" in stdout
-    parse_figures(stdout, FAST + SLOW + LOOP)
+    parse_figures(stdout, FAST + SLOW + LIFTED + LOOP)
 
 
 def test_ladder_just_below_the_dead_threshold_prints_nothing(runs):
@@ -397,7 +398,7 @@ def test_ladder_just_below_the_dead_threshold_prints_nothing(runs):
     assert returncode == 0, stderr
     for name in FIGURES:
         assert printed(stdout, name) == 0, name
-    for what in ("the 100 us ramp", "the 100 ms ramp", "the dead-state start"):
+    for what in ("the 100 us ramp", "the 100 ms ramp", "the dead-state start", "the lifted start"):
         assert f"servo: {what} ends with the bias dead" in stdout
     assert "no live end of the 100 us ramp" in stdout
 
@@ -419,7 +420,7 @@ def test_op_just_outside_the_ramp_current_prints_no_margin(runs):
     assert returncode == 0, stderr
     assert printed(stdout, "pm_deg") == 0
     assert "servo: the operating point's ladder current" in stdout
-    parse_figures(stdout, FAST + SLOW + DEAD)
+    parse_figures(stdout, FAST + SLOW + DEAD + LIFTED)
 
 
 def test_unsettled_ramp_prints_none_of_its_figures(runs):
@@ -428,7 +429,7 @@ def test_unsettled_ramp_prints_none_of_its_figures(runs):
     for name in FAST + LOOP:
         assert printed(stdout, name) == 0, name
     assert re.search(r"(?m)^servo: the tap moves \S+ mV over the last tenth of the 100 us ramp, no figure", stdout)
-    parse_figures(stdout, SLOW + DEAD)
+    parse_figures(stdout, SLOW + DEAD + LIFTED)
 
 
 def test_failed_measure_prints_none_of_its_figures(runs):
@@ -437,7 +438,7 @@ def test_failed_measure_prints_none_of_its_figures(runs):
     for name in FAST + LOOP:
         assert printed(stdout, name) == 0, name
     assert "servo: a measure of the 100 us ramp failed" in stdout
-    parse_figures(stdout, SLOW + DEAD)
+    parse_figures(stdout, SLOW + DEAD + LIFTED)
 
 
 def test_positive_feedback_prints_no_margin(runs):
@@ -493,7 +494,7 @@ def test_rows_are_written_for_the_servo_bench(config):
         else:
             assert row["at"] == AT, name
     assert rows["servo_phase_margin"]["min"] == 45 and "max" not in rows["servo_phase_margin"]
-    for name in ("servo_start_fast", "servo_start_slow", "servo_start_dead"):
+    for name in ("servo_start_fast", "servo_start_slow", "servo_start_dead", "servo_start_lifted"):
         assert "min" not in rows[name] and rows[name]["max"] > 0
 
 

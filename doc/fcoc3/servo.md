@@ -55,7 +55,7 @@ Every copy follows the ladder current, which the sizing predicts from the xhigh_
 
 In the dead state Mdrv is off with DRV near VDD, and the ladder holds TOP at VSS. XU6, with its gate on DRV and its source on TOP, then holds `sense` low, XU3 passes, `su` rises through XU2 and XU3, and XU1 pulls DRV down. Once Mdrv conducts, TOP rises and turns XU6 off, the sense copy XU5 lifts `sense` to VDD, XU3 opens and XU4 holds `su` at VSS. In operation XU6 sees DRV less TOP, at most a few tens of millivolts with its source 1.08 V above its body, so the path draws leakage alone. Each dead-state pull is checked against the leakage that opposes it: XU1 against the mirror's output device on DRV, XU6 against XU5, and the weaker of XU2 and XU3 against XU4. The least ratio is 4.9e6 at sf, 85 °C, far above the rule's 10. An operating point of the start-up with DRV held at 0.8 V gives XU1's pull within 0.01 % of the prediction at fs, 85 °C (`tests/test_servo_sizing.py`).
 
-A ramp from VDD = 0 with every node at zero never reaches the dead state, because DRV starts at VSS and Mdrv is on from the first instant. The bench therefore adds a start from the dead state itself, with VDD and DRV at the supply and every other node at zero. With the start-up left out of that run the bias stays dead (`tests/test_servo.py`).
+A ramp from VDD = 0 with every node at zero never reaches the dead state, because DRV starts at VSS and Mdrv is on from the first instant. The bench therefore adds a start from the dead state itself, with VDD and DRV at the supply and every other node at zero. With the start-up left out of that run the bias stays dead (`tests/test_servo.py`). A second start at full supply puts DRV at VSS and the ladder top at VDD, the state that a driver turned fully on before the bias settles leaves, with the tap far above VSET, and the servo must pull out of it by itself.
 
 ## Bench
 
@@ -71,6 +71,7 @@ A ramp from VDD = 0 with every node at zero never reaches the dead state, becaus
 | settle_fast_us | 100 µs ramp, until the tap stays within 1 mV of its end | servo_start_fast | at most 200 µs |
 | settle_slow_ms | 100 ms ramp, same | servo_start_slow | at most 110 ms |
 | settle_dead_us | start from the dead state | servo_start_dead | at most 100 µs |
+| settle_lifted_us | start with DRV at VSS and the ladder top at VDD | servo_start_lifted | at most 100 µs |
 | pm_deg | op from the end of the 100 µs ramp and ac loop gain | servo_phase_margin | at least 45° |
 
 A run that ends with the ladder current below a tenth of its least prediction, the tap off the rails or still moving prints no figure of that run, and the ac figure is printed only when the operating point's ladder current lies within 1 % of the ramp's.
@@ -90,10 +91,11 @@ Run V1 meets every servo row at all 42 points. The rows stay in `signoff/pending
 | servo_start_fast | 131.6 µs | tt_res_high, −40 °C, 1.6 V | 102.3 µs to 131.6 µs |
 | servo_start_slow | 92.4 ms | sf, −40 °C, 1.6 V | 64.0 ms to 92.4 ms |
 | servo_start_dead | 22.5 µs | tt_res_high, 85 °C, 1.8 V | 10.8 µs to 22.5 µs |
+| servo_start_lifted | 22.7 µs | tt_res_high, 85 °C, 1.8 V | 10.9 µs to 22.7 µs |
 
 Over the 30 mismatch samples at tt, 27 °C and 1.6 V the tap error spreads from −4.82 mV to 3.53 mV (the stretch row servo_tap_error_mc), the references from 60.4 nA to 66.0 nA and the margin from 62.8° to 69.1°. The 30 samples give a σ of 1.99 mV, 1.2 times the predicted 1.66 mV, and their worst lies 2.4σ from their mean. The schematic gave 4.74 mV of σ before `fcoc netlist` wrote `mult=` beside `m=`: the kit scales each device's mismatch by its `mult`, and `m=` alone left every multi-finger device with one finger's mismatch. The extracted cells draw each finger as its own device and never had the fault.
 
-The slowest start of the 100 µs ramp comes at high resistance and −40 °C, where the tap settles 32 µs after the ramp has ended, and the slow ramp settles as VDD passes 1.2 V to 1.5 V. One run of the bench (three transients, an operating point and an ac sweep) takes 0.6 s to 0.8 s of one core.
+The slowest start of the 100 µs ramp comes at high resistance and −40 °C, where the tap settles 32 µs after the ramp has ended, and the slow ramp settles as VDD passes 1.2 V to 1.5 V. One run of the bench (four transients, an operating point and an ac sweep) took 1.7 s to 2.2 s of one core at three points on the extracted servo, bias and start-up.
 
 ## Supply step
 
