@@ -14,7 +14,7 @@ CI runs `.ci/run`, which calls `make test` in a fresh clone. The budget is 60 mi
 | Sign-off faults: `gate_p_capacitor` built and its row run at 42 points; four faults not built, each stops at once | 1 + 4 | 190 s | 202 s |
 | Whole `.ci/run` | | 5 min 25 s | 8 min 21 s |
 
-The servo bench took 0.6 s to 0.8 s of one core a run in those CI runs, so its 72 runs added about a minute of core time. With the lifted start added afterwards it takes 1.7 s to 2.2 s a run (three points, one core, with other jobs on the machine), about two and a half minutes of core time for the 72. The spec step on 8 cores varies with the machine's other load (52 s and 88 s with the block benches alone in two earlier runs).
+The servo bench took 0.6 s to 0.8 s of one core a run with its first three transients and the 19 µm capacitor. With the lifted start added afterwards it takes 1.7 s to 2.2 s a run (three points, one core, with other jobs on the machine), about two and a half minutes of core time for the 72. The spec step on 8 cores varies with the machine's other load (52 s and 88 s with the block benches alone in two earlier runs).
 
 Before the servo bench, commit 6ac4b1a took 5 min 55 s on 8 cores and 7 min 1 s on 2 cores, and commits e7bff04 and c534d1b took 6 min 53 s and 11 min 34 s. Most of the difference is model loading. Those decks loaded the models through the kit's combined library, which takes about 4 s before any analysis, and every deck of the tool and its tests now includes the model files as the sign-off does, which takes about 0.2 s (one-device operating point on one core, two runs each way).
 
