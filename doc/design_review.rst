@@ -1,7 +1,7 @@
 Review findings and their tests
 ===============================
 
-The table holds every finding of the design review of the plan (DR1 to DR17) and the three cases of a second review (R1 to R3), each with the fix as built and the test or run that covers it. The fixes of DR13, DR14, DR16 and DR17 are built, and DR15 is built as far as the tool's own decks go. DR13 to DR17 carry the severity that the review gave them, and every other row carries the severity that its failing case implies. Rows N1 to N14 are the failing cases found while the light-load and discharge changes were built and checked, and N15 and N16 those found while the servo, bias and start-up were built. N4 to N14, except N7, come from one reviewer, a helper given only the requirements, the specification, the plan and the block's netlist, who checked each case with the shortest ngspice run on block A's schematic (decks kept outside the repository). Where a part is not built, the row names the step of the plan's order of work that brings it, and the open item stands in ``signoff/pending``.
+The table holds every finding of the design review of the plan (DR1 to DR17) and the three cases of a second review (R1 to R3), each with the fix as built and the test or run that covers it. The fixes of DR13, DR14, DR16 and DR17 are built, and DR15 is built as far as the tool's own decks go. DR13 to DR17 carry the severity that the review gave them, and every other row carries the severity that its failing case implies. Rows N1 to N14 are the failing cases found while the light-load and discharge changes were built and checked, and N15 to N22 those found while the servo, bias and start-up were built. N16 to N22 were raised or confirmed by one reviewer, a helper given only the requirements, the issue and the plan of the three cells, with the sized netlists, who checked each case with short ngspice runs outside the repository. N4 to N14, except N7, come from one reviewer, a helper given only the requirements, the specification, the plan and the block's netlist, who checked each case with the shortest ngspice run on block A's schematic (decks kept outside the repository). Where a part is not built, the row names the step of the plan's order of work that brings it, and the open item stands in ``signoff/pending``.
 
 Figures in the failing case column are those of the reviews' own checks. Figures in the fix column come from run S of ``doc/fcoc3/sizing.md`` (``fcoc tables`` then ``fcoc size specs/fcoc3.toml``, 25 December 2026) unless another run is named. Runs named T, D, F and E are those of ``doc/fcoc3/light-load.md``. The second review raised its cases by reading the plan and the specification, and checked each with the shortest simulation that would show it.
 
@@ -190,7 +190,37 @@ Figures in the failing case column are those of the reviews' own checks. Figures
      - ``fcoc.netlist.instance`` writes ``mult=N m=N``. With it the schematic gives a σ of 2.19 mV, and the extracted servo, whose fingers are separate devices, 1.99 mV (run V1 of ``doc/fcoc3/servo.md``). LVS is unchanged. N8's figures, measured again on the extracted block A, lie within the sizing's allowance.
      - ``tests/test_servo.py`` and the stretch row servo_tap_error_mc (−4.82 mV to 3.53 mV over 30 samples in run V1).
    * - N16
-     - A VDD step moves every threshold through the servo's Miller capacitor. DRV must follow VDD to hold Mdrv's current, and the capacitor carries the step into the ladder top, which only the ladder's 4.3 MΩ and the servo's 62.5 nA tail pull back. In run U1 of ``doc/fcoc3/servo.md`` a step from 1.6 V to 1.8 V in 1 µs lifts the V_low,A tap from 0.980 V to 1.128 V, and the step back lowers it to 0.829 V, at tt and 27 °C. The line row allows 40 mV of VOUT.
+     - A VDD step moves every threshold through the servo's Miller capacitor. DRV must follow VDD to hold Mdrv's current, and the capacitor carries the step into the ladder top, which only the ladder's 4.3 MΩ and the servo's 62.5 nA tail pull back (holding it would take 146 nA into the capacitor). In run U1 of ``doc/fcoc3/servo.md`` a step from 1.6 V to 1.8 V in 1 µs lifts the V_low,A tap from 0.980 V to 1.128 V, and the step back lowers it to 0.829 V, at tt and 27 °C. The reviewer found 134 mV to 150 mV up and 138 mV to 152 mV down at all 45 process, resistor and temperature corners with the 19 µm capacitor (152 mV to 160 mV with the 23 µm one), 92 mV for a 3 µs step and 22 mV for a 10 µs step. The line row allows 40 mV of VOUT.
      - serious
-     - None yet. The servo is built as the plan asks, with the Miller capacitor across Mdrv. Compensation through a current buffer (the capacitor from the ladder top to a low-impedance node that does not follow VDD) or a servo tail that grows with the tap error would hold the taps; either changes the plan and needs a review of its own.
+     - None yet. The servo is built as the plan asks, with the Miller capacitor across Mdrv. The reviewer's variant with the capacitor fed from the ladder top into the source of a common-gate nfet (a current buffer, at a node that does not follow VDD) held the step within 3.7 mV at all 45 corners, kept at least 88.9° of margin and passed every power-up, but its two added current sources raised the offset σ to 2.3 mV to 3.1 mV. More capacitor on the ladder top does not help (58 mV to 104 mV with 2 pF to 10 pF, and 17° to 42° of margin). A servo tail of about 0.3 µA at the same crossover would also do, and was not built. Either change departs from the plan and needs its own review.
      - The supply bench of step 3 (``fcoc3:spec:line`` in ``signoff/pending``) and the proof's movement of the V_low,A tap at tt.
+   * - N17
+     - The servo's offset exceeds what the sizing allows for it. Over 300 samples at each of four corners with every finger its own device, σ is 1.75 mV to 1.94 mV, so 3σ is 5.3 mV to 5.8 mV against the 5 mV that the sizing keeps for it (half of the 10 mV share). About 1.44 mV of σ comes from the pMOS load. Run V1 gives 1.99 mV over 30 samples at tt, 27 °C, 1.6 V, against 1.66 mV predicted.
+     - moderate
+     - None yet. The tap error with its spread stays within the 10 mV share (−4.82 mV to 3.53 mV in run V1), so the row holds. The reviewer's fix, the input pair at L = 4 µm and the loads at 8 fingers, gives at most 4.6 mV of |mean| + 3σ and 140 mV of headroom, but the margin falls to 46.9° with parasitics and needs a 22 µm capacitor, which worsens N16. A load at L = 4 µm leaves the servo stuck with the ladder top near VDD at 1.6 V. The matching coefficients of the sizing are not fitted to the kit (N8).
+     - The stretch row servo_tap_error_mc (30 samples at tt, 27 °C, 1.6 V) and the window rows over mismatch of step 2c (``fcoc3:spec:vout_noload_mc`` and ``fcoc3:spec:vout_fullload_mc`` in ``signoff/pending``).
+   * - N18
+     - ngspice drops tc1 and tc2 of sky130_fd_pr__res_xhigh_po, because the model's resistance depends on its own voltage and ngspice makes it a behavioural source. The ladder draws 0.2501 µA at −40 °C, 27 °C and 85 °C alike, so no bench sees the temperature spread of the ladder current, the references or the quiescent current. A plain resistor with the same model card and a constant value gives 0.853 µA and 1.161 µA at −40 °C and 85 °C per µA at 27 °C.
+     - moderate
+     - None in the benches, which simulate the kit's models as the sign-off loads them. The sizing predicts every bias current and the quiescent current with the temperature coefficients (0.184 µA to 0.338 µA of ladder current), and the block bench applies them to its own reference. The reviewer folded 1 + tc1·ΔT + tc2·ΔT² into the sheet parameter at each temperature and then found 0.184 µA to 0.338 µA of ladder current and 46.4 nA to 85.4 nA of reference, as predicted.
+     - Rows servo_ladder, servo_reference_a to _c and servo_tail (run V1, 0.217 µA to 0.294 µA over the resistor corners only), and the quiescent rows of step 2c, which hold the predicted 3.45 µA at low resistance and 85 °C against 4 µA.
+   * - N19
+     - The schematic netlists carry no drain and source areas, so a schematic run has no junction capacitance or leakage. With 0.29 µm of diffusion on each side, 20 fF on the five other taps, 50 fF on the ladder top and 30 fF on DRV, the reviewer's least servo margin fell from 60.2° to 55.2°, and to 52.1° with the MIM at its low corner.
+     - minor
+     - The servo bench runs on the extracted servo, bias and start-up, which carry their areas and wiring, with the tap loads of ``design.json`` on the ladder's taps. Run V1's least margin is 61.7° at tt_res_low, −40 °C, 1.8 V. The MIM corners move with the resistor corners in the sign-off.
+     - Row servo_phase_margin at 42 points (run V1).
+   * - N20
+     - A start from the dead state sends a burst into the blocks. While XU1 pulls DRV to VSS at full supply every copy turns fully on, and for 0.1 µs to 0.25 µs each IBN output carries up to 89 µA and VDD supplies up to 480 µA. Ramps from zero show no burst (IBN at most 0.1 µA).
+     - minor
+     - None yet. The block's bias diode takes the burst, and its effect on VOUT is judged by the dc and startup benches on the whole regulator.
+     - The dc bench of step 2c and the startup bench of step 3 (``stretch:startup`` in ``signoff/pending``).
+   * - N21
+     - Under mismatch the references spread beyond the predicted range: about 43 nA to 90 nA over the reviewer's corners and samples, against 46.4 nA to 85.4 nA predicted at the corners.
+     - minor
+     - The rows hold the predicted range widened by 10 % at the 42 points, which mismatch does not enter. The reference spread under mismatch reaches the blocks' tails, and the quiescent row over mismatch judges its effect.
+     - The quiescent row over mismatch of step 2c (``fcoc3:spec:quiescent_mc`` in ``signoff/pending``).
+   * - N22
+     - Numerical traps in the servo's runs. A plain operating point converged to a false solution in 4 of 90 cases (the ladder at −1.5 mA at fs, 27 °C, 1.6 V in the sign-off), where the xhigh_po bars' voltage coefficient makes their resistance negative. At the default reltol a step across the moment the servo takes the ladder top over can settle on such a solution, and IBN drifts after a dead-state start.
+     - moderate
+     - The bench integrates with gear at reltol = 1e-4, and guesses every tap, bar node, diode and inner node of the servo and start-up from the end of the 100 µs ramp before its operating point, which it checks against the ramp's ladder current before it prints a margin.
+     - ``tests/test_servo.py::test_op_just_outside_the_ramp_current_prints_no_margin`` and row servo_phase_margin at 42 points (run V1).
