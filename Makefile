@@ -7,7 +7,8 @@ DESIGN := $(BUILD)/design.json
 CELLS := fcoc3_block_a fcoc3_block_b fcoc3_block_c
 PARTS := fcoc3_servo fcoc3_bias fcoc3_startup
 
-NETLISTS := $(CELLS:%=$(BUILD)/%.spice) $(PARTS:%=$(BUILD)/%.spice) $(BUILD)/fcoc3_ladder.spice
+NETLISTS := $(CELLS:%=$(BUILD)/%.spice) $(PARTS:%=$(BUILD)/%.spice) $(BUILD)/fcoc3_ladder.spice \
+	$(BUILD)/fcoc3_core.spice $(BUILD)/fcoc3.spice
 LAYOUTS := $(CELLS:%=$(BUILD)/%.gds) $(PARTS:%=$(BUILD)/%.gds)
 SOURCES := $(shell find fcoc -name '*.py' -o -name '*.j2')
 

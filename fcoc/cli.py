@@ -38,6 +38,8 @@ def main(argv=None):
             written = netlist.write(record, out)
             if record.ladder is not None:
                 written.append(write_ladder(record, out))
+            if record.ladder is not None and record.cells and record.output_capacitor is not None:
+                written += write_regulator(record, out)
         else:
             blocks = block_layout.write(record, out)
             parts = cell_layout.write(record, out)
@@ -65,6 +67,17 @@ def write_ladder(record, out):
     target = Path(out) / f"{record.name}_ladder.spice"
     target.write_text(netlist.ladder_netlist(record.name, sized_ladder(record), Path(record.source).name))
     return target
+
+
+def write_regulator(record, out):
+    core = Path(out) / f"{record.name}_core.spice"
+    try:
+        core.write_text(netlist.core_netlist(record, list(sized_ladder(record).taps)))
+    except ValueError as error:
+        raise design_module.DesignError(str(error)) from None
+    top = Path(out) / f"{record.name}.spice"
+    top.write_text(netlist.top_netlist(record))
+    return [core, top]
 
 
 def write_area(record, out, blocks, parts):

@@ -96,6 +96,7 @@ class Design:
     vset: float = None
     ladder: dict = None
     cells: dict = None
+    output_capacitor: "Capacitor" = None
 
 
 def on_grid(value):
@@ -153,7 +154,8 @@ def parse(data, source="<design>"):
             raise DesignError(f"{source}: missing key '{key}'")
     if data["kit"] not in KITS:
         raise DesignError(f"{source}: kit '{data['kit']}' is not supported (only {', '.join(KITS)})")
-    unknown = set(data) - {"generated", "name", "kit", "finger_width", "vset", "ladder", "block"} - set(CELL_ROLES)
+    unknown = (set(data) - {"generated", "name", "kit", "finger_width", "vset", "ladder", "block", "output_capacitor"}
+               - set(CELL_ROLES))
     if unknown:
         raise DesignError(f"{source}: unknown key '{sorted(unknown)[0]}'")
     finger_width = number(data, "finger_width", source)
@@ -196,7 +198,10 @@ def parse(data, source="<design>"):
         missing = sorted(set(CELL_ROLES) - set(present))[0]
         raise DesignError(f"{source}: missing key '{missing}'")
     cells = {name: cell(name, data[name], finger_width, f"{source}: {name}") for name in present} or None
-    return Design(str(data["name"]), finger_width, blocks, source, vset, ladder, cells)
+    output = data.get("output_capacitor")
+    if output is not None:
+        output = capacitor("output", output, f"{source}: output_capacitor")
+    return Design(str(data["name"]), finger_width, blocks, source, vset, ladder, cells, output)
 
 
 def capacitor(role, table, where):

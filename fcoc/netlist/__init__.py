@@ -52,6 +52,29 @@ def cell_netlist(design, part):
                            source=Path(design.source).name)
 
 
+def core_netlist(design, taps):
+    """Ladder, servo, bias, start-up and blocks, each block's comparators on the taps its wiring names."""
+    wiring = design.ladder.get("wiring")
+    if not isinstance(wiring, dict) or set(wiring) != set(design.blocks):
+        raise ValueError(f"{design.source}: ladder.wiring must name the taps of every block")
+    blocks = []
+    for name in design.blocks:
+        ends = wiring[name]
+        for end in ("vlow", "vhigh"):
+            if ends.get(end) not in taps:
+                raise ValueError(f"{design.source}: ladder.wiring.{name}.{end} names no tap of the ladder")
+        blocks.append({"name": name, "vlow": ends["vlow"], "vhigh": ends["vhigh"]})
+    template = _environment().get_template("core.spice.j2")
+    return template.render(cell=f"{design.name}_core", name=design.name, taps=taps, top=taps[-1],
+                           references=references(design), blocks=blocks, source=Path(design.source).name)
+
+
+def top_netlist(design):
+    template = _environment().get_template("top.spice.j2")
+    return template.render(cell=design.name, name=design.name, unit=design.output_capacitor, fmt=fmt,
+                           source=Path(design.source).name)
+
+
 def block_netlist(design, block):
     template = _environment().get_template("block.spice.j2")
     cell = f"{design.name}_block_{block.name}"

@@ -1,4 +1,5 @@
 import json
+import math
 from pathlib import Path
 
 from .. import design as design_module
@@ -11,6 +12,15 @@ LADDER_CONTACT_ROOM = 2.0
 # each of servo, bias and start-up until they are drawn
 CELL_AREA = 400.0
 PLACEMENT_OVERHEAD = 1.2
+
+
+# the output capacitor in square MIM units, repeated rather than multiplied
+OUTPUT_UNIT = 25.0
+
+
+def output_capacitor(capacitance):
+    units = math.ceil(capacitance / servo.mim_capacitance(OUTPUT_UNIT) - 1e-9)
+    return {"w": OUTPUT_UNIT, "l": OUTPUT_UNIT, "units": units}
 
 
 def block_areas(record):
@@ -59,7 +69,9 @@ def design(spec, loaded):
     }
     cells, cell_report, _ = servo.size(spec, loaded, ladder, blocks, report)
     record["ladder"]["tap_load_ff"] = cell_report["servo"]["tap_load_ff"]
+    record["ladder"]["wiring"] = {name: {"vlow": f"low_{name}", "vhigh": f"high_{name}"} for name in blocks}
     record.update(cells)
+    record["output_capacitor"] = output_capacitor(spec.capacitance)
     design_module.parse(record, f"sizing of {spec.source}")
 
     quiescent = predict.quiescent(spec, ladder, blocks, report)
