@@ -8,25 +8,16 @@ import pytest
 import fcoc.design
 import fcoc.netlist
 from fcoc import kit
+from fcoc.sim import figures
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "block_transient.sp"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 FIGURES = ("ripple_mv", "line_0ua_mv", "line_200na_mv", "line_20ua_mv", "vout_peak_v", "sink_settle_mv")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def parse_figures(text):
-    """Every figure exactly once as 'name = number'; a missing, doubled or garbled one fails."""
-    found = {}
-    for name in FIGURES:
-        lines = re.findall(rf"(?m)^{name} = (.*)$", text)
-        if len(lines) != 1:
-            raise ValueError(f"{name}: printed {len(lines)} times")
-        if not re.fullmatch(NUMBER, lines[0].strip()):
-            raise ValueError(f"{name}: '{lines[0]}' is not a number")
-        found[name] = float(lines[0])
-    return found
+def parse_figures(text, names=FIGURES):
+    return figures.parse(text, names)
 
 
 def deck(bench_text, netlist_path, vdd):

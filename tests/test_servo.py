@@ -10,6 +10,7 @@ import pytest
 
 import fcoc.netlist
 from fcoc import kit, spec
+from fcoc.sim import figures
 from fcoc.sizing import block_sizing, servo
 from fcoc.sizing import ladder as ladder_sizing
 
@@ -18,7 +19,6 @@ BENCH = ROOT / "benches" / "servo.sp"
 CONFIG = ROOT / "signoff" / "fcoc3.toml"
 SPEC = ROOT / "specs" / "fcoc3.toml"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 CORNER = "tt"
 TEMP = 27
@@ -46,16 +46,7 @@ JUST = 0.001
 
 
 def parse_figures(text, names=FIGURES):
-    """Each of names exactly once as 'name = number'; a missing, doubled or garbled one fails."""
-    found = {}
-    for name in names:
-        lines = re.findall(rf"(?m)^{name} = (.*)$", text)
-        if len(lines) != 1:
-            raise ValueError(f"{name}: printed {len(lines)} times")
-        if not re.fullmatch(NUMBER, lines[0].strip()) or not math.isfinite(float(lines[0])):
-            raise ValueError(f"{name}: '{lines[0]}' is not a number")
-        found[name] = float(lines[0])
-    return found
+    return figures.parse(text, names)
 
 
 def printed(text, name):
@@ -128,7 +119,7 @@ def tap_load_misses(bench_text, tap_load_ff):
 
 def dead_threshold(bench_text):
     lines = re.findall(r"(?m)^\.csparam ladder_dead = (\S+)n$", bench_text)
-    if len(lines) != 1 or not re.fullmatch(NUMBER, lines[0]):
+    if len(lines) != 1 or not re.fullmatch(figures.NUMBER, lines[0]):
         raise ValueError(f"ladder_dead: {lines} is not one value in nA")
     return float(lines[0]) * 1e-9
 

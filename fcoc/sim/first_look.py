@@ -1,14 +1,12 @@
 import argparse
 import json
-import re
 import sys
 from pathlib import Path
 
 from .. import kit
-from . import runner
+from . import figures, runner
 
 CELLS = ("block_a", "block_b", "block_c", "servo", "bias", "startup", "ladder", "core")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # VOUT is forced from 0.85 V to 1.15 V over 3 ms once the supply is up; the supply current is
 # read where the ramp passes 1.0 V, inside block A's dead band
@@ -49,16 +47,7 @@ def deck(folder, name, blocks, corner="tt", temperature=27, vdd=1.6, vset=1.0):
 
 def parse(text, blocks):
     """Each threshold and the supply current exactly once, each a number; anything else fails."""
-    names = [f"{end}_{block}" for block in blocks for end in ("low", "high")] + ["iq_ua"]
-    found = {}
-    for name in names:
-        lines = re.findall(rf"(?m)^{name} = (.*)$", text)
-        if len(lines) != 1:
-            raise ValueError(f"{name}: printed {len(lines)} times")
-        if not re.fullmatch(NUMBER, lines[0].strip()):
-            raise ValueError(f"{name}: '{lines[0].strip()}' is not a number")
-        found[name] = float(lines[0])
-    return found
+    return figures.parse(text, [f"{end}_{block}" for block in blocks for end in ("low", "high")] + ["iq_ua"])
 
 
 def order_problems(found, blocks):
