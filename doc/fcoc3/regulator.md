@@ -10,6 +10,7 @@
 | Run | What was run |
 |---|---|
 | F2 | `python -m fcoc.sim.first_look build/fcoc3/design.json`, the schematic of `fcoc3` at tt, 27 °C, 1.6 V with VOUT forced from 0.85 V to 1.15 V over 3 ms after a 100 µs power-up |
+| W1 | `signoff sim signoff/fcoc3.toml dc --schematic --samples 30` and `signoff sim signoff/fcoc3.toml tri --schematic`, the 42 points of `signoff/fcoc3.toml` and 30 mismatch samples at tt at each of the 6 temperatures and supplies (180 runs) |
 
 ## First look at the thresholds and the quiescent current
 
@@ -26,3 +27,35 @@ The threshold of a section is the VOUT at which its comparator output crosses VD
 | quiescent current | 2.565 µA | 2.524 µA | −1.6 % |
 
 Every threshold lies within 2.4 mV of its prediction and the supply current within 1.6 %, against the specification's 20 mV and 25 %, so the sizing is not changed. The servo holds the taps within 0.03 mV of their ratios, so the differences are the comparators' own: the model puts the charge comparators' systematic offset about 2 mV low. `tests/test_first_look.py` runs the same comparison on a fresh sizing.
+
+## Benches
+
+`benches/dc.sp` powers the regulator up from VDD = 0 with every node at zero over a 100 µs ramp, never from an operating point, because ngspice would solve a bias loop that can rest at zero current into its live state. VOUT and the VDD current are read on a flat at no load from 200 µs to 250 µs, and VOUT again on a flat at 20 µA from 300 µs to 350 µs after a 20 µs ramp of the load. A flat whose VOUT moves by more than 0.1 mV or whose supply current moves by more than 1 % over its last 50 µs prints none of its figures, and a run whose ladder top stays below a tenth of its 1.08 V or whose servo tap lies more than 50 mV from VSET prints nothing.
+
+`benches/tri.sp` powers up in the same way, steps the load to 20 µA and then runs one period of the 1 kHz triangle from 20 µA down to 0 and back, with time steps of at most 0.2 µs. The plan lets this bench start from an operating point, but an operating point of the whole regulator found false solutions (the servo tap at −3.2 kV at tt_res_high, 27 °C, 1.8 V) and needed gmin stepping at every point at −40 °C, so the bench starts from the power-up too. Where an operating point was valid, its ripple agreed with the power-up start within 0.002 mV. Steps of 1 µs read the ripple 4 % to 5 % low, because the dip after the load turns up from zero lasts only a few microseconds.
+
+Both benches integrate with gear at reltol = 1e-4 and trtol = 1. Without trtol = 1 the power-up jumped to a false solution as VDD passed 1.17 V in 2 of 600 mismatch samples at tt (the servo tap at +264 V and −1076 V), and with it none was seen in 1,500 samples, the 42 points and 60 samples of the triangle.
+
+## Results
+
+Run W1 meets the window, quiescent and ripple rows at every point and sample. The rows stay in `signoff/pending` until `fcoc3_core` and `fcoc3` are laid out (step 4), because the sign-off signs a row off only on extracted cells.
+
+| Row | Worst | Where | Range |
+|---|---|---|---|
+| vout_noload (0.90 V to 1.10 V) | 0.9707 V | ss, −40 °C, 1.6 V | 0.9707 V to 0.9800 V |
+| vout_fullload | 0.9665 V | ss, −40 °C, 1.6 V | 0.9665 V to 0.9776 V |
+| vout_noload_mc | 0.9619 V | tt, −40 °C, 1.6 V, sample 17 | 0.9619 V to 0.9862 V |
+| vout_fullload_mc | 0.9593 V | tt, −40 °C, 1.6 V, sample 17 | 0.9593 V to 0.9836 V |
+| quiescent (4.0 µA) | 3.052 µA | tt_res_low, 85 °C, 1.8 V | 2.074 µA to 3.052 µA |
+| quiescent_mc | 2.804 µA | tt, 85 °C, 1.8 V, sample 7 | 2.184 µA to 2.804 µA |
+| ripple (20 mV) | 7.46 mV | tt_res_high, 85 °C, 1.6 V | 3.58 mV to 7.46 mV |
+
+The stretch row of 3.5 mV of ripple is missed at every point. The ripple meets the 10 mV design target everywhere on the schematic. Over mismatch VOUT spreads with a σ of about 3.4 mV at each point and the supply current with a σ of 0.07 µA to 0.09 µA. At no load VOUT rests a few millivolts below V_low,A (0.974 V at tt, 27 °C, 1.6 V against 0.9816 V), because each block's clamp on `gate_p` draws its bias from VOUT, so charge A regulates even with no load.
+
+The quiescent current at tt_res_low, 85 °C and 1.8 V lies below the predicted 3.45 µA because ngspice drops the ladder's temperature coefficients (N18 of `doc/design_review.rst`), so the bench's ladder current does not rise with temperature. The prediction with them stays within the 4 µA row.
+
+The dc bench takes 0.9 s of one core a run, about half of it loading the models, and the triangle 3.6 s.
+
+## Start-up fault
+
+`tests/faults/no_startup.patch` removes the start-up from the core template. `tests/test_regulator.py` applies it to a copy of the package, writes the copy's netlists and runs the dc bench at ss, −40 °C and 1.6 V, where a dead regulator must print no figure. The copy starts anyway and prints vout_0ua_v, vout_20ua_v and iq_ua, because DRV starts at VSS in a power-up from zero and Mdrv conducts from the first instant, so the case stays in as a listed miss. The servo bench's dead-state start is the check that catches a missing start-up (`doc/fcoc3/servo.md`).
