@@ -1,7 +1,7 @@
 Review findings and their tests
 ===============================
 
-The table holds every finding of the design review of the plan (DR1 to DR17) and the three cases of a second review (R1 to R3), each with the fix as built and the test or run that covers it. The fixes of DR13, DR14, DR16 and DR17 are built, and DR15 is built as far as the tool's own decks go. DR13 to DR17 carry the severity that the review gave them, and every other row carries the severity that its failing case implies. Rows N1 to N14 are the failing cases found while the light-load and discharge changes were built and checked, and N15 to N22 those found while the servo, bias and start-up were built. N16 to N22 were raised or confirmed by one reviewer, a helper given only the requirements, the issue and the plan of the three cells, with the sized netlists, who checked each case with short ngspice runs outside the repository. N4 to N14, except N7, come from one reviewer, a helper given only the requirements, the specification, the plan and the block's netlist, who checked each case with the shortest ngspice run on block A's schematic (decks kept outside the repository). Where a part is not built, the row names the step of the plan's order of work that brings it, and the open item stands in ``signoff/pending``.
+The table holds every finding of the design review of the plan (DR1 to DR17) and the three cases of a second review (R1 to R3), each with the fix as built and the test or run that covers it. The fixes of DR13, DR14, DR16 and DR17 are built, and DR15 is built as far as the tool's own decks go. DR13 to DR17 carry the severity that the review gave them, and every other row carries the severity that its failing case implies. Rows N1 to N14 are the failing cases found while the light-load and discharge changes were built and checked, N15 to N22 those found while the servo, bias and start-up were built, and N23 one found with the regulator's benches. N16 to N22 were raised or confirmed by one reviewer, a helper given only the requirements, the issue and the plan of the three cells, with the sized netlists, who checked each case with short ngspice runs outside the repository. N4 to N14, except N7, come from one reviewer, a helper given only the requirements, the specification, the plan and the block's netlist, who checked each case with the shortest ngspice run on block A's schematic (decks kept outside the repository). Where a part is not built, the row names the step of the plan's order of work that brings it, and the open item stands in ``signoff/pending``.
 
 Figures in the failing case column are those of the reviews' own checks. Figures in the fix column come from run S of ``doc/fcoc3/sizing.md`` (``fcoc tables`` then ``fcoc size specs/fcoc3.toml``, 25 December 2026) unless another run is named. Runs named T, D, F and E are those of ``doc/fcoc3/light-load.md``. The second review raised its cases by reading the plan and the specification, and checked each with the shortest simulation that would show it.
 
@@ -27,8 +27,8 @@ Figures in the failing case column are those of the reviews' own checks. Figures
    * - DR3
      - Under mismatch V_high,A can fall below V_low,A. Mn,A and Mp,A then conduct together and tens of µA flow from VDD to VSS, while VOUT looks right. No check sees it, because the mismatch rows judge VOUT only.
      - serious
-     - The comparator input pairs are L = 2 µm with two fingers, which holds 3σ of the difference of block A's two offsets within half of the dead band (``doc/fcoc3/sizing.md``). The quiescent row over mismatch and the proof of the order by section are not built.
-     - The quiescent_mc row over 30 samples with the dc bench of step 2c (``fcoc3:spec:quiescent_mc``), and the order by section over 30 seeds in ``fcoc proof`` of step 3 (``proof:thresholds``), both in ``signoff/pending``.
+     - The comparator input pairs are L = 2 µm with two fingers, which holds 3σ of the difference of block A's two offsets within half of the dead band (``doc/fcoc3/sizing.md``). On the extracted block A, 30 samples give a dead band of 36.2 ± 4.8 mV, least 28.8 mV (run M1, N8). The dc bench reads the quiescent current over 30 samples at each temperature and supply, and the highest of the 180 runs is 2.804 µA (tt, 85 °C, 1.8 V), so no sample has block A's two output devices on together. The proof of the order by section is not built; the first look orders the six thresholds at tt on the schematic.
+     - Row quiescent_mc over 180 runs on the schematic (run W1 of ``doc/fcoc3/regulator.md``; ``fcoc3:spec:quiescent_mc`` in ``signoff/pending`` until the core is laid out), ``tests/test_first_look.py``, and the order by section over 30 seeds in ``fcoc proof`` of step 3 (``proof:thresholds`` in ``signoff/pending``).
    * - DR4
      - The servo pins the ratio-1 tap to VSET, so a short across one ladder section or one bar of the bottom section moves V_low,A by at most 15 mV. The planted short then passes the window row.
      - moderate
@@ -52,8 +52,8 @@ Figures in the failing case column are those of the reviews' own checks. Figures
    * - DR8
      - The bias loop can rest at zero current, and a bench that starts from an operating point can be solved into the live state. A regulator that stays dead after power-up could then sign off.
      - serious
-     - The start-up cell ``fcoc3_startup`` pulls DRV down whenever DRV is high and the ladder top low, and the sizing holds each of its dead-state pulls at least ten times the opposing leakage at 1.6 V at every corner (least 4.9e6 at sf, 85 °C). The servo bench powers the servo, bias and start-up up from VDD = 0 with every node at zero and starts them once from the dead state itself, and a run that ends dead prints no figure (``doc/fcoc3/servo.md``). The dc bench on the whole regulator is not built.
-     - Run V1 of ``doc/fcoc3/servo.md``, rows servo_start_fast, servo_start_slow and servo_start_dead at 42 points (``signoff/pending`` until the ladder is drawn), ``tests/test_servo.py::test_dead_start_without_startup_prints_no_settle_time`` and ``test_ladder_just_below_the_dead_threshold_prints_nothing``. The dc rows at every corner and sample come with the dc bench of step 2c (``fcoc3:spec:vout_noload``, ``fcoc3:spec:vout_fullload``, ``fcoc3:spec:quiescent`` and their ``_mc`` rows in ``signoff/pending``).
+     - The start-up cell ``fcoc3_startup`` pulls DRV down whenever DRV is high and the ladder top low, and the sizing holds each of its dead-state pulls at least ten times the opposing leakage at 1.6 V at every corner (least 4.9e6 at sf, 85 °C). The servo bench powers the servo, bias and start-up up from VDD = 0 with every node at zero and starts them once from the dead state itself, and a run that ends dead prints no figure (``doc/fcoc3/servo.md``). The dc bench powers the whole regulator up from zero at every point and sample and prints nothing when the bias ends dead. With the start-up removed the regulator still starts from zero, because DRV starts at VSS, so that planted case is a listed miss and the servo bench's dead-state start is the check that catches it.
+     - Run V1 of ``doc/fcoc3/servo.md``, rows servo_start_fast, servo_start_slow and servo_start_dead at 42 points (``signoff/pending`` until the ladder is drawn), ``tests/test_servo.py::test_dead_start_without_startup_prints_no_settle_time`` and ``test_ladder_just_below_the_dead_threshold_prints_nothing``. Rows vout_noload, vout_fullload and quiescent at 42 points and their ``_mc`` rows over 180 runs on the schematic (run W1 of ``doc/fcoc3/regulator.md``; in ``signoff/pending`` until the core is laid out), ``tests/test_regulator.py::test_regulator_without_startup_prints_no_figure`` (listed miss).
    * - DR9
      - With the tap order taken from the specification, swapped V_low and V_high give negative segment lengths. The sizing stops, no netlist is written and the proof compares nothing, which the sign-off counts as no catch.
      - moderate
@@ -222,5 +222,10 @@ Figures in the failing case column are those of the reviews' own checks. Figures
    * - N22
      - Numerical traps in the servo's runs. A plain operating point converged to a false solution in 4 of 90 cases (the ladder at −1.5 mA at fs, 27 °C, 1.6 V in the sign-off), where the xhigh_po bars' voltage coefficient makes their resistance negative. At the default reltol a step across the moment the servo takes the ladder top over can settle on such a solution, and IBN drifts after a dead-state start.
      - moderate
-     - The bench integrates with gear at reltol = 1e-4, and guesses every tap, bar node, diode and inner node of the servo and start-up from the end of the 100 µs ramp before its operating point, which it checks against the ramp's ladder current before it prints a margin.
+     - The servo bench integrates with gear at reltol = 1e-4, and guesses every tap, bar node, diode and inner node of the servo and start-up from the end of the 100 µs ramp before its operating point, which it checks against the ramp's ladder current before it prints a margin. The dc and tri benches add trtol = 1, without which the power-up of the whole regulator jumped to a false solution in 2 of 600 mismatch samples, and both start from a power-up, because an operating point of the whole regulator found false solutions and needed gmin stepping at −40 °C.
      - ``tests/test_servo.py::test_op_just_outside_the_ramp_current_prints_no_margin`` and row servo_phase_margin at 42 points (run V1).
+   * - N23
+     - The block bench reads block A's ripple with time steps of 1 µs, which cut the short dip after the load turns up from zero. On the regulator's triangle, 1 µs steps read the ripple 4 % to 5 % low against steps of 0.2 µs or less, which agree within 0.8 % of 0.05 µs at 24 points.
+     - minor
+     - ``benches/tri.sp`` takes steps of at most 0.2 µs. ``benches/block_transient.sp`` keeps 1 µs, so its figures (9.30 mV worst in run E1 against 20 mV) may read about 5 % low. The block rows hold with room either way.
+     - Row ripple at 42 points (run W1 of ``doc/fcoc3/regulator.md``, 7.46 mV worst) and ``tests/test_regulator.py`` (the ripple against the waveform's own minimum and maximum).
