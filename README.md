@@ -6,7 +6,7 @@ The output is held by three blocks. Each block has a charge comparator that turn
 
 ## Status
 
-`fcoc tables` sweeps nfet_01v8 and pfet_01v8 into lookup tables at every corner, temperature and drawn finger width (`doc/devices/README.md`). `fcoc size` sizes the regulator from `specs/fcoc3.toml` and those tables into the record of sizes `build/fcoc3/design.json` and the report of predictions `build/fcoc3/report.json` (`doc/fcoc3/sizing.md`, with block A's light-load and discharge design in `doc/fcoc3/light-load.md`). The three block cells, the servo, the bias and the start-up are written from Jinja2 templates and drawn with gdstk from the project's own primitives, and the ladder is written as a netlist (`doc/fcoc3/servo.md` for the servo, bias and start-up). The core and the top cell are not built yet. Everything not built yet is listed in `signoff/pending`.
+`fcoc tables` sweeps nfet_01v8 and pfet_01v8 into lookup tables at every corner, temperature and drawn finger width (`doc/devices/README.md`). `fcoc size` sizes the regulator from `specs/fcoc3.toml` and those tables into the record of sizes `build/fcoc3/design.json` and the report of predictions `build/fcoc3/report.json` (`doc/fcoc3/sizing.md`, with block A's light-load and discharge design in `doc/fcoc3/light-load.md`). The three block cells, the servo, the bias and the start-up are written from Jinja2 templates and drawn with gdstk from the project's own primitives, and the ladder is written as a netlist (`doc/fcoc3/servo.md` for the servo, bias and start-up). `fcoc3_core` wires them to the ladder and `fcoc3` adds the 30 pF output capacitor, both as netlists only so far (`doc/fcoc3/regulator.md`). Everything not built yet is listed in `signoff/pending`.
 
 | Cell | Ports | Contents |
 |---|---|---|
@@ -15,6 +15,8 @@ The output is held by three blocks. Each block has a charge comparator that turn
 | `fcoc3_servo` | VDD, VSS, VSET, TAP, TOP, DRV, NBIAS | nMOS-input OTA and the pMOS driver Mdrv into the ladder top, a MIM Miller capacitor across Mdrv |
 | `fcoc3_bias` | VDD, VSS, DRV, IBN_A, IBN_B, IBN_C, NBIAS | pMOS copies of Mdrv, one reference for each block and one for the servo's tail |
 | `fcoc3_startup` | VDD, VSS, DRV, TOP | pull-down on DRV while the bias is dead, switched off by a copy of the bias current |
+| `fcoc3_core` | VDD, VSS, VSET, VOUT | the ladder, servo, bias, start-up and the three blocks, each block on the taps that `ladder.wiring` names, netlist only |
+| `fcoc3` | VDD, VSS, VSET, VOUT | `fcoc3_core` and 24 MIM units of 25 × 25 µm from VOUT to VSS, netlist only |
 
 IBN sinks the block's bias current (62.5 nA at nominal), which the block mirrors into its tails and which the bias cell sources.
 
@@ -23,7 +25,7 @@ IBN sinks the block's bias current (62.5 nA at nominal), which the block mirrors
     make            # Python environment in .venv, device tables, sizing, netlists and layouts into build/
     make test       # build from source, unit tests, signoff run signoff/fcoc3.toml, print signoff/pending
 
-`make unit` runs the unit tests alone on a clean tree: they sweep their own device tables and size their own design in a temporary folder, unless `FCOC_TABLES` names a folder of tables, as `make test` does with the ones it has just built. `python -m fcoc.sizing.benchmark build/tables specs/fcoc3.toml` prints the time of loading the tables and of sizing from them. `make views` refreshes the committed netlists under `views/`, which the sign-off compares with fresh builds. `make plots` draws the device table figures under `doc/devices/`.
+`make unit` runs the unit tests alone on a clean tree: they sweep their own device tables and size their own design in a temporary folder, unless `FCOC_TABLES` names a folder of tables, as `make test` does with the ones it has just built. `python -m fcoc.sizing.benchmark build/tables specs/fcoc3.toml` prints the time of loading the tables and of sizing from them. `make views` refreshes the committed netlists under `views/`, which the sign-off compares with fresh builds. `make plots` draws the device table figures under `doc/devices/`. `python -m fcoc.sim.first_look build/fcoc3/design.json` sets the thresholds and quiescent current of the regulator's schematic at tt, 27 °C, 1.6 V beside the predictions.
 
 ## Tools
 
@@ -33,7 +35,7 @@ The project needs Python 3.11 or later, ngspice, Magic, Netgen, KLayout, the SKY
 |---|---|
 | `fcoc/` | the package: specification, device tables, sizing, netlist writer, layout primitives, block and cell generators |
 | `specs/` | specifications |
-| `benches/` | ngspice decks for the sign-off: block A's trip points and current (`block.sp`), its ripple, supply steps and injected current (`block_transient.sp`), and the servo's tap, currents, power-up and loop margin (`servo.sp`) |
+| `benches/` | ngspice decks for the sign-off: block A's trip points and current (`block.sp`), its ripple, supply steps and injected current (`block_transient.sp`), the servo's tap, currents, power-up and loop margin (`servo.sp`), and the regulator's output window and quiescent current (`dc.sp`) and ripple (`tri.sp`) |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `views/` | committed netlists, checked against fresh builds |
 | `doc/` | datasheets (not built yet), studies and reports, the review table `doc/design_review.rst` and the CI budget `doc/ci-budget.md` |
