@@ -1,6 +1,4 @@
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -9,6 +7,8 @@ import fcoc.design
 import fcoc.netlist
 from fcoc import kit
 from fcoc.sim import figures
+
+from decks import run
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "block_transient.sp"
@@ -28,13 +28,6 @@ def deck(bench_text, netlist_path, vdd):
     text = "\n".join(lines)
     kit.check_deck(text)
     return text
-
-
-def run(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
 
 
 def cut_triangle(bench_text):

@@ -15,6 +15,8 @@ from fcoc import kit
 from fcoc.sizing import ladder as ladder_sizing
 from fcoc.sim.figures import NUMBER, parse as parse_printed
 
+from decks import run, finish, replace_once
+
 ROOT = Path(__file__).resolve().parent.parent
 DC_BENCH = ROOT / "benches" / "dc.sp"
 TRI_BENCH = ROOT / "benches" / "tri.sp"
@@ -160,26 +162,6 @@ def op_deck(record, report, netlist_path):
         "",
     ])
     return deck(text, netlist_path)
-
-
-def run(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-
-
-def finish(started):
-    done = {}
-    for name, process in started.items():
-        stdout, stderr = process.communicate()
-        done[name] = (process.returncode, stdout, stderr)
-    return done
-
-
-def replace_once(text, old, new):
-    assert text.count(old) == 1, old
-    return text.replace(old, new)
 
 
 def moved_csparam(bench_text, name, value):

@@ -1,8 +1,6 @@
 import dataclasses
 import math
-import os
 import re
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -13,6 +11,8 @@ from fcoc import kit, spec
 from fcoc.sim import figures
 from fcoc.sizing import block_sizing, servo
 from fcoc.sizing import ladder as ladder_sizing
+
+from decks import run, finish, replace_once
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "servo.sp"
@@ -175,26 +175,6 @@ def op_deck(bench_text, netlist_path, guesses):
         "",
     ]
     return deck(circuit + "\n" + "\n".join(control), netlist_path)
-
-
-def run(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-
-
-def finish(started):
-    done = {}
-    for name, process in started.items():
-        stdout, stderr = process.communicate()
-        done[name] = (process.returncode, stdout, stderr)
-    return done
-
-
-def replace_once(text, old, new):
-    assert text.count(old) == 1, old
-    return text.replace(old, new)
 
 
 def without_startup(bench_text):
