@@ -6,8 +6,8 @@ import numpy as np
 from ..devices import table
 from ..kit import FINGER, RES_CORNERS
 from . import loops, rules
-from .block_sizing import (AVT_N, AVT_P, HEADROOM_VT, INPUT_L, LADDER_CURRENT, MIRROR_L, UNIT_DIVIDER,
-                           corner_pairs, current_factor, offset_sigma, thermal_voltage)
+from .block_sizing import (HEADROOM_VT, INPUT_L, LADDER_CURRENT, MIRROR_L, UNIT_DIVIDER, corner_pairs,
+                           offset_sigma, thermal_voltage)
 from .loop import FREQUENCIES, crossing
 from .rules import SizingError
 
@@ -149,11 +149,6 @@ def points(tables, ladder, spec):
                 yield nfet, pfet, res, vdd, f"{nfet.meta['corner']}, {temperature} C, res {res}, {vdd} V"
 
 
-def diode_voltage(made, current, width, length):
-    vgs = made.vgs_for(current / width, length, 0.6)
-    return made.vgs_for(current / width, length, clip(vgs, 0.05))
-
-
 def operating_point(nfet, pfet, ladder, spec, sizes, res, vdd):
     """Ladder, driver and copy currents and node voltages of the live servo at one point."""
     temperature = nfet.meta["temperature"]
@@ -166,7 +161,7 @@ def operating_point(nfet, pfet, ladder, spec, sizes, res, vdd):
     # each copy drives an nfet diode of one finger at the mirror length
     copy = current * copy_w / driver_w
     for _ in range(4):
-        diode = diode_voltage(nfet, copy, FINGER, MIRROR_L)
+        diode = loops.diode(nfet, copy, FINGER, MIRROR_L)
         copy = pfet.density(P_L, vsg, clip(vdd - diode)) * copy_w
     tail_vgs = diode
     side = copy * TAIL_UNITS / DIODE_UNITS / 2
@@ -187,8 +182,7 @@ def systematic_offsets(nfets, pfets, which, spec, sizes, tail, drv, vdd):
     def excess(error):
         tap_side, set_side = loops.pair_split(nfet, INPUT_L, spec.vset + error, np.full(len(which), spec.vset),
                                               tail, w_in)
-        vsg = pfet.vgs_for(tap_side / w_load, P_L, 0.6)
-        vsg = pfet.vgs_for(tap_side / w_load, P_L, loops.clip(vsg, 0.05))
+        vsg = loops.diode(pfet, tap_side, w_load, P_L)
         up = tap_side * pfet.density(P_L, vsg, loops.clip(vdd - drv)) / pfet.density(P_L, vsg, loops.clip(vsg))
         return up - set_side
 
@@ -213,7 +207,7 @@ def loop_at(nfet, pfet, ladder, spec, sizes, point, vdd, side_length, loads, res
     drv, top, vsg = point["drv"], point["top"], point["vsg"]
     gm = nfet.at("gm_w", INPUT_L, vgs_in, clip(drv - tail_node), tail_node) * w_in
     gds_in = nfet.at("gds_w", INPUT_L, vgs_in, clip(drv - tail_node), tail_node) * w_in
-    load_vsg = diode_voltage(pfet, side, w_load, P_L)
+    load_vsg = loops.diode(pfet, side, w_load, P_L)
     gds_load = pfet.at("gds_w", P_L, load_vsg, clip(vdd - drv)) * w_load
     mirror_gm = pfet.at("gm_w", P_L, load_vsg, clip(load_vsg)) * w_load
     mirror_c = 2 * pfet.at("cgg_w", P_L, load_vsg, clip(load_vsg)) * w_load
@@ -259,7 +253,7 @@ def greatest_first(rows):
 def headroom(nfet, pfet, spec, sizes, point, vdd, temperature):
     """Vds of every device of the servo and bias that must stay saturated, against 4 VT."""
     drv, tail_node = point["drv"], point["tail_node"]
-    load_vsg = diode_voltage(pfet, point["tail"] / 2, sizes["load_nf"] * FINGER, P_L)
+    load_vsg = loops.diode(pfet, point["tail"] / 2, sizes["load_nf"] * FINGER, P_L)
     return {
         "input_tap": vdd - load_vsg - tail_node,
         "input_set": drv - tail_node,
