@@ -87,10 +87,10 @@ With Mn,A a quarter as wide (206.5 µm) the worst corner (fs, −40 °C) needs V
 | `fcoc3_block_a` | 2842 µm² | generated layout |
 | `fcoc3_block_b` | 1573 µm² | generated layout |
 | `fcoc3_block_c` | 1488 µm² | generated layout |
-| `fcoc3_servo` | 1990 µm² | generated layout |
+| `fcoc3_servo` | 2387 µm² | generated layout |
 | `fcoc3_bias` | 1164 µm² | generated layout |
 | `fcoc3_startup` | 162 µm² | generated layout |
 | ladder | 624 µm² | bars at 1 µm pitch with 2 µm for contacts |
-| core | 11,811 µm² | sum × 1.2 for placement |
+| core | 12,288 µm² | sum × 1.2 for placement |
 
-The blocks stack their comparator rows above and below one routing channel, with the Mn array below, so each block is about as wide as its widest row. The prediction leaves about 40 % of the 20,000 µm² row to the core's wiring and the ladder's layout.
+The blocks stack their comparator rows above and below one routing channel, with the Mn array below, so each block is about as wide as its widest row. The prediction leaves about 39 % of the 20,000 µm² row to the core's wiring and the ladder's layout. The output capacitor of the top cell (24 units of 25 × 25 µm) is not counted, as the area row counts the core alone.
