@@ -140,7 +140,7 @@ def tap_loads(nfets, ladder, blocks, report, sizes, spec):
     return {tap: loads[tap] for tap in ladder.taps}
 
 
-def points(tables, ladder, spec):
+def points(tables, spec):
     """Every corner, temperature, resistor corner and supply of the tables."""
     for nfet, pfet, _ in tables:
         temperature = nfet.meta["temperature"]
@@ -250,7 +250,7 @@ def greatest_first(rows):
     return max(rows, key=lambda row: row[0])
 
 
-def headroom(nfet, pfet, spec, sizes, point, vdd, temperature):
+def headroom(pfet, sizes, point, vdd, temperature):
     """Vds of every device of the servo and bias that must stay saturated, against 4 VT."""
     drv, tail_node = point["drv"], point["tail_node"]
     load_vsg = loops.diode(pfet, point["tail"] / 2, sizes["load_nf"] * FINGER, P_L)
@@ -296,7 +296,7 @@ def size(spec, loaded, ladder, blocks, report):
     copies = len(blocks) + 1
 
     found = []
-    for nfet, pfet, res, vdd, place in points(tables, ladder, spec):
+    for nfet, pfet, res, vdd, place in points(tables, spec):
         point = operating_point(nfet, pfet, ladder, spec, sizes, res, vdd)
         found.append((nfet, pfet, res, vdd, place, point))
 
@@ -304,7 +304,7 @@ def size(spec, loaded, ladder, blocks, report):
     rooms = []
     for nfet, pfet, res, vdd, place, point in found:
         if vdd == spec.vdd_min:
-            room, need = headroom(nfet, pfet, spec, sizes, point, vdd, nfet.meta["temperature"])
+            room, need = headroom(pfet, sizes, point, vdd, nfet.meta["temperature"])
             rooms += [(value, need, f"{stage} at {place}") for stage, value in room.items()]
     least = least_room(rooms)
     rules.headroom(least[0], least[1], f"servo {least[2]}")
