@@ -14,7 +14,7 @@ CI runs `.ci/run`, which calls `make test` in a fresh clone. The budget is 60 mi
 | Sign-off faults: `gate_p_capacitor` built and its row run at 42 points; four faults not built, each stops at once | 1 + 4 | 185 s | 198 s |
 | Whole `.ci/run` | | 6 min 7 s | 11 min 59 s |
 
-The dc and tri benches of step 2c added 31 s to the spec step on 8 cores and 222 s on 2 cores, and the unit tests added with them and the servo page (the regulator, first look and figure parser tests) about 19 s on 8 cores and 16 s on 2. A dc run takes 0.9 s of one core, about half of it loading the models, and a tri run 3.6 s. Commit d2ff8c8, before them, took 5 min 25 s on 8 cores and commit 6a09e89 8 min 21 s on 2. The servo bench took 0.6 s to 0.8 s of one core a run with its first three transients and the 19 µm capacitor, and 1.7 s to 2.2 s with the lifted start (three points, one core, with other jobs on the machine).
+The dc and tri benches of step 2c added 31 s to the spec step on 8 cores and 222 s on 2 cores, and the unit tests added with them (the regulator, first-look and figure-parser tests) about 19 s on 8 cores and 16 s on 2. A dc run takes 0.9 s of one core, about half of it loading the models, and a tri run 3.6 s. Commit d2ff8c8, before them, took 5 min 25 s on 8 cores and commit 6a09e89 8 min 21 s on 2. The servo bench took 0.6 s to 0.8 s of one core a run with its first three transients and the 19 µm capacitor, and 1.7 s to 2.2 s with the lifted start (three points, one core, with other jobs on the machine).
 
 Before the servo bench, commit 6ac4b1a took 5 min 55 s on 8 cores and 7 min 1 s on 2 cores, and commits e7bff04 and c534d1b took 6 min 53 s and 11 min 34 s. Most of the difference is model loading. Those decks loaded the models through the kit's combined library, which takes about 4 s before any analysis, and every deck of the tool and its tests now includes the model files as the sign-off does, which takes about 0.2 s (one-device operating point on one core, two runs each way).
 
