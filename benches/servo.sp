@@ -1,8 +1,8 @@
-fcoc3 ladder servo with its bias and start-up, tap error, reference currents, start-up and loop margin
+fcoc3 ladder servo with its bias and start-up, tap error, reference currents, start-up, loop margin, peaking and supply step
 
 * supply and set point
 vdd vdd 0 {vdd}
-vset vset 0 1.0
+vset vset 0 dc 1.0 ac 0
 
 * servo, bias and start-up, the servo's VSS through vtail
 xservo vdd servo_vss vset tap_servo top_servo drv nbias fcoc3_servo
@@ -37,10 +37,12 @@ xdiode_c diode_c diode_c 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
 .param vdd_start = 0 drv_start = 0 top_start = 0
 .ic v(vdd)={vdd_start} v(drv)={drv_start} v(top_servo)={top_start} v(top_ladder)={top_start}
 .csparam vdd_end = {vdd}
+.csparam vdd_other = {3.4 - vdd}
 
 * the op starts from the 100 us ramp's end. a transient loads nodesets as its initial node
 * voltages even with uic, so every guess is 0 until the op
 .param guess_tap = 0 guess_top = 0 guess_drv = 0 guess_nbias = 0 guess_vdd = 0
+.param guess_x = 0 guess_vcn = 0 guess_tail = 0 guess_mirror = 0
 * with guesses on the first four alone the op at fs, 27 C, 1.6 V found the ladder at -1.5 mA, so
 * every tap, bar node, diode and inner node of the servo and start-up is guessed too. the taps
 * and bars take their share of the top, at the ratios of the ladder's sections
@@ -48,7 +50,8 @@ xdiode_c diode_c diode_c 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
 + v(top_servo)={guess_top} v(drv)={guess_drv} v(nbias)={guess_nbias}
 + v(low_c)={guess_top * 0.92 / 1.08} v(low_b)={guess_top * 0.95 / 1.08} v(low_a)={guess_top * 0.98 / 1.08}
 + v(high_a)={guess_top * 1.02 / 1.08} v(high_b)={guess_top * 1.05 / 1.08}
-+ v(xservo.diode)={guess_drv} v(xstartup.sense)={guess_vdd} v(xstartup.mid)={guess_vdd} v(xstartup.su)=0
++ v(xservo.diode)={guess_mirror} v(xservo.x1)={guess_x} v(xservo.x2)={guess_x} v(xservo.vcn)={guess_vcn}
++ v(xservo.tail)={guess_tail} v(xstartup.sense)={guess_vdd} v(xstartup.mid)={guess_vdd} v(xstartup.su)=0
 + v(ibn_a)={guess_nbias} v(ibn_b)={guess_nbias} v(ibn_c)={guess_nbias}
 + v(diode_a)={guess_nbias} v(diode_b)={guess_nbias} v(diode_c)={guess_nbias}
 + v(xladder.low_c_0)={guess_top * 0.92 / 1.08 * 1 / 13}
@@ -66,6 +69,12 @@ xdiode_c diode_c diode_c 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
 
 * a tenth of the least ladder current that the sizing predicts, 184 nA
 .csparam ladder_dead = 18.4n
+
+* the supply step: VDD moves to the other end of its range in 1 us and back 35 us later, and the
+* V_low,A tap is read against its value before the first edge
+.csparam step_at = 5u
+.csparam step_back = 40u
+.csparam step_stop = 80u
 
 * trapezoidal integration rings on the settled branch currents after the dead-state start. at the
 * default reltol of 1e-3, a step across the moment the servo takes the ladder top over can settle
@@ -95,11 +104,19 @@ let settle_slow_ms = 0
 let settle_dead_us = 0
 let settle_lifted_us = 0
 let pm_deg = 0
+let peaking_db = 0
+let tap_step_mv = 0
+let peak_live = 0
+let step_live = 0
 let fast_ladder = 0
 let fast_tap = 0
 let fast_top = 0
 let fast_drv = 0
 let fast_nbias = 0
+let fast_x = 0
+let fast_vcn = 0
+let fast_tail = 0
+let fast_mirror = 0
 let op_ladder = 0
 
 * a run whose analysis fails must not be measured on the plot before it
@@ -116,7 +133,9 @@ foreach run fast slow dead lifted
   strcmp differs $run slow
   if $differs eq 0
     alter @vdd[pwl] = [ 0 0 100m $&vdd_end ]
-    tran 1m 120m uic
+    * with the default step of 2.4 ms, and with 1 ms, the ramp at fs, -40 C, 1.6 V ended on the false solution
+    * below, the tap at -42.6 V; 0.5 ms steps hold it
+    tran 1m 120m 0 0.5m uic
     set stop = "120m"
     set hold = "108m"
     set what = "the 100 ms ramp"
@@ -186,6 +205,10 @@ foreach run fast slow dead lifted
       let const.fast_top = v(top_servo)[last]
       let const.fast_drv = v(drv)[last]
       let const.fast_nbias = v(nbias)[last]
+      let const.fast_x = v(xservo.x2)[last]
+      let const.fast_vcn = v(xservo.vcn)[last]
+      let const.fast_tail = v(xservo.tail)[last]
+      let const.fast_mirror = v(xservo.diode)[last]
     end
     strcmp differs $run slow
     if (live gt 0) and ($differs eq 0)
@@ -206,22 +229,31 @@ foreach run fast slow dead lifted
   end
 end
 
-* run d, operating point and loop gain at the full supply, from the 100 us ramp's end
+* operating point, loop gain, closed loop and supply step at the full supply, from the 100 us ramp's end
 if fast_live eq 0
-  echo "servo: no live end of the 100 us ramp to start the operating point from, no pm_deg"
+  echo "servo: no live end of the 100 us ramp to start the operating point from, no pm_deg, peaking_db or tap_step_mv"
 else
   alterparam guess_tap = $&fast_tap
   alterparam guess_top = $&fast_top
   alterparam guess_drv = $&fast_drv
   alterparam guess_nbias = $&fast_nbias
   alterparam guess_vdd = $&vdd_end
+  alterparam guess_x = $&fast_x
+  alterparam guess_vcn = $&fast_vcn
+  alterparam guess_tail = $&fast_tail
+  alterparam guess_mirror = $&fast_mirror
+
+  * the supply step's transient starts from the .ic values, so they are the ramp's end too
+  alterparam vdd_start = $&vdd_end
+  alterparam drv_start = $&fast_drv
+  alterparam top_start = $&fast_top
   reset
   setplot const
   op
   let op_ladder = i(vladder)
   let drift = abs(op_ladder / fast_ladder - 1)
   if drift gt 0.01
-    echo "servo: the operating point's ladder current $&op_ladder A is not the 100 us ramp's $&fast_ladder A, no pm_deg"
+    echo "servo: the operating point's ladder current $&op_ladder A is not the 100 us ramp's $&fast_ladder A, no pm_deg, peaking_db or tap_step_mv"
   else
     * a negative feedback with its dominant pole below 1 kHz starts near -90 degrees
     setplot const
@@ -245,6 +277,56 @@ else
         meas ac phase_at find phase_deg at=crossover > /dev/null
         let const.pm_deg = 180 + phase_at
         let const.loop_live = length(phase_at)
+      end
+    end
+
+    * closed loop from VSET to the tap, which follows VSET at its lowest frequency
+    alter vbreak acmag = 0
+    alter vset acmag = 1
+    setplot const
+    ac dec 40 1k 100meg
+    let closed_db = db(v(tap_ladder))
+    let closed_low = closed_db[0]
+    if abs(closed_low) gt 0.1
+      echo "servo: the closed loop gives $&closed_low dB at 1 kHz, not a follower of VSET, no peaking_db"
+    else
+      let const.peaking_db = vecmax(closed_db) - closed_low
+      let const.peak_live = 1
+    end
+
+    * supply step from the operating point; the tap must rest before it and VDD must reach the other end
+    let step_edge = step_at + 1u
+    let back_edge = step_back + 1u
+    alter @vdd[pwl] = [ 0 $&vdd_end $&step_at $&vdd_end $&step_edge $&vdd_other $&step_back $&vdd_other $&back_edge $&vdd_end ]
+    setplot const
+    tran 0.05u $&step_stop 0 0.1u
+    let measured = 0
+    meas tran step_base find v(low_a) at=$&step_at > /dev/null
+    meas tran rest_top max v(low_a) from=0 to=$&step_at > /dev/null
+    meas tran rest_bottom min v(low_a) from=0 to=$&step_at > /dev/null
+    meas tran step_top max v(low_a) from=$&step_at to=$&step_stop > /dev/null
+    meas tran step_bottom min v(low_a) from=$&step_at to=$&step_stop > /dev/null
+    meas tran vdd_reached find v(vdd) at=$&step_back > /dev/null
+    let measured = length(step_base) * length(rest_top) * length(rest_bottom) * length(step_top) * length(step_bottom) * length(vdd_reached)
+    if measured eq 0
+      echo "servo: a measure of the supply step failed, no tap_step_mv"
+    else
+      let rest_mv = (rest_top - rest_bottom) * 1e3
+      let vdd_miss = abs(vdd_reached - vdd_other)
+      if rest_mv gt 0.1
+        echo "servo: the V_low,A tap moves $&rest_mv mV before the supply step, no tap_step_mv"
+      else
+        if vdd_miss gt 1m
+          echo "servo: VDD stands $&vdd_miss V off the other end of its range after the step, no tap_step_mv"
+        else
+          let rise_mv = (step_top - step_base) * 1e3
+          let fall_mv = (step_base - step_bottom) * 1e3
+          let const.tap_step_mv = rise_mv
+          if fall_mv gt rise_mv
+            let const.tap_step_mv = fall_mv
+          end
+          let const.step_live = 1
+        end
       end
     end
   end
@@ -271,6 +353,12 @@ if lifted_live eq 1
 end
 if loop_live eq 1
   echo "pm_deg = $&pm_deg"
+end
+if peak_live eq 1
+  echo "peaking_db = $&peaking_db"
+end
+if step_live eq 1
+  echo "tap_step_mv = $&tap_step_mv"
 end
 .endc
 

@@ -1,7 +1,7 @@
 Review findings and their tests
 ===============================
 
-The table holds every finding of the design review of the plan (DR1 to DR17) and the three cases of a second review (R1 to R3), each with the fix as built and the test or run that covers it. The fixes of DR13, DR14, DR16 and DR17 are built, and DR15 is built as far as the tool's own decks go. DR13 to DR17 carry the severity that the review gave them, and every other row carries the severity that its failing case implies. Rows N1 to N14 are the failing cases found while the light-load and discharge changes were built and checked, N15 to N22 those found while the servo, bias and start-up were built, and N23 one found with the regulator's benches. N16 to N22 were raised or confirmed by one reviewer, a helper given only the requirements, the issue and the plan of the three cells, with the sized netlists, who checked each case with short ngspice runs outside the repository. N4 to N14, except N7, come from one reviewer, a helper given only the requirements, the specification, the plan and the block's netlist, who checked each case with the shortest ngspice run on block A's schematic (decks kept outside the repository). Where a part is not built, the row names the step of the plan's order of work that brings it, and the open item stands in ``signoff/pending``.
+The table holds every finding of the design review of the plan (DR1 to DR21) and the three cases of a second review (R1 to R3), each with the fix as built and the test or run that covers it. The fixes of DR13, DR14, DR16 and DR17 are built, and DR15 is built as far as the tool's own decks go. DR13 to DR21 carry the severity that the review gave them, and every other row carries the severity that its failing case implies. Rows N1 to N14 are the failing cases found while the light-load and discharge changes were built and checked, N15 to N22 those found while the servo, bias and start-up were built, N23 one found with the regulator's benches, and N24 to N30 those found while the servo was compensated through its current buffer. N25 to N30 were raised by one reviewer, a helper given only the requirements, the plan and the sized netlists of the buffered servo, who checked each case with short ngspice runs outside the repository. N16 to N22 were raised or confirmed by one reviewer, a helper given only the requirements, the issue and the plan of the three cells, with the sized netlists, who checked each case with short ngspice runs outside the repository. N4 to N14, except N7, come from one reviewer, a helper given only the requirements, the specification, the plan and the block's netlist, who checked each case with the shortest ngspice run on block A's schematic (decks kept outside the repository). Where a part is not built, the row names the step of the plan's order of work that brings it, and the open item stands in ``signoff/pending``.
 
 Figures in the failing case column are those of the reviews' own checks. Figures in the fix column come from run S of ``doc/fcoc3/sizing.md`` (``fcoc tables`` then ``fcoc size specs/fcoc3.toml``, 25 December 2026) unless another run is named. Runs named T, D, F and E are those of ``doc/fcoc3/light-load.md``. The second review raised its cases by reading the plan and the specification, and checked each with the shortest simulation that would show it.
 
@@ -99,6 +99,26 @@ Figures in the failing case column are those of the reviews' own checks. Figures
      - moderate
      - The pull-up is a pfet at L = 0.5 µm in series with a pfet switch. A copy of the bias current (XU5) opens the switch and, through XU4, holds the pull-down's gate low once the bias runs, so the path draws leakage alone in operation (5.2 pA predicted at worst, against 1.84 nA, 1 % of the least ladder current). From the dead state the tap settles within 10.8 µs to 22.5 µs at every point.
      - ``tests/test_servo_sizing.py::test_rule_startup_pull_just_past``, ``test_startup_pull_just_past``, ``test_startup_running_draw_just_past`` and ``test_dead_state_pull_against_ngspice``, and row servo_start_dead in run V1 of ``doc/fcoc3/servo.md``. Power-up at ss, −40 °C, 1.6 V and at ff, 85 °C, 1.8 V in ``fcoc proof`` and the startup bench come with step 3 (``proof:thresholds`` and ``stretch:startup`` in ``signoff/pending``).
+   * - DR18
+     - A common-gate nfet stacked on the input pair has no headroom at sf, −40 °C and 1.6 V: DRV sits at 0.569 V and the tail at 0.42 V to 0.43 V, which leaves 131 mV to 138 mV for two devices against 161 mV.
+     - serious
+     - The buffer is stacked on both drains of the pair, and the stack was made taller. The pair is L = 4 µm with two fingers, so its tail sits lower, and the mirror load is L = 1 µm, so its diode rests above DRV. The buffer's gate is a diode on the tail node, which tracks the tail over corners, and ``fcoc.sizing.servo.cascode_search`` takes the fewest buffer fingers (ten) that hold every device of the servo at 4 VT at 1.6 V at all 90 points. The least room is 126.3 mV against 123.4 mV (the input pair at fs, 85 °C, high resistance), and the VSET-side buffer keeps about 100 mV against 80 mV at sf, −40 °C (N25).
+     - ``tests/test_servo_sizing.py::test_servo_headroom_just_past`` (the buffer held at its fingers, the rule just above and below the least room) and ``test_buffer_is_the_fewest_fingers_that_hold_the_headroom``; the servo rows at 42 points in run V2 of ``doc/fcoc3/servo.md``.
+   * - DR19
+     - A loop-break phase margin does not show the servo stable, because the tail is a copy of Mdrv; with the buffer's gm equal to the pair's, the closed loop peaks by 4.4 dB near 0.79 MHz at ss, −40 °C while the loop-break run reads about 90°.
+     - serious
+     - The sizing holds the closed loop from VSET to the tap at 0.5 dB and the loop-break margin at 55° at every point, from a small-signal network with the real tail copy, and grows the compensation capacitor (42 µm) until both hold. The buffer carries the pair's own current, so its gm is not larger. The inner loop through the buffer still peaked by up to 1.4 dB near 0.8 MHz at 85 °C on the extracted cells, which the model does not show, and a gate capacitor from DRV to VDD (8 fingers at L = 4 µm) damps it. The reviewer's 10 mV VSET step on the schematic overshot by at most 3.2 % and did not ring, and no bench row holds a VSET step yet.
+     - ``tests/test_servo_sizing.py::test_servo_peaking_just_past`` and ``test_servo_margin_just_past``; rows servo_peaking (0.29 dB worst) and servo_phase_margin (54.5° least) at 42 points in run V2.
+   * - DR20
+     - The servo's offset is over its share before the buffer is added (σ = 1.81 mV, 3σ = 5.4 mV against 5 mV), and a one-sided cascode adds a systematic −1.44 mV that moves with VDD.
+     - moderate
+     - The buffer stands on both drains, so the pair's drains rest at one voltage and the mirror's two drains are the only difference left (systematic error within 0.1 mV at every point). The buffer adds no current source in the differential path: its gate diode's current enters the common tail node. The offset rule counts the pair and the mirror load and sizes the load (nine fingers at L = 1 µm). The measured σ is larger than the rule's (N17).
+     - ``tests/test_servo_sizing.py::test_offset_share_just_past`` and ``test_offset_share_that_cannot_be_met``; the stretch row servo_tap_error_mc over 30 samples (run V2).
+   * - DR21
+     - The 10 mV tap row passes on the schematic only because the netlists carry no drain junctions; Mdrv's drain junction alone adds about 2 mV at sf, −40 °C.
+     - moderate
+     - ``fcoc.netlist.instance`` writes ``ad``, ``as``, ``pd`` and ``ps`` for every transistor, each finger's share of the diffusion as ``fcoc.layout.primitives.transistor`` draws it, with the gate edge in the perimeter as the kit's ``permod = 1`` expects. The sizing's model carries the same junctions. The schematic's tap step is 3.51 mV to 5.22 mV (run V3) and the extracted cells' 3.81 mV to 5.79 mV (run V2), against 7 mV and 10 mV.
+     - ``tests/test_network.py::test_junction_areas_fill_the_drawn_diffusion`` and ``test_junctions_of_one_and_two_fingers_by_hand``, ``tests/test_netlist.py::test_every_transistor_carries_its_drawn_junctions``; rows servo_tap_step and servo_tap_step_aim in runs V2 and V3.
    * - R1
      - The discharge loop of block A can oscillate, and a constant injected current from an operating point would hide it. The case held. Block A alone on 30 pF with 10 µA pushed in as a step runs into a limit cycle of 285 mV peak to peak at tt and 27 °C (run I of ``doc/fcoc3/sizing.md``).
      - serious
@@ -190,14 +210,14 @@ Figures in the failing case column are those of the reviews' own checks. Figures
      - ``fcoc.netlist.instance`` writes ``mult=N m=N``. With it the schematic gives a σ of 2.19 mV, and the extracted servo, whose fingers are separate devices, 1.99 mV (run V1 of ``doc/fcoc3/servo.md``). LVS is unchanged. N8's figures, measured again on the extracted block A, lie within the sizing's allowance.
      - ``tests/test_servo.py`` and the stretch row servo_tap_error_mc (−4.82 mV to 3.53 mV over 30 samples in run V1).
    * - N16
-     - A VDD step moves every threshold through the servo's Miller capacitor. DRV must follow VDD to hold Mdrv's current, and the capacitor carries the step into the ladder top, which only the ladder's 4.3 MΩ and the servo's 62.5 nA tail pull back (holding it would take 146 nA into the capacitor). In run U1 of ``doc/fcoc3/servo.md`` a step from 1.6 V to 1.8 V in 1 µs lifts the V_low,A tap from 0.980 V to 1.128 V, and the step back lowers it to 0.829 V, at tt and 27 °C. The reviewer found 134 mV to 150 mV up and 138 mV to 152 mV down at all 45 process, resistor and temperature corners with the 19 µm capacitor (152 mV to 160 mV with the 23 µm one), 92 mV for a 3 µs step and 22 mV for a 10 µs step. The line row allows 40 mV of VOUT.
+     - A VDD step moves every threshold through the servo's Miller capacitor. DRV must follow VDD to hold Mdrv's current, and the capacitor carries the step into the ladder top, which only the ladder's 4.3 MΩ and the servo's 62.5 nA tail pull back. In run U1 of ``doc/fcoc3/servo.md`` a step from 1.6 V to 1.8 V in 1 µs lifts the V_low,A tap from 0.980 V to 1.128 V, and the step back lowers it to 0.829 V, at tt and 27 °C. The line row allows 40 mV of VOUT.
      - serious
-     - None yet. The servo is built as the plan asks, with the Miller capacitor across Mdrv. The reviewer's variant with the capacitor fed from the ladder top into the source of a common-gate nfet (a current buffer, at a node that does not follow VDD) held the step within 3.7 mV at all 45 corners, kept at least 88.9° of margin and passed every power-up, but its two added current sources raised the offset σ to 2.3 mV to 3.1 mV. More capacitor on the ladder top does not help (58 mV to 104 mV with 2 pF to 10 pF, and 17° to 42° of margin). A servo tail of about 0.3 µA at the same crossover would also do, and was not built. Either change departs from the plan and needs its own review.
-     - The supply bench of step 3 (``fcoc3:spec:line`` in ``signoff/pending``) and the proof's movement of the V_low,A tap at tt.
+     - The servo is compensated through a current buffer, as the plan now asks (DR18 to DR21), with a tail of six units and two gate capacitors that let DRV follow VDD (``doc/fcoc3/servo.md``). The V_low,A tap moves by 3.81 mV to 5.79 mV at the 42 points on the extracted servo, bias and start-up (run V2), and one step moves VOUT on the regulator's schematic by 7.7 mV at no load and 13.2 mV at 20 µA at tt, 27 °C, and by 7.1 mV and 16.0 mV at tt_res_high, 85 °C (run L1).
+     - Rows servo_tap_step and servo_tap_step_aim at 42 points (runs V2 and V3), ``tests/test_servo.py::test_model_tap_step_matches_the_bench`` and ``test_step_left_off_prints_no_tap_step``. The line row on ``fcoc3`` comes with the supply bench of step 3 (``fcoc3:spec:line`` in ``signoff/pending``).
    * - N17
-     - The servo's offset exceeds what the sizing allows for it. Over 300 samples at each of four corners with every finger its own device, σ is 1.75 mV to 1.94 mV, so 3σ is 5.3 mV to 5.8 mV against the 5 mV that the sizing keeps for it (half of the 10 mV share). About 1.44 mV of σ comes from the pMOS load. Run V1 gives 1.99 mV over 30 samples at tt, 27 °C, 1.6 V, against 1.66 mV predicted.
+     - The servo's offset exceeds what the sizing allows for it. With the buffer, 30 samples at tt, 27 °C, 1.6 V give σ = 2.63 mV on the extracted cells (run V2) and 2.24 mV on the schematic (run V3), against the predicted 1.63 mV, so 3σ is 6.7 mV to 7.9 mV against the 5 mV that the sizing keeps for the random part. The reviewer of the buffered servo found 2.1 mV to 2.3 mV at eight corners, the mirror alone giving 1.66 mV and the pair alone 1.36 mV.
      - moderate
-     - None yet. The tap error with its spread stays within the 10 mV share (−4.82 mV to 3.53 mV in run V1), so the row holds. The reviewer's fix, the input pair at L = 4 µm and the loads at 8 fingers, gives at most 4.6 mV of |mean| + 3σ and 140 mV of headroom, but the margin falls to 46.9° with parasitics and needs a 22 µm capacitor, which worsens N16. A load at L = 4 µm leaves the servo stuck with the ladder top near VDD at 1.6 V. The matching coefficients of the sizing are not fitted to the kit (N8).
+     - None yet. The tap error with its spread stays within the 10 mV share (−4.63 mV to 5.80 mV in run V2), so the row holds. The sizing's matching coefficients are those of the block comparators and are not fitted to the kit's mismatch of a pfet at L = 1 µm or an nfet at L = 4 µm (N8). A longer or larger mirror load lowers the mirror's pole, which costs peaking (1.4 dB with 16 fingers at L = 2 µm in a trial on the schematic), and narrows the tap-side buffer's headroom.
      - The stretch row servo_tap_error_mc (30 samples at tt, 27 °C, 1.6 V) and the window rows over mismatch of step 2c (``fcoc3:spec:vout_noload_mc`` and ``fcoc3:spec:vout_fullload_mc`` in ``signoff/pending``).
    * - N18
      - ngspice drops tc1 and tc2 of sky130_fd_pr__res_xhigh_po, because the model's resistance depends on its own voltage and ngspice makes it a behavioural source. The ladder draws 0.2501 µA at −40 °C, 27 °C and 85 °C alike, so no bench sees the temperature spread of the ladder current, the references or the quiescent current. A plain resistor with the same model card and a constant value gives 0.853 µA and 1.161 µA at −40 °C and 85 °C per µA at 27 °C.
@@ -229,3 +249,38 @@ Figures in the failing case column are those of the reviews' own checks. Figures
      - minor
      - ``benches/tri.sp`` takes steps of at most 0.2 µs. ``benches/block_transient.sp`` keeps 1 µs, so its figures (9.30 mV worst in run E1 against 20 mV) may read about 5 % low. The block rows hold with room either way.
      - Row ripple at 42 points (run W1 of ``doc/fcoc3/regulator.md``, 7.46 mV worst) and ``tests/test_regulator.py`` (the ripple against the waveform's own minimum and maximum).
+   * - N24
+     - The sizing's model of the tap step reads the extracted bench from about 30 % low to 50 % high. At tt, 27 °C on the schematic it gives −3.10 mV where the bench gives −4.35 mV, and at sf, −40 °C it predicts 8.56 mV (high resistance) where the extracted cells move by at most 5.8 mV anywhere. The difference of the currents through XS12 and through DRV's still capacitance is small, so small errors in either move the figure by a large share.
+     - minor
+     - The sizing holds the row's 10 mV on the model, and the bench's stretch row holds the 7 mV aim on the schematic and the extracted cells. The model's estimate of the DRV wiring (75.5 fF) is read from one extraction and will change with the core's routing.
+     - ``tests/test_servo.py::test_model_tap_step_matches_the_bench`` and ``test_doubled_feedforward_or_swapped_sense_lie_outside_the_tolerance``; ``tests/test_servo_sizing.py::test_tap_step_just_past``.
+   * - N25
+     - The input pair and the VSET-side buffer share a stack with little room. The pair's Vds is the gate diode's Vgs less the buffer's, about 4.1 kT/q at 85 °C at every corner (126 mV against 123 mV), and with the kit's mismatch on it fell below 4 kT/q in 6 of 30 samples at tt, 85 °C, 1.6 V and 8 of 30 at fs (3.92 kT/q least). The buffer keeps 5.2 kT/q at sf, −40 °C, 1.6 V and 4.12 kT/q in the worst sample.
+     - moderate
+     - None yet. The headroom rule holds at every corner without mismatch, and every servo row holds. A taller stack (a larger Vgs on the pair or a wider Mdrv) would let the sizing add a mismatch allowance to the rule.
+     - ``tests/test_servo_sizing.py::test_servo_headroom_just_past``; the servo rows at 42 points (run V2).
+   * - N26
+     - The closed loop's damping near 0.75 MHz rests on the bias loop: with the tail's gate frozen at its operating value, the bump from VSET to the tap became a 21.8 dB peak at 0.79 MHz on the schematic. No figure holds the bias loop's own margin.
+     - moderate
+     - None yet. The closed-loop rows hold with the real tail copy, and run V2 runs the present cell extracted (0.29 dB of peaking at most). A margin of the bias loop broken at the gates of XS5 and XS11 is not built.
+     - Row servo_peaking at 42 points (run V2).
+   * - N27
+     - DRV's gate capacitor XS13 is not free in a supply step. It adds 0.26 mV to 0.56 mV to the tap step at every point on the schematic and costs 1.7° to 2.9° of loop-break margin.
+     - minor
+     - The netlist's comment and ``doc/fcoc3/servo.md`` say so, and the tap step with XS13 holds 7 mV on the schematic and 10 mV on the extracted cells.
+     - Rows servo_tap_step and servo_tap_step_aim (runs V2 and V3).
+   * - N28
+     - The mirror's gate capacitor XS12 does little on the schematic, where DRV has little wiring: it lowers the tap step by 1.19 mV at sf, −40 °C, 1.6 V and raises it by 0.27 mV at tt_res_low, 27 °C, 1.8 V.
+     - minor
+     - It is sized for the extracted cells, where DRV carries 75.5 fF of wiring, and there the tap step fell from 13.1 mV (five tail units, no gate capacitor, run X1) to at most 5.8 mV with it, the six units and XS13 (run V2). Its share of that fall alone was not measured on the final cells.
+     - Row servo_tap_step (runs V2 and V3).
+   * - N29
+     - The six-unit tail uses most of the remaining current budget. The sizing predicts 2.88 µA at tt, 27 °C against the 2.5 µA target and 3.87 µA at low resistance and 85 °C against the 4 µA row. The reviewer's dc bench read 3.42 µA at tt_res_low, 85 °C, 1.8 V and up to 3.54 µA over 16 samples, and adding the temperature spread of the ladder that ngspice drops (N18) brings that near 4.0 µA.
+     - moderate
+     - None yet. Five units with the same capacitors held the tap step at 7.6 mV but peaked by 0.91 dB at tt_res_low, −40 °C, 1.8 V on the extracted cells (run X1), and the sizing's model refused them at 10.0 mV with a larger DRV capacitor. The quiescent rows on the regulator's schematic judge the figure at every point and sample.
+     - The quiescent rows of step 2c (``fcoc3:spec:quiescent`` and ``fcoc3:spec:quiescent_mc`` in ``signoff/pending``) and the sizing's budget rule.
+   * - N30
+     - The servo bench's 100 ms ramp landed on one of the xhigh_po model's false solutions at fs, −40 °C, 1.6 V (the tap at −42.6 V) with the default time step and with 1 ms steps, under the sign-off's start-up file, while the same deck without ``ngbehavior=hsa`` did not.
+     - minor
+     - The ramp takes steps of at most 0.5 ms, and the bench prints no figure of a run that ends off the rails, so the row's item reports the missing value instead of a wrong one.
+     - Row servo_start_slow at 42 points (run V2).

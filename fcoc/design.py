@@ -30,12 +30,14 @@ ROLES = {
 
 # the servo, bias and start-up cells, each with its own roles
 CELL_ROLES = {
-    "servo": {"input": "nfet", "load": "pfet", "tail": "nfet", "driver": "pfet"},
+    "servo": {"input": "nfet", "load": "pfet", "tail": "nfet", "driver": "pfet", "cascode": "nfet",
+              "cascode_diode": "nfet", "cascode_bias": "pfet", "feedforward": "nfet",
+              "drv_capacitor": "pfet"},
     "bias": {"copy": "pfet", "diode": "nfet"},
     "startup": {"pull_down": "nfet", "pull_up": "pfet", "switch": "pfet", "release": "nfet",
                 "sense": "pfet", "sense_reset": "nfet"},
 }
-CELL_CAPACITORS = {"servo": ("miller",), "bias": (), "startup": ()}
+CELL_CAPACITORS = {"servo": ("compensation",), "bias": (), "startup": ()}
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 MIM_MIN = 1.0                    # capm.1, um
 

@@ -17,6 +17,13 @@ FINGER = 2.0
 PASS_N_FINGER = 7.0              # the model's wide bins give 2 to 3 times the current density of 2 um
 DRAWN = {"nfet": (FINGER, PASS_N_FINGER), "pfet": (FINGER,)}
 
+# drain and source junctions at zero bias, from bin 1 of each model card: capacitance per um2 of area
+# and per um of field and gate edge, each with its built-in voltage and grading
+JUNCTION = {
+    "nfet": {"area": (1.35e-15, 0.729, 0.44), "field": (3.67e-17, 0.2, 0.0009), "gate": (2.38e-16, 0.956, 0.8)},
+    "pfet": {"area": (7.41e-16, 0.659, 0.346), "field": (9.89e-17, 0.742, 0.298), "gate": (2.39e-16, 1.434, 0.927)},
+}
+
 # threshold ladder bars; the kit names each xhigh_po model after its width
 LADDER_WIDTH = 0.35
 LADDER_MODEL = "sky130_fd_pr__res_xhigh_po_" + f"{LADDER_WIDTH:.2f}".replace(".", "p")

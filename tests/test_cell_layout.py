@@ -14,9 +14,12 @@ RECORD = Path(__file__).parent / "cases" / "design_record.toml"
 # the servo, bias and start-up at the sizes fcoc size gave them
 CELLS = {
     "servo": {
-        "devices": {"input": {"kind": "nfet", "l": 2.0, "nf": 5}, "load": {"kind": "pfet", "l": 2.0, "nf": 4},
-                    "tail": {"kind": "nfet", "l": 2.0, "nf": 1}, "driver": {"kind": "pfet", "l": 2.0, "nf": 32}},
-        "capacitors": {"miller": {"w": 19.0, "l": 19.0, "units": 1}},
+        "devices": {"input": {"kind": "nfet", "l": 4.0, "nf": 2}, "load": {"kind": "pfet", "l": 1.0, "nf": 9},
+                    "tail": {"kind": "nfet", "l": 2.0, "nf": 6}, "driver": {"kind": "pfet", "l": 2.0, "nf": 32},
+                    "cascode": {"kind": "nfet", "l": 1.0, "nf": 10}, "cascode_diode": {"kind": "nfet", "l": 4.0, "nf": 1},
+                    "cascode_bias": {"kind": "pfet", "l": 2.0, "nf": 18},
+                    "feedforward": {"kind": "nfet", "l": 2.0, "nf": 3}, "drv_capacitor": {"kind": "pfet", "l": 4.0, "nf": 8}},
+        "capacitors": {"compensation": {"w": 19.0, "l": 19.0, "units": 1}},
     },
     "bias": {"devices": {"copy": {"kind": "pfet", "l": 2.0, "nf": 8}, "diode": {"kind": "nfet", "l": 2.0, "nf": 1}}},
     "startup": {"devices": {
@@ -157,6 +160,8 @@ def test_pairs_share_a_row(record, monkeypatch):
     assert any(row["TAP"] and row["VSET"] for row in gates)
     # XS3 brings its gate and drain, XS4 its gate
     assert any(row["diode"] == 3 for row in gates)
+    # the buffer's two sides share a row too
+    assert any(row["vcn"] >= 2 and row["x1"] and row["x2"] for row in gates)
 
 
 # the MIM
@@ -260,26 +265,26 @@ def test_mim_pins_limits(reverse):
 def test_missing_capacitor_record_fails(record):
     part = record.cells["servo"]
     bare = design.Cell(part.name, part.devices, {})
-    with pytest.raises(primitives.LayoutError, match="no capacitor record for role 'miller'"):
+    with pytest.raises(primitives.LayoutError, match="no capacitor record for role 'compensation'"):
         cell.cell_layout(record, bare)
 
 
 @pytest.mark.parametrize("garbled", [
-    design.Capacitor("miller", 19.0, float("nan"), 1),
-    design.Capacitor("miller", 19.0, 19.0, 0),
+    design.Capacitor("compensation", 19.0, float("nan"), 1),
+    design.Capacitor("compensation", 19.0, 19.0, 0),
     {"w": 19.0, "l": 19.0, "units": 1},
 ], ids=["nan", "no units", "not a record"])
 def test_garbled_capacitor_record_fails_the_layout(record, garbled):
     part = record.cells["servo"]
     with pytest.raises(primitives.LayoutError):
-        cell.cell_layout(record, design.Cell(part.name, part.devices, {"miller": garbled}))
+        cell.cell_layout(record, design.Cell(part.name, part.devices, {"compensation": garbled}))
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda c: c.pop("capacitors"), "missing key 'miller'"),
-    (lambda c: c["capacitors"]["miller"].pop("w"), "missing key 'w'"),
-    (lambda c: c["capacitors"]["miller"].update(w="19"), "must be a number"),
-    (lambda c: c["capacitors"]["miller"].update(l=0.995), "below the MIM minimum"),
+    (lambda c: c.pop("capacitors"), "missing key 'compensation'"),
+    (lambda c: c["capacitors"]["compensation"].pop("w"), "missing key 'w'"),
+    (lambda c: c["capacitors"]["compensation"].update(w="19"), "must be a number"),
+    (lambda c: c["capacitors"]["compensation"].update(l=0.995), "below the MIM minimum"),
 ], ids=["no table", "no w", "text w", "small l"])
 def test_garbled_capacitor_in_the_record_fails(change, message):
     data = record_data()
@@ -289,7 +294,7 @@ def test_garbled_capacitor_in_the_record_fails(change, message):
 
 
 def test_capacitor_net_without_a_track_fails(record, monkeypatch):
-    monkeypatch.setattr(cell, "SERVO_CAPACITORS", [("XS7", "miller", "DRV", "nowhere")])
+    monkeypatch.setattr(cell, "SERVO_CAPACITORS", [("XS7", "compensation", "x2", "nowhere")])
     with pytest.raises(primitives.LayoutError, match="nowhere has no track"):
         cell.cell_layout(record, record.cells["servo"])
 

@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from fcoc import design, netlist
+from fcoc.layout import primitives
 
 RECORD = Path(__file__).parent / "cases" / "design_record.toml"
 
@@ -52,3 +53,18 @@ def test_no_ideal_elements(text):
     for line in filter(None, text.splitlines()):
         first = line[:1].upper()
         assert first not in "VIRCLEGBFH" or line.startswith("*") or line.startswith("."), line
+
+
+def test_every_transistor_carries_its_drawn_junctions(text):
+    for words in instances(text):
+        params = dict(word.split("=") for word in words if "=" in word)
+        drawn = primitives.junctions(float(params["w"]), float(params["l"]), int(params.get("mult", 1)))
+        found = tuple(float(params[key]) for key in ("ad", "as", "pd", "ps"))
+        # areas are written to 0.1 nm2 and perimeters to 1 nm
+        assert found == pytest.approx((drawn.ad, drawn.as_, drawn.pd, drawn.ps), abs=5.01e-4), words[0]
+
+
+def test_junctions_of_a_two_finger_device_in_its_line():
+    device = design.Device("input", "nfet", 2.0, 4.0, 2)
+    line = netlist.instance("XS1", "x1 TAP tail VSS", device)
+    assert line.endswith("mult=2 m=2 ad=0.28 as=0.57 pd=2.28 ps=4.57")

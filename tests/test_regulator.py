@@ -356,9 +356,6 @@ def test_copy_without_startup_is_planted(runs):
     assert re.search(r"(?m)^xstartup ", (ROOT / "fcoc" / "netlist" / "templates" / "core.spice.j2").read_text())
 
 
-@pytest.mark.xfail(strict=False, reason="the power-up from VDD = 0 starts the copy without its start-up, because DRV "
-                   "starts at VSS and Mdrv conducts from the first instant: it prints vout_0ua_v, iq_ua and "
-                   "vout_20ua_v at ss, -40 C, 1.6 V")
 def test_regulator_without_startup_prints_no_figure(runs):
     assert "no_startup" in runs, "the start-up patch could not be planted"
     returncode, stdout, stderr = runs["no_startup"]

@@ -30,7 +30,7 @@ FAST = ("tap_error_mv", "ladder_ua", "ibn_a_na", "ibn_b_na", "ibn_c_na", "servo_
 SLOW = ("tap_error_slow_mv", "settle_slow_ms")
 DEAD = ("settle_dead_us",)
 LIFTED = ("settle_lifted_us",)
-LOOP = ("pm_deg",)
+LOOP = ("pm_deg", "peaking_db", "tap_step_mv")
 FIGURES = FAST + SLOW + DEAD + LIFTED + LOOP
 LADDER_PORTS = ("low_c", "low_b", "low_a", "servo", "high_a", "high_b", "high_c", "VSS")
 
@@ -214,6 +214,26 @@ def late_fast_finish(bench_text):
     return replace_once(bench_text, 'set stop = "240u"\n', 'set stop = "250u"\n')
 
 
+def step_left_off(bench_text):
+    """Deliberate test bug: the supply step is left off, so VDD stays where the operating point has it."""
+    return replace_once(bench_text, "    alter @vdd[pwl] = [ 0 $&vdd_end $&step_at $&vdd_end $&step_edge $&vdd_other "
+                                     "$&step_back $&vdd_other $&back_edge $&vdd_end ]\n",
+                        "    alter @vdd[pwl] = [ 0 $&vdd_end $&step_stop $&vdd_end ]\n")
+
+
+def signed_rise(bench_text):
+    """A probe, not a bug: the V_low,A tap's largest move while VDD rises, printed with its sign."""
+    return replace_once(bench_text, "          let const.step_live = 1\n",
+                        "          let const.step_live = 1\n"
+                        "          meas tran rise_high max v(low_a) from=$&step_at to=$&step_back > /dev/null\n"
+                        "          meas tran rise_low min v(low_a) from=$&step_at to=$&step_back > /dev/null\n"
+                        "          let tap_rise_mv = (rise_high - step_base) * 1e3\n"
+                        "          if (step_base - rise_low) gt (rise_high - step_base)\n"
+                        "            let tap_rise_mv = (rise_low - step_base) * 1e3\n"
+                        "          end\n"
+                        "          echo \"tap_rise_mv = $&tap_rise_mv\"\n")
+
+
 def flipped_loop_gain(bench_text):
     """Deliberate test bug: the loop gain is taken without its minus sign."""
     return replace_once(bench_text, "let loop_gain = -v(tap_ladder) / v(tap_servo)\n",
@@ -254,6 +274,8 @@ def runs(tmp_path_factory, record, report):
         "unsettled": cut_fast_ramp(text),
         "unmeasured": late_fast_finish(text),
         "flipped": flipped_loop_gain(text),
+        "no_step": step_left_off(text),
+        "signed": signed_rise(text),
     }
     done.update(finish({name: run(folder, name, deck(bug, cells)) for name, bug in bugs.items()}))
     return done
@@ -295,9 +317,11 @@ def test_currents_just_outside_disagree(predicted, simulated):
     assert len(current_misses({"ladder_ua": predicted}, {"ladder_ua": simulated})) == 1
 
 
-def model_margins(swept_tables, record):
-    """The sizing's servo loop at tt, 27 C, res nom and 1.6 V, and with its Miller capacitor and input gm
-    halved and doubled."""
+def servo_model(swept_tables, record):
+    """The sizing's linearised servo, bias and ladder at tt, 27 C, res nom and 1.6 V, as (parts, build, side).
+
+    The bench runs the schematic here, so the model leaves out the sizing's estimate of DRV's wiring.
+    """
     product = spec.load(SPEC)
     nfets, pfets, _ = block_sizing.load_tables(swept_tables)
     nfet = next(made for made in nfets if (made.meta["corner"], made.meta["temperature"]) == (CORNER, TEMP))
@@ -305,23 +329,66 @@ def model_margins(swept_tables, record):
     ladder = ladder_sizing.from_json(record.ladder, record.vset)
     devices = record.cells["servo"].devices
     sizes = {"input_nf": devices["input"].nf, "load_nf": devices["load"].nf, "driver_nf": devices["driver"].nf,
-             "copy_nf": record.cells["bias"].devices["copy"].nf}
+             "copy_nf": record.cells["bias"].devices["copy"].nf, "bias_nf": devices["cascode_bias"].nf,
+             "tail_nf": devices["tail"].nf}
     loads = {tap: value * 1e-15 for tap, value in record.ladder["tap_load_ff"].items()}
-    point = servo.operating_point(nfet, pfet, ladder, product, sizes, "nom", VDD)
-    side = record.cells["servo"].capacitors["miller"].w
-    loop = servo.loop_at(nfet, pfet, ladder, product, sizes, point, VDD, side, loads, "nom", len(record.blocks) + 1)
-    margins = {"nominal": loop.margin()[1]}
-    for field in ("miller", "gm"):
-        for factor, label in ((0.5, "half"), (2.0, "double")):
-            changed = dataclasses.replace(loop, **{field: getattr(loop, field) * factor})
-            margins[f"{field} {label}"] = changed.margin()[1]
+    cascode = devices["cascode"].nf
+    point = servo.operating_point(nfet, pfet, ladder, product, sizes, "nom", VDD, cascode)
+    sizes["feedforward_nf"] = devices["feedforward"].nf
+    parts = servo.devices(nfet, pfet, sizes, point, VDD, cascode, len(record.blocks) + 1, wiring=0.0)
+
+    def build(changed, broken):
+        return servo.network(changed, ladder, "nom", TEMP, loads, broken)
+
+    return parts, build, record.cells["servo"].capacitors["compensation"].w
+
+
+def scaled(parts, keys, factor, inputs_only=False):
+    rows, capacitors = parts
+    changed = []
+    for nets, part in rows:
+        if not inputs_only or nets[1] in ("TAP_IN", "VSET"):
+            part = {**part, **{key: part[key] * factor for key in keys}}
+        changed.append((nets, part))
+    return changed, capacitors
+
+
+def model_margins(swept_tables, record):
+    """The sizing's servo margin, with its compensation capacitor halved and doubled and its input gm halved.
+
+    Doubling the input gm moves the margin by less than half a degree, so it is no variant here.
+    """
+    parts, build, side = servo_model(swept_tables, record)
+    margins = {"nominal": servo.margin(build(parts, True), side)[1]}
+    for factor, label in ((0.5, "half"), (2.0, "double")):
+        grown = math.sqrt(factor) * (side + servo.MIM_GROWTH) - servo.MIM_GROWTH
+        margins[f"compensation {label}"] = servo.margin(build(parts, True), grown)[1]
+    margins["gm half"] = servo.margin(build(scaled(parts, ("gm",), 0.5, True), True), side)[1]
     return margins
 
 
-def margin_tolerance(margins):
-    """Half the least change that halving or doubling the Miller capacitor or the input gm makes.
+def model_steps(swept_tables, record):
+    """The sizing's signed tap step in mV, with the mirror's feedforward capacitor doubled, and with its
+    sense swapped.
 
-    A model within it of the ac run leaves every such variant farther from the run than itself.
+    On the schematic DRV has little capacitance to nets that stay still, so the feedforward capacitor
+    sets the step there. Doubling every junction moves the model by 0.7 mV, less than the model's own
+    error, so it is no variant here.
+    """
+    parts, build, side = servo_model(swept_tables, record)
+    nominal = servo.tap_step(build(parts, False), side, "low_a") * 1e3
+    rows, capacitors = parts
+    doubled = [(nets, {**part, "cgs": part["cgs"] * 2, "cgd": part["cgd"] * 2} if nets[:2] == ("VSS", "mirror")
+                else part) for nets, part in rows]
+    assert len([nets for nets, _ in rows if nets[:2] == ("VSS", "mirror")]) == 1
+    feedforward = servo.tap_step(build((doubled, capacitors), False), side, "low_a") * 1e3
+    return {"nominal": nominal, "feedforward double": feedforward, "sense swapped": -nominal}
+
+
+def margin_tolerance(margins):
+    """Half the least change that any variant makes.
+
+    A model within it of the bench leaves every such variant farther from the bench than itself.
     """
     return min(abs(value - margins["nominal"]) for name, value in margins.items() if name != "nominal") / 2
 
@@ -330,12 +397,25 @@ def margin_tolerance(margins):
 def margins(runs, swept_tables, record):
     returncode, stdout, stderr = runs["bench"]
     assert returncode == 0, stderr
-    bench = parse_figures(stdout, LOOP)["pm_deg"]
+    bench = parse_figures(stdout, ("pm_deg",))["pm_deg"]
     found = model_margins(swept_tables, record)
     tolerance = margin_tolerance(found)
     print(f"\nservo margin, tt 27 C 1.6 V: ac run {bench:.2f} deg, tolerance {tolerance:.2f} deg")
     for name, value in found.items():
         print(f"  model {name}: {value:.2f} deg")
+    return bench, found, tolerance
+
+
+@pytest.fixture(scope="module")
+def steps(runs, swept_tables, record):
+    returncode, stdout, stderr = runs["signed"]
+    assert returncode == 0, stderr
+    bench = parse_figures(stdout, ("tap_rise_mv",))["tap_rise_mv"]
+    found = model_steps(swept_tables, record)
+    tolerance = margin_tolerance(found)
+    print(f"\nV_low,A tap step, tt 27 C 1.6 V: bench {bench:.3f} mV, tolerance {tolerance:.3f} mV")
+    for name, value in found.items():
+        print(f"  model {name}: {value:.3f} mV")
     return bench, found, tolerance
 
 
@@ -351,17 +431,50 @@ def test_halved_or_doubled_loop_lies_outside_the_tolerance(margins):
             assert abs(value - bench) > tolerance, name
 
 
+def test_model_tap_step_matches_the_bench(steps):
+    bench, found, tolerance = steps
+    assert abs(found["nominal"] - bench) <= tolerance
+
+
+def test_doubled_feedforward_or_swapped_sense_lie_outside_the_tolerance(steps):
+    bench, found, tolerance = steps
+    for name, value in found.items():
+        if name != "nominal":
+            assert abs(value - bench) > tolerance, name
+
+
+def test_signed_rise_agrees_with_the_printed_step(runs):
+    returncode, stdout, stderr = runs["signed"]
+    assert returncode == 0, stderr
+    both = parse_figures(stdout, ("tap_rise_mv", "tap_step_mv"))
+    assert 0 < abs(both["tap_rise_mv"]) <= both["tap_step_mv"]
+
+
 def test_margin_tolerance_is_half_the_least_change():
-    margins = {"nominal": 60.0, "miller half": 49.0, "miller double": 72.0, "gm half": 75.0, "gm double": 44.0}
+    margins = {"nominal": 60.0, "compensation half": 49.0, "compensation double": 72.0, "gm half": 75.0,
+               "gm double": 44.0}
     assert margin_tolerance(margins) == pytest.approx(5.5)
+    steps = {"nominal": 5.0, "feedforward double": 5.8, "sense swapped": -5.0}
+    assert margin_tolerance(steps) == pytest.approx(0.4)
 
 
-def test_dead_start_without_startup_prints_no_settle_time(runs):
+def test_step_left_off_prints_no_tap_step(runs):
+    returncode, stdout, stderr = runs["no_step"]
+    assert returncode == 0, stderr
+    assert printed(stdout, "tap_step_mv") == 0
+    assert "servo: VDD stands" in stdout and "off the other end of its range after the step, no tap_step_mv" in stdout
+    parse_figures(stdout, FAST + SLOW + DEAD + LIFTED + ("pm_deg", "peaking_db"))
+
+
+def test_starts_without_startup_print_no_settle_time(runs):
+    """DRV's capacitance to VDD carries DRV up with a ramp from zero, so the 100 us ramp needs the start-up too."""
     returncode, stdout, stderr = runs["no_startup"]
     assert returncode == 0, stderr
-    assert printed(stdout, "settle_dead_us") == 0
+    for name in FAST + DEAD + LOOP:
+        assert printed(stdout, name) == 0, name
     assert "servo: the dead-state start ends with the bias dead" in stdout
-    parse_figures(stdout, FAST + SLOW + LIFTED + LOOP)
+    assert "servo: the 100 us ramp ends with the bias dead" in stdout
+    parse_figures(stdout, SLOW + LIFTED)
 
 
 def test_ladder_just_below_the_dead_threshold_prints_nothing(runs):
@@ -417,6 +530,7 @@ def test_positive_feedback_prints_no_margin(runs):
     assert returncode == 0, stderr
     assert printed(stdout, "pm_deg") == 0
     assert "not a negative feedback, no pm_deg" in stdout
+    parse_figures(stdout, FAST + SLOW + DEAD + LIFTED + ("peaking_db", "tap_step_mv"))
 
 
 def test_bench_capacitors_are_the_records_tap_loads(record_data):

@@ -37,7 +37,7 @@ def test_servo_margin_just_past(sized_blocks, monkeypatch):
     margin = predicted["servo"]["phase_margin_deg"]
 
     # with the capacitor held at the size found, a target just above its margin cannot be met
-    monkeypatch.setattr(servo, "MIM_LARGEST", cells["servo"]["capacitors"]["miller"]["w"])
+    monkeypatch.setattr(servo, "MIM_LARGEST", cells["servo"]["capacitors"]["compensation"]["w"])
     monkeypatch.setattr(servo, "PHASE_MARGIN_TARGET", margin - 0.05)
     size(sized_blocks)
     monkeypatch.setattr(servo, "PHASE_MARGIN_TARGET", margin + 0.05)
@@ -45,15 +45,61 @@ def test_servo_margin_just_past(sized_blocks, monkeypatch):
         size(sized_blocks)
 
 
-def test_servo_headroom_just_past(sized_blocks, monkeypatch):
+def test_servo_peaking_just_past(sized_blocks, monkeypatch):
+    cells, predicted, _ = size(sized_blocks)
+    peak = predicted["servo"]["peaking_db"]
+    monkeypatch.setattr(servo, "MIM_LARGEST", cells["servo"]["capacitors"]["compensation"]["w"])
+    monkeypatch.setattr(servo, "PEAKING_TARGET", peak + 0.001)
+    size(sized_blocks)
+    monkeypatch.setattr(servo, "PEAKING_TARGET", peak - 0.001)
+    with pytest.raises(SizingError, match=f"^peaking: servo at {predicted['servo']['peaking_at']} peaks by"):
+        size(sized_blocks)
+
+
+def test_tap_step_just_past(sized_blocks, monkeypatch):
     _, predicted, _ = size(sized_blocks)
+    moved = abs(predicted["servo"]["tap_step_mv"]) * 1e-3
+    monkeypatch.setattr(servo, "TAP_STEP_LIMIT", moved + 2e-6)
+    size(sized_blocks)
+    monkeypatch.setattr(servo, "TAP_STEP_LIMIT", moved - 2e-6)
+    with pytest.raises(SizingError, match=f"^tap step: V_low,A tap at {predicted['servo']['tap_step_at']} moves"):
+        size(sized_blocks)
+
+
+def test_servo_headroom_just_past(sized_blocks, monkeypatch):
+    cells, predicted, _ = size(sized_blocks)
     room = predicted["servo"]["headroom"]
     thermal = room["needed"] / servo.HEADROOM_VT
+
+    # with the buffer held at the fingers found, a rule just above the least room cannot be met
+    fingers = cells["servo"]["devices"]["cascode"]["nf"]
+    monkeypatch.setattr(servo, "MAX_FINGERS", fingers)
     monkeypatch.setattr(servo, "HEADROOM_VT", (room["vds"] - 0.0005) / thermal)
     size(sized_blocks)
     monkeypatch.setattr(servo, "HEADROOM_VT", (room["vds"] + 0.0005) / thermal)
-    with pytest.raises(SizingError, match=f"^headroom: servo {room['at']} keeps"):
+    with pytest.raises(SizingError, match=f"^headroom: servo {room['at']} with its best buffer of {fingers} fingers keeps"):
         size(sized_blocks)
+
+
+def test_buffer_is_the_fewest_fingers_that_hold_the_headroom(sized_blocks, monkeypatch):
+    cells, _, _ = size(sized_blocks)
+    fingers = cells["servo"]["devices"]["cascode"]["nf"]
+    product, loaded, ladder, _, _ = sized_blocks
+    nfets, pfets, passes = loaded
+    tables = list(block_sizing.corner_pairs(nfets, pfets, passes))
+    points = servo.Points(tables, product, ladder, servo.sizes_for(product))
+
+    def least(count):
+        rows = []
+        for nfet, pfet, res, vdd, place in points:
+            if vdd == product.vdd_min:
+                room, need = servo.headroom(points.point(nfet, pfet, res, vdd, count), vdd, nfet.meta["temperature"])
+                rows += [(value, need, place) for value in room.values()]
+        found = servo.least_room(rows)
+        return found[0] - found[1]
+
+    assert least(fingers) >= 0
+    assert least(fingers - 1) < 0
 
 
 def test_startup_pull_just_past(sized_blocks, monkeypatch):
@@ -79,8 +125,16 @@ def test_startup_running_draw_just_past(sized_blocks, monkeypatch):
 
 def test_offset_share_that_cannot_be_met(sized_blocks, monkeypatch):
     monkeypatch.setattr(servo, "SHARE", 0.002)
-    with pytest.raises(SizingError, match="^offset: servo: no pair"):
+    with pytest.raises(SizingError, match="^offset: servo: no mirror load"):
         size(sized_blocks)
+
+
+def test_offset_share_just_past():
+    product = spec.load(ROOT / "specs" / "fcoc3.toml")
+    sizes = servo.sizes_for(product)
+    fewer = block_sizing.offset_sigma(servo.INPUT_FINGERS * servo.FINGER, servo.INPUT_L,
+                                      (sizes["load_nf"] - 1) * servo.FINGER, servo.LOAD_L, 1.0)
+    assert 3 * sizes["sigma"] <= servo.SHARE / 2 < 3 * fewer
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -93,6 +147,8 @@ def test_pickers_take_the_worst_in_both_orders(order):
 
 def test_predictions_hold_the_rules(report):
     assert report["servo"]["phase_margin_deg"] >= servo.PHASE_MARGIN_TARGET
+    assert report["servo"]["peaking_db"] <= servo.PEAKING_TARGET
+    assert abs(report["servo"]["tap_step_mv"]) <= servo.TAP_STEP_LIMIT * 1e3
     room = report["servo"]["headroom"]
     assert room["vds"] >= room["needed"]
     assert 3 * report["servo"]["sigma_mv"] + abs(report["servo"]["systematic_mv"]) <= report["servo"]["share_mv"]
@@ -102,7 +158,7 @@ def test_predictions_hold_the_rules(report):
     assert bias["reference_na"]["least"] <= bias["nominal"]["reference_na"] <= bias["reference_na"]["greatest"]
 
 
-def test_miller_capacitance_by_hand():
+def test_compensation_capacitance_by_hand():
     # 2 fF/um2 over the drawn side grown by 0.15 um, as the kit's model has it
     assert servo.mim_capacitance(19.0) == pytest.approx(2e-15 * 19.15 ** 2)
 
@@ -130,20 +186,21 @@ def test_dead_state_pull_against_ngspice(report, record, tmp_path):
 
 def test_record_keeps_the_cells(record_data, record):
     assert set(record.cells) == {"servo", "bias", "startup"}
-    miller = record.cells["servo"].capacitors["miller"]
-    assert miller.w == record_data["servo"]["capacitors"]["miller"]["w"]
+    compensation = record.cells["servo"].capacitors["compensation"]
+    assert compensation.w == record_data["servo"]["capacitors"]["compensation"]["w"]
     servo_devices = record.cells["servo"].devices
-    assert servo_devices["driver"].nf == servo_devices["load"].nf * 8
+    assert servo_devices["driver"].nf == servo.DRIVER_FINGERS
+    assert servo_devices["cascode_bias"].nf == servo.BIAS_FINGERS_PER_UNIT * servo_devices["tail"].nf
     assert record.cells["bias"].devices["copy"].nf * block_sizing.UNIT_DIVIDER == servo_devices["driver"].nf
     assert set(record_data["ladder"]["tap_load_ff"]) == set(record_data["ladder"]["taps"])
 
 
 @pytest.mark.parametrize("change, message", [
     (lambda data: data.pop("bias"), "missing key 'bias'"),
-    (lambda data: data["servo"]["capacitors"]["miller"].update(units=0), "'units' must be a whole number"),
-    (lambda data: data["servo"]["capacitors"]["miller"].update(w=0.995), "below the MIM minimum of 1.0 um"),
-    (lambda data: data["servo"]["capacitors"]["miller"].update(l=10.001), "off the 0.005 um grid"),
-    (lambda data: data["servo"]["capacitors"].pop("miller"), "capacitors: missing key 'miller'"),
+    (lambda data: data["servo"]["capacitors"]["compensation"].update(units=0), "'units' must be a whole number"),
+    (lambda data: data["servo"]["capacitors"]["compensation"].update(w=0.995), "below the MIM minimum of 1.0 um"),
+    (lambda data: data["servo"]["capacitors"]["compensation"].update(l=10.001), "off the 0.005 um grid"),
+    (lambda data: data["servo"]["capacitors"].pop("compensation"), "capacitors: missing key 'compensation'"),
     (lambda data: data["startup"]["devices"]["sense"].update(kind="nfet"), "'kind' must be 'pfet'"),
     (lambda data: data["bias"]["devices"].update(spare={"kind": "nfet", "l": 1, "nf": 1}), "unknown key 'spare'"),
     (lambda data: data["bias"].update(devices=[1, 2]), "missing key 'devices'"),
@@ -157,8 +214,10 @@ def test_garbled_cell_record_fails(record_data, change, message):
 
 def test_cell_netlists(record):
     servo_text = netlist.cell_netlist(record, record.cells["servo"])
-    miller = record.cells["servo"].capacitors["miller"]
-    assert f"XS7 DRV TOP sky130_fd_pr__cap_mim_m3_1 w={netlist.fmt(miller.w)} l={netlist.fmt(miller.l)}" in servo_text
+    compensation = record.cells["servo"].capacitors["compensation"]
+    assert (f"XS7 x2 TOP sky130_fd_pr__cap_mim_m3_1 w={netlist.fmt(compensation.w)} "
+            f"l={netlist.fmt(compensation.l)}") in servo_text
+    assert "XS9 DRV vcn x2 VSS" in servo_text and "XS10 vcn vcn tail VSS" in servo_text
     bias_text = netlist.cell_netlist(record, record.cells["bias"])
     assert ".subckt fcoc3_bias VDD VSS DRV IBN_A IBN_B IBN_C NBIAS" in bias_text
     assert sum(line.split()[2] == "DRV" for line in bias_text.splitlines() if line.startswith("XB")) == 4

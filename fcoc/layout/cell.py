@@ -10,12 +10,18 @@ MIM_GAP = 1.0
 
 # instance, role, drain, gate and source, as the netlists name them
 SERVO = [
-    ("XS1", "input", "diode", "TAP", "tail"),
-    ("XS2", "input", "DRV", "VSET", "tail"),
+    ("XS1", "input", "x1", "TAP", "tail"),
+    ("XS2", "input", "x2", "VSET", "tail"),
+    ("XS5", "tail", "tail", "NBIAS", "VSS"),
+    ("XS8", "cascode", "diode", "vcn", "x1"),
+    ("XS9", "cascode", "DRV", "vcn", "x2"),
+    ("XS10", "cascode_diode", "vcn", "vcn", "tail"),
+    ("XS11", "cascode_bias", "vcn", "DRV", "VDD"),
     ("XS3", "load", "diode", "diode", "VDD"),
     ("XS4", "load", "DRV", "diode", "VDD"),
-    ("XS5", "tail", "tail", "NBIAS", "VSS"),
+    ("XS12", "feedforward", "VSS", "diode", "VSS"),
     ("XS6", "driver", "TOP", "DRV", "VDD"),
+    ("XS13", "drv_capacitor", "VDD", "DRV", "VDD"),
 ]
 STARTUP = [
     ("XU1", "pull_down", "DRV", "su", "VSS"),
@@ -27,7 +33,7 @@ STARTUP = [
 ]
 
 # instance, role, top plate and bottom plate
-SERVO_CAPACITORS = [("XS7", "miller", "DRV", "TOP")]
+SERVO_CAPACITORS = [("XS7", "compensation", "x2", "TOP")]
 
 
 def instances(design, part):

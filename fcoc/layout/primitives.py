@@ -95,12 +95,52 @@ IMPLANT_SPLIT = 0.855
 GATE_PAD_X = -0.46
 
 
+def finger_pitch(l):
+    return snap(l + 2 * tech.LICON_GATE + tech.CONTACT)
+
+
+def diffusion_end():
+    return snap(tech.LICON_DIFF_END + tech.CONTACT + tech.LICON_GATE)
+
+
+@dataclass(frozen=True)
+class Junctions:
+    """Drain and source diffusion of one finger, as the kit's model takes them (um2 and um).
+
+    Each perimeter carries the gate edge, which the model's permod = 1 subtracts again.
+    """
+
+    ad: float
+    as_: float
+    pd: float
+    ps: float
+
+
+def junctions(w, l, nf):
+    """Diffusion of a row of nf fingers as transistor() draws it, shared for each finger.
+
+    Even regions from the left are sources and odd ones drains; the two ends reach past the
+    contacts, and each inner region lies between two gates.
+    """
+    end = diffusion_end()
+    inner = snap(finger_pitch(l) - l)
+    area = {"s": 0.0, "d": 0.0}
+    field = {"s": 0.0, "d": 0.0}
+    for index in range(nf + 1):
+        side = "s" if index % 2 == 0 else "d"
+        outer = index in (0, nf)
+        length = end if outer else inner
+        area[side] += length * w
+        field[side] += 2 * length + (w if outer else 0.0)
+    return Junctions(ad=area["d"] / nf, as_=area["s"] / nf, pd=field["d"] / nf + w, ps=field["s"] / nf + w)
+
+
 def transistor(kind, w, l, nf, nets, source_tied):
     """Multi-finger MOS on the shared row plan. nets maps d, g, s."""
     check_size(kind, w, l, nf)
     shapes = Shapes()
-    pitch = snap(l + 2 * tech.LICON_GATE + tech.CONTACT)
-    end = snap(tech.LICON_DIFF_END + tech.CONTACT + tech.LICON_GATE)
+    pitch = finger_pitch(l)
+    end = diffusion_end()
     right = snap(2 * end + nf * l + (nf - 1) * (pitch - l))
     y0 = DIFF_BOTTOM
     y1 = snap(y0 + w)

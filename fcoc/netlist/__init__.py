@@ -3,6 +3,7 @@ from pathlib import Path
 import jinja2
 
 from ..kit import LADDER_MODEL
+from ..layout.primitives import junctions
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -29,7 +30,14 @@ def instance(name, nets, device):
     # the kit scales each device's mismatch by its mult, which m= leaves at one
     if device.nf > 1:
         line += f" mult={device.nf} m={device.nf}"
-    return line
+
+    # each finger carries its share of the drawn drain and source, so the schematic sees the junctions
+    drawn = junctions(device.w, device.l, device.nf)
+    return line + f" ad={area(drawn.ad)} as={area(drawn.as_)} pd={fmt(drawn.pd)} ps={fmt(drawn.ps)}"
+
+
+def area(value):
+    return f"{value:.4f}".rstrip("0").rstrip(".")
 
 
 def capacitor(name, nets, part):

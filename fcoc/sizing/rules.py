@@ -57,3 +57,15 @@ def rest_level(value, low, high, where):
 def leakage(current, limit, where):
     if current > limit:
         raise SizingError("leakage", f"{where} passes {current * 1e9:.3g} nA at rest, above {limit * 1e9:.3g} nA")
+
+
+def peaking(value, limit, where):
+    """The closed loop from VSET to the servo tap may peak by at most limit dB."""
+    if value > limit:
+        raise SizingError("peaking", f"{where} peaks by {value:.3f} dB, above {limit:.3f} dB")
+
+
+def tap_step(value, limit, where):
+    """A supply step at the sizing's slew may move a threshold tap by at most limit volts."""
+    if value > limit:
+        raise SizingError("tap step", f"{where} moves {value * 1e3:.3f} mV, above {limit * 1e3:.3f} mV")

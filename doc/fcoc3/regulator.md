@@ -11,6 +11,7 @@
 |---|---|
 | F2 | `python -m fcoc.sim.first_look build/fcoc3/design.json`, the schematic of `fcoc3` at tt, 27 °C, 1.6 V with VOUT forced from 0.85 V to 1.15 V over 3 ms after a 100 µs power-up |
 | W1 | `signoff sim signoff/fcoc3.toml dc --schematic --samples 30` and `signoff sim signoff/fcoc3.toml tri --schematic`, the 42 points of `signoff/fcoc3.toml` and 30 mismatch samples at tt at each of the 6 temperatures and supplies (180 runs) |
+| W2 | `signoff run signoff/fcoc3.toml`, benches dc and tri on the regulator's schematic at the same points and samples, with the servo compensated through its current buffer (`doc/fcoc3/servo.md`) |
 
 ## First look at the thresholds and the quiescent current
 
@@ -38,24 +39,26 @@ Both benches integrate with gear at reltol = 1e-4 and trtol = 1. Without trtol =
 
 ## Results
 
-Run W1 meets the window, quiescent and ripple rows at every point and sample. The rows stay in `signoff/pending` until `fcoc3_core` and `fcoc3` are laid out (step 4), because the sign-off signs a row off only on extracted cells.
+Run W2 meets the window, quiescent and ripple rows at every point and sample. The rows stay in `signoff/pending` until `fcoc3_core` and `fcoc3` are laid out (step 4), because the sign-off signs a row off only on extracted cells. Run W1, with the former servo, gave the figures in the last column.
 
-| Row | Worst | Where | Range |
-|---|---|---|---|
-| vout_noload (0.90 V to 1.10 V) | 0.9707 V | ss, −40 °C, 1.6 V | 0.9707 V to 0.9800 V |
-| vout_fullload | 0.9665 V | ss, −40 °C, 1.6 V | 0.9665 V to 0.9776 V |
-| vout_noload_mc | 0.9619 V | tt, −40 °C, 1.6 V, sample 17 | 0.9619 V to 0.9862 V |
-| vout_fullload_mc | 0.9593 V | tt, −40 °C, 1.6 V, sample 17 | 0.9593 V to 0.9836 V |
-| quiescent (4.0 µA) | 3.052 µA | tt_res_low, 85 °C, 1.8 V | 2.074 µA to 3.052 µA |
-| quiescent_mc | 2.804 µA | tt, 85 °C, 1.8 V, sample 7 | 2.184 µA to 2.804 µA |
-| ripple (20 mV) | 7.46 mV | tt_res_high, 85 °C, 1.6 V | 3.58 mV to 7.46 mV |
+| Row | Worst (run W2) | Where | Range | Worst (run W1) |
+|---|---|---|---|---|
+| vout_noload (0.90 V to 1.10 V) | 0.9707 V | ss, −40 °C, 1.6 V | 0.9707 V to 0.9799 V | 0.9707 V |
+| vout_fullload | 0.9665 V | ss, −40 °C, 1.6 V | 0.9665 V to 0.9775 V | 0.9665 V |
+| vout_noload_mc | 0.9664 V | tt, −40 °C, 1.6 V, sample 20 | 0.9664 V to 0.9874 V | 0.9619 V |
+| vout_fullload_mc | 0.9638 V | tt, −40 °C, 1.6 V, sample 20 | 0.9638 V to 0.9848 V | 0.9593 V |
+| quiescent (4.0 µA) | 3.419 µA | tt_res_low, 85 °C, 1.8 V | 2.335 µA to 3.419 µA | 3.052 µA |
+| quiescent_mc | 3.075 µA | tt, 85 °C, 1.8 V, sample 5 | 2.567 µA to 3.075 µA | 2.804 µA |
+| ripple (20 mV) | 7.47 mV | tt_res_high, 85 °C, 1.6 V | 3.58 mV to 7.47 mV | 7.46 mV |
+
+The servo's six-unit tail raises the supply current by about 0.37 µA at the worst point. The least VOUT over the samples rose by about 4.5 mV at both loads, and the cause was not studied.
 
 The stretch row of 3.5 mV of ripple is missed at every point. The ripple meets the 10 mV design target everywhere on the schematic. Over mismatch VOUT spreads with a σ of about 3.4 mV at each point and the supply current with a σ of 0.07 µA to 0.09 µA. At no load VOUT rests a few millivolts below V_low,A (0.974 V at tt, 27 °C, 1.6 V against 0.9816 V), because each block's clamp on `gate_p` draws its bias from VOUT, so charge A regulates even with no load.
 
-The quiescent current at tt_res_low, 85 °C and 1.8 V lies below the predicted 3.45 µA because ngspice drops the ladder's temperature coefficients (N18 of `doc/design_review.rst`), so the bench's ladder current does not rise with temperature. The prediction with them stays within the 4 µA row.
+The quiescent current at tt_res_low, 85 °C and 1.8 V lies below the predicted 3.87 µA because ngspice drops the ladder's temperature coefficients (N18 of `doc/design_review.rst`), so the bench's ladder current does not rise with temperature. The prediction with them stays within the 4 µA row.
 
 The dc bench takes 0.9 s of one core a run, about half of it loading the models, and the triangle 3.6 s.
 
 ## Start-up fault
 
-`tests/faults/no_startup.patch` removes the start-up from the core template. `tests/test_regulator.py` applies it to a copy of the package, writes the copy's netlists and runs the dc bench at ss, −40 °C and 1.6 V, where a dead regulator must print no figure. The copy starts anyway and prints vout_0ua_v, vout_20ua_v and iq_ua, because DRV starts at VSS in a power-up from zero and Mdrv conducts from the first instant, so the case stays in as a listed miss. The servo bench's dead-state start is the check that catches a missing start-up (`doc/fcoc3/servo.md`).
+`tests/faults/no_startup.patch` removes the start-up from the core template. `tests/test_regulator.py` applies it to a copy of the package, writes the copy's netlists and runs the dc bench at ss, −40 °C and 1.6 V, where a dead regulator must print no figure. With the former servo the copy started anyway, because DRV started at VSS and Mdrv conducted from the first instant, and the case stood as a listed miss. DRV now carries about 1.2 pF to VDD and rises with the supply, so without its start-up the regulator stays dead and the bench prints nothing, and the test passes (`doc/fcoc3/servo.md`).

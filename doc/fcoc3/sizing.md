@@ -62,15 +62,15 @@ The discharge loop has the same model with Mp. Its margin at 10 µA sunk stays b
 
 ## Quiescent current
 
-The prediction sums the block references, tails, clamp biases and discharge outputs at their ratio of the ladder current, the ladder itself, and the servo's tail with the diode branch that feeds it (one reference unit each). The adaptive tail lifts each discharge tail and its outputs by 1 / (1 − gain × share), where the share of the tail on the VOUT side is found from the tables with VOUT resting at V_low,A (0.30 for block A, 0.18 for B and 0.10 for C, greatest at fs, 85 °C). Leakage of the output devices and of the start-up path is not included.
+The prediction sums the block references, tails, clamp biases and discharge outputs at their ratio of the ladder current, the ladder itself, and the servo's tail of six units with the diode branch that feeds it (one unit). The buffer's gate diode draws its current out of the servo's tail, so it adds nothing. The adaptive tail lifts each discharge tail and its outputs by 1 / (1 − gain × share), where the share of the tail on the VOUT side is found from the tables with VOUT resting at V_low,A (0.30 for block A, 0.18 for B and 0.10 for C, greatest at fs, 85 °C). Leakage of the output devices and of the start-up path is not included.
 
 | Resistance | −40 °C | 27 °C | 85 °C |
 |---|---|---|---|
-| nominal | 2.18 µA | 2.56 µA | 2.96 µA |
-| high | 1.88 µA | 2.23 µA | 2.60 µA |
-| low | 2.58 µA | 3.02 µA | 3.45 µA |
+| nominal | 2.44 µA | 2.88 µA | 3.32 µA |
+| high | 2.11 µA | 2.50 µA | 2.92 µA |
+| low | 2.90 µA | 3.38 µA | 3.87 µA |
 
-The nominal 2.56 µA lies just above the 2.5 µA design target, because block A's charge tail carries 12 units for the ripple target. The highest, 3.45 µA at low resistance and 85 °C, lies within the 4 µA row by 14 %. Before the servo and bias were sized, they were entered as 0.2 µA each, which gave 2.84 µA and 3.82 µA. Against an operating point of block A's schematic with VOUT forced to 1.0 V, the prediction of the block's supply current lies within 10 % (`tests/test_block_trip.py`).
+The nominal 2.88 µA lies above the 2.5 µA design target, because block A's charge tail carries 12 units for the ripple target and the servo's tail six units for the supply step (`doc/fcoc3/servo.md`). The highest, 3.87 µA at low resistance and 85 °C, lies within the 4 µA row by 3 % (N29 of `doc/design_review.rst`). With a servo tail of one unit the figures were 2.56 µA and 3.45 µA. Against an operating point of block A's schematic with VOUT forced to 1.0 V, the prediction of the block's supply current lies within 10 % (`tests/test_block_trip.py`).
 
 ## Servo, bias and start-up
 
@@ -87,10 +87,10 @@ With Mn,A a quarter as wide (206.5 µm) the worst corner (fs, −40 °C) needs V
 | `fcoc3_block_a` | 2842 µm² | generated layout |
 | `fcoc3_block_b` | 1573 µm² | generated layout |
 | `fcoc3_block_c` | 1488 µm² | generated layout |
-| `fcoc3_servo` | 2387 µm² | generated layout |
+| `fcoc3_servo` | 5138 µm² | generated layout |
 | `fcoc3_bias` | 1164 µm² | generated layout |
 | `fcoc3_startup` | 162 µm² | generated layout |
 | ladder | 624 µm² | bars at 1 µm pitch with 2 µm for contacts |
-| core | 12,288 µm² | sum × 1.2 for placement |
+| core | 15,589 µm² | sum × 1.2 for placement |
 
-The blocks stack their comparator rows above and below one routing channel, with the Mn array below, so each block is about as wide as its widest row. The prediction leaves about 39 % of the 20,000 µm² row to the core's wiring and the ladder's layout. The output capacitor of the top cell (24 units of 25 × 25 µm) is not counted, as the area row counts the core alone.
+The blocks stack their comparator rows above and below one routing channel, with the Mn array below, so each block is about as wide as its widest row. The servo grew with its 42 µm compensation capacitor and its buffer. The prediction leaves about 22 % of the 20,000 µm² row to the core's wiring and the ladder's layout. The output capacitor of the top cell (24 units of 25 × 25 µm) is not counted, as the area row counts the core alone.
