@@ -210,8 +210,9 @@ def test_ac_margin_meets_the_design_rule(figures):
 
 
 @pytest.mark.xfail(strict=False, reason=(
-    "with XR3 in a well of its own on gate_p, the tt 27 C ac run gives +0.1 degrees at one finger, not"
-    " below zero; the block bench with one finger still rings by up to 154 mV at 28 of 42 points"))
+    "with the drawn junctions in the netlist the tt 27 C ac run gives -0.0 degrees at one finger, at the edge"
+    " of zero (it gave +0.1 degrees without them); the block bench with one finger still rings by up to"
+    " 154 mV at 28 of 42 points"))
 def test_one_finger_leaves_the_loop_unstable(figures):
     assert figures["results"][1]["bench"][1] < 0
 

@@ -233,3 +233,27 @@ def test_core_area_takes_drawn_cells_and_estimates_the_rest():
     drawn = sizing.core_area({"block_a": 1000.0, "servo": 50.0}, bars)["parts_um2"]
     assert drawn["servo"] == 50.0
     assert drawn["bias"] == drawn["startup"] == sizing.CELL_AREA
+
+
+def one_pole(gm):
+    """A loop of one pole at 0.16 Hz, broken at TAP_IN, with a gain of gm / 1 nS at DC."""
+    made = servo.Network(["VDD", "VSET", "TAP_IN"])
+    made.transconductance("servo", "VSS", "TAP_IN", "VSS", gm)
+    made.conductance("servo", "VSS", 1e-9)
+    made.capacitor("servo", "VSS", 1e-9)
+    made.capacitor("VDD", "VSET", 1e-15)
+    made.capacitor("x2", "top", 1e-15)
+    made.conductance("top", "VSS", 1.0)
+    made.conductance("x2", "VSS", 1.0)
+    return made
+
+
+def test_margin_of_one_pole_by_hand():
+    frequency, degrees = servo.margin(one_pole(1e-3), servo.MIM_SMALLEST)
+    assert frequency == pytest.approx(1e-3 / (2 * 3.14159265 * 1e-9), rel=0.01)
+    assert degrees == pytest.approx(90.0, abs=0.5)
+
+
+def test_positive_feedback_has_no_margin():
+    with pytest.raises(ValueError, match="not a negative feedback"):
+        servo.margin(one_pole(-1e-3), servo.MIM_SMALLEST)

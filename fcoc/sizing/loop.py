@@ -92,16 +92,16 @@ class Found:
         return self.frequency, self.degrees
 
 
-def crossing(magnitude, phase):
-    """First unity crossing of a loop gain over FREQUENCIES and the phase margin there."""
+def crossing(magnitude, phase, frequencies=FREQUENCIES):
+    """First unity crossing of a loop gain over frequencies and the phase margin there."""
     if magnitude[0] <= 1:
         raise ValueError("loop gain is below one at the lowest frequency")
     below = np.nonzero(magnitude < 1)[0]
     if len(below) == 0:
         raise ValueError("loop gain never falls below one")
     k = below[0]
-    frequency = crossover(magnitude[k - 1], magnitude[k], FREQUENCIES[k - 1], FREQUENCIES[k])
-    angle = float(np.interp(math.log(frequency), np.log(FREQUENCIES), phase))
+    frequency = crossover(magnitude[k - 1], magnitude[k], frequencies[k - 1], frequencies[k])
+    angle = float(np.interp(math.log(frequency), np.log(frequencies), phase))
     return frequency, 180.0 + math.degrees(angle)
 
 

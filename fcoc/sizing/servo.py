@@ -8,7 +8,7 @@ from ..layout.primitives import junctions
 from . import loops, rules
 from .block_sizing import (HEADROOM_VT, LADDER_CURRENT, MIRROR_L, SLEW, UNIT_DIVIDER, corner_pairs, offset_sigma,
                            thermal_voltage)
-from .loop import crossover
+from .loop import crossing
 from .network import Network
 from .rules import SizingError
 
@@ -378,18 +378,10 @@ def margin(made, side_length):
     """Crossover and phase margin of the loop broken at the servo's tap input."""
     gain = -made.ac(FREQUENCIES, {"TAP_IN": 1.0}, compensation(side_length))["servo"]
     magnitude, phase = np.abs(gain), np.unwrap(np.angle(gain))
-    if magnitude[0] <= 1:
-        raise ValueError("loop gain is below one at the lowest frequency")
-    if not -math.pi < phase[0] < 0:
+    if magnitude[0] > 1 and not -math.pi < phase[0] < 0:
         raise ValueError(f"loop gain at {FREQUENCIES[0]:g} Hz lies at {math.degrees(phase[0]):.1f} degrees, "
                          f"not a negative feedback")
-    below = np.nonzero(magnitude < 1)[0]
-    if len(below) == 0:
-        raise ValueError("loop gain never falls below one")
-    k = below[0]
-    frequency = crossover(magnitude[k - 1], magnitude[k], FREQUENCIES[k - 1], FREQUENCIES[k])
-    angle = float(np.interp(math.log(frequency), np.log(FREQUENCIES), phase))
-    return frequency, 180.0 + math.degrees(angle)
+    return crossing(magnitude, phase, FREQUENCIES)
 
 
 def tap_step(made, side_length, tap, slew=SLEW):
