@@ -107,7 +107,7 @@ Figures in the failing case column are those of the reviews' own checks. Figures
    * - DR19
      - A loop-break phase margin does not show the servo stable, because the tail is a copy of Mdrv; with the buffer's gm equal to the pair's, the closed loop peaks by 4.4 dB near 0.79 MHz at ss, −40 °C while the loop-break run reads about 90°.
      - serious
-     - The sizing holds the closed loop from VSET to the tap at 0.5 dB and the loop-break margin at 55° at every point, from a small-signal network with the real tail copy, and grows the compensation capacitor (42 µm) until both hold. The buffer carries the pair's own current, so its gm is not larger. The inner loop through the buffer still peaked by up to 1.4 dB near 0.8 MHz at 85 °C on the extracted cells, which the model does not show, and a gate capacitor from DRV to VDD (8 fingers at L = 4 µm) damps it. The reviewer's 10 mV VSET step on the schematic overshot by at most 3.2 % and did not ring, and no bench row holds a VSET step yet.
+     - The sizing holds the closed loop from VSET to the tap at 0.5 dB and the loop-break margin at 55° at every point, from a small-signal network with the real tail copy, and grows the compensation capacitor (42 µm) until both hold. The buffer carries the pair's own current, so its gm is not larger. The inner loop through the buffer still peaked by up to 1.6 dB near 0.8 MHz at 85 °C on the extracted cells, which the model does not show, and a gate capacitor from DRV to VDD (8 fingers at L = 4 µm) damps it. The reviewer's 10 mV VSET step on the schematic overshot by at most 3.2 % and did not ring, and no bench row holds a VSET step yet.
      - ``tests/test_servo_sizing.py::test_servo_peaking_just_past`` and ``test_servo_margin_just_past``; rows servo_peaking (0.29 dB worst) and servo_phase_margin (54.5° least) at 42 points in run V2.
    * - DR20
      - The servo's offset is over its share before the buffer is added (σ = 1.81 mV, 3σ = 5.4 mV against 5 mV), and a one-sided cascode adds a systematic −1.44 mV that moves with VDD.
@@ -217,7 +217,7 @@ Figures in the failing case column are those of the reviews' own checks. Figures
    * - N17
      - The servo's offset exceeds what the sizing allows for it. With the buffer, 30 samples at tt, 27 °C, 1.6 V give σ = 2.63 mV on the extracted cells (run V2) and 2.24 mV on the schematic (run V3), against the predicted 1.63 mV, so 3σ is 6.7 mV to 7.9 mV against the 5 mV that the sizing keeps for the random part. The reviewer of the buffered servo found 2.1 mV to 2.3 mV at eight corners, the mirror alone giving 1.66 mV and the pair alone 1.36 mV.
      - moderate
-     - None yet. The tap error with its spread stays within the 10 mV share (−4.63 mV to 5.80 mV in run V2), so the row holds. The sizing's matching coefficients are those of the block comparators and are not fitted to the kit's mismatch of a pfet at L = 1 µm or an nfet at L = 4 µm (N8). A longer or larger mirror load lowers the mirror's pole, which costs peaking (1.4 dB with 16 fingers at L = 2 µm in a trial on the schematic), and narrows the tap-side buffer's headroom.
+     - None yet. The tap error with its spread stays within the 10 mV share (−4.63 mV to 5.80 mV in run V2), so the row holds. The sizing's matching coefficients are those of the block comparators and are not fitted to the kit's mismatch of a pfet at L = 1 µm or an nfet at L = 4 µm (N8). A longer or larger mirror load lowers the mirror's pole, which costs peaking (1.4 dB with 16 fingers at L = 2 µm in a trial on the schematic of an earlier sizing), and narrows the tap-side buffer's headroom.
      - The stretch row servo_tap_error_mc (30 samples at tt, 27 °C, 1.6 V) and the window rows over mismatch of step 2c (``fcoc3:spec:vout_noload_mc`` and ``fcoc3:spec:vout_fullload_mc`` in ``signoff/pending``).
    * - N18
      - ngspice drops tc1 and tc2 of sky130_fd_pr__res_xhigh_po, because the model's resistance depends on its own voltage and ngspice makes it a behavioural source. The ladder draws 0.2501 µA at −40 °C, 27 °C and 85 °C alike, so no bench sees the temperature spread of the ladder current, the references or the quiescent current. A plain resistor with the same model card and a constant value gives 0.853 µA and 1.161 µA at −40 °C and 85 °C per µA at 27 °C.
@@ -272,7 +272,7 @@ Figures in the failing case column are those of the reviews' own checks. Figures
    * - N28
      - The mirror's gate capacitor XS12 does little on the schematic, where DRV has little wiring: it lowers the tap step by 1.19 mV at sf, −40 °C, 1.6 V and raises it by 0.27 mV at tt_res_low, 27 °C, 1.8 V.
      - minor
-     - It is sized for the extracted cells, where DRV carries 75.5 fF of wiring, and there the tap step fell from 13.1 mV (five tail units, no gate capacitor, run X1) to at most 5.8 mV with it, the six units and XS13 (run V2). Its share of that fall alone was not measured on the final cells.
+     - It is sized for the extracted cells, where DRV carries about 76 fF of wiring, and there the tap step fell from 13.1 mV (five tail units, no gate capacitor, run X1) to at most 5.8 mV with it, the six units and XS13 (run V2). Its share of that fall alone was not measured on the final cells.
      - Row servo_tap_step (runs V2 and V3).
    * - N29
      - The six-unit tail uses most of the remaining current budget. The sizing predicts 2.88 µA at tt, 27 °C against the 2.5 µA target and 3.87 µA at low resistance and 85 °C against the 4 µA row. The reviewer's dc bench read 3.42 µA at tt_res_low, 85 °C, 1.8 V and up to 3.54 µA over 16 samples, and adding the temperature spread of the ladder that ngspice drops (N18) brings that near 4.0 µA.

@@ -257,3 +257,24 @@ def test_margin_of_one_pole_by_hand():
 def test_positive_feedback_has_no_margin():
     with pytest.raises(ValueError, match="not a negative feedback"):
         servo.margin(one_pole(-1e-3), servo.MIM_SMALLEST)
+
+
+@pytest.mark.parametrize("needed", [37.0, 40.0, 4.0])
+def test_compensation_search_takes_the_least_side_that_holds(monkeypatch, needed):
+    """Peaking falls and margin rises with the side; both targets hold from `needed` on."""
+    def figures(networks, side):
+        held = side >= needed
+        peak = servo.PEAKING_TARGET * (0.9 if held else 1.1)
+        margin = servo.PHASE_MARGIN_TARGET + (1.0 if held else -1.0)
+        return [(peak, 1e5, f"side {side}")], [(margin, 1e5, f"side {side}")]
+
+    monkeypatch.setattr(servo, "loop_figures", figures)
+    side, peaks, margins = servo.compensation_search(None)
+    assert side == needed
+    assert peaks[0][2] == f"side {needed}"
+
+
+def test_compensation_search_keeps_the_largest_side_when_none_holds(monkeypatch):
+    monkeypatch.setattr(servo, "loop_figures", lambda networks, side: ([(1.0, 1e5, "p")], [(40.0, 1e5, "p")]))
+    side, _, _ = servo.compensation_search(None)
+    assert side == servo.MIM_LARGEST

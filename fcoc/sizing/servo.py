@@ -25,13 +25,15 @@ SHARE = 0.010                    # the servo's share of the window error, V
 MAX_FINGERS = 24
 
 # in a supply ramp the pair must pull DRV along against DRV's capacitance to nets that stay still,
-# and the tap moves by that current over the pair's gm; six reference units held the extracted
-# servo within 10 mV where five did not (13.1 mV at high resistance and 85 C)
+# and the tap moves by that current over the pair's gm. On the extracted cells five reference units
+# moved the tap by up to 7.6 mV and peaked by 0.91 dB at low resistance and -40 C, six by 5.8 mV
+# and 0.29 dB
 TAIL_UNITS = 6
 BIAS_FINGERS_PER_UNIT = 3        # the buffer's gate diode takes this many driver fingers' current a tail unit
 
 # capacitance of the DRV wiring to nets that do not follow VDD, summed over the extracted servo
-# (44.4 fF), bias (27.5 fF) and start-up (3.6 fF) of run V2; the sizing adds it to DRV and to the
+# (44.4 fF), bias (27.5 fF) and start-up (3.6 fF) of an earlier sizing (run X1 of
+# doc/fcoc3/servo.md); the final cells of run V2 give 75.9 fF. The sizing adds it to DRV and to the
 # feedforward's target
 DRV_WIRING = 75.5e-15
 FOLLOWERS = ("VDD", "mirror")    # nets that follow VDD in a supply step
@@ -44,7 +46,7 @@ FEEDFORWARD_L = 2.0
 FEEDFORWARD_SHARE = 0.75
 
 # a gate capacitor from DRV to VDD damps the inner loop through the buffer, which peaked by up to
-# 1.4 dB near 0.8 MHz at 85 C on the extracted cells without it. More of it costs phase margin, and
+# 1.6 dB near 0.8 MHz at 85 C on the extracted cells without it. More of it costs phase margin, and
 # it adds 0.3 mV to 0.6 mV to the tap step on the schematic
 DRV_CAPACITOR_L = 4.0
 DRV_CAPACITOR_FINGERS = 8

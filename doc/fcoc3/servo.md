@@ -43,9 +43,9 @@ Every netlist that `fcoc netlist` writes carries each device's drain and source 
 
 ## Supply step
 
-A supply step reaches the thresholds through the servo in two ways. DRV must follow VDD to keep Mdrv's current, and every capacitance from DRV to a net that does not follow VDD (the buffer's drain, gate overlaps, the start-up and the wiring) draws its share of the ramp's current, which the pair supplies only when the tap moves. Mdrv's drain junction and its gate overlap also push current straight into TOP. The tap therefore moves by about that capacitance times the slew over the pair's gm. On the extracted cells the DRV wiring adds 75.5 fF of such capacitance (44.4 fF in the servo, 27.5 fF in the bias and 3.6 fF in the start-up), and with a tail of five units and neither gate capacitor the tap moved by up to 13.1 mV at tt_res_high, 85 °C (run X1, five units, 35 µm capacitor).
+A supply step reaches the thresholds through the servo in two ways. DRV must follow VDD to keep Mdrv's current, and every capacitance from DRV to a net that does not follow VDD (the buffer's drain, gate overlaps, the start-up and the wiring) draws its share of the ramp's current, which the pair supplies only when the tap moves. Mdrv's drain junction and its gate overlap also push current straight into TOP. The tap therefore moves by about that capacitance times the slew over the pair's gm. On the extracted cells the DRV wiring adds 75.9 fF of such capacitance (44.8 fF in the servo, 27.5 fF in the bias and 3.6 fF in the start-up, run V2), and with a tail of five units and neither gate capacitor the tap moved by up to 13.1 mV at tt_res_high, 85 °C (run X1, five units, 34 µm capacitor).
 
-Three choices hold the movement. The tail carries six reference units. The mirror's gate capacitor XS12 draws the ramp's current through the diode XS3, and XS4 hands the same current to DRV. It matches three quarters of DRV's still capacitance, because the mirror passes its current on only after its own pole, and a full match overshot to 8.3 mV at tt_res_high, 85 °C (run X1, two fingers at L = 4 µm) where three quarters gives 5.8 mV. DRV's gate capacitor to VDD damps the inner loop from TOP through the compensation capacitor and the buffer back to DRV, which peaked by up to 1.4 dB near 0.8 MHz at 85 °C without it (run X1). It adds 0.3 mV to 0.6 mV to the tap step on the schematic, and more of it costs loop margin.
+Three choices hold the movement. The tail carries six reference units. The mirror's gate capacitor XS12 draws the ramp's current through the diode XS3, and XS4 hands the same current to DRV. It matches three quarters of DRV's still capacitance, because the mirror passes its current on only after its own pole, and a full match overshot to 8.3 mV at tt_res_high, 85 °C (run X1, two fingers at L = 4 µm) where three quarters gives 5.8 mV. DRV's gate capacitor to VDD damps the inner loop from TOP through the compensation capacitor and the buffer back to DRV, which peaked by up to 1.6 dB near 0.8 MHz at 85 °C without it (run X1). It adds 0.3 mV to 0.6 mV to the tap step on the schematic, and more of it costs loop margin.
 
 On the regulator's schematic one step from 1.6 V to 1.8 V in 1 µs moves VOUT as follows (run L1). The former servo moved VOUT by 145 mV to 208 mV at the 42 points of the sign-off, and in run U1 it lifted the V_low,A tap from 0.980 V to 1.128 V.
 
@@ -60,7 +60,7 @@ The line row allows 40 mV of VOUT and its stretch row 29 mV. The supply bench of
 
 ## Predictions
 
-The sizing runs each look-up at the 15 tables, the three resistor corners and both supplies (90 points). The loop figures come from a small-signal network of the servo, the bias copies and their diodes, the start-up's devices on DRV and the ladder (`fcoc/sizing/network.py`). Each transistor carries gm, gds, gmb, its gate capacitances from the tables and its junctions at the drawn areas, with the zero-bias coefficients of the kit's model cards (`fcoc.kit.JUNCTION`). The ladder is one resistor a section, with the comparator inputs of `design.json` on its taps. DRV carries the 75.5 fF of wiring read from the extraction. The network gives the closed-loop gain from VSET to the servo tap, the loop gain broken at the servo's tap input and, by backward Euler over 30 µs, the V_low,A tap's movement while VDD rises by 0.2 V in 1 µs.
+The sizing runs each look-up at the 15 tables, the three resistor corners and both supplies (90 points). The loop figures come from a small-signal network of the servo, the bias copies and their diodes, the start-up's devices on DRV and the ladder (`fcoc/sizing/network.py`). Each transistor carries gm, gds, gmb, its gate capacitances from the tables and its junctions at the drawn areas, with the zero-bias coefficients of the kit's model cards (`fcoc.kit.JUNCTION`). The ladder is one resistor a section, with the comparator inputs of `design.json` on its taps. DRV carries 75.5 fF of wiring, read from the extraction of an earlier sizing (run X1). The network gives the closed-loop gain from VSET to the servo tap, the loop gain broken at the servo's tap input and, by backward Euler over 30 µs, the V_low,A tap's movement while VDD rises by 0.2 V in 1 µs.
 
 | Figure | Predicted (run S3) | Where |
 |---|---|---|
