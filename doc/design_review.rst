@@ -1,7 +1,7 @@
 Review findings and their tests
 ===============================
 
-The table holds every finding of the design review of the plan (DR1 to DR21) and the three cases of a second review (R1 to R3), each with the fix as built and the test or run that covers it. The fixes of DR13, DR14, DR16 and DR17 are built, and DR15 is built as far as the tool's own decks go. DR13 to DR21 carry the severity that the review gave them, and every other row carries the severity that its failing case implies. Rows N1 to N14 are the failing cases found while the light-load and discharge changes were built and checked, N15 to N22 those found while the servo, bias and start-up were built, N23 one found with the regulator's benches, and N24 to N30 those found while the servo was compensated through its current buffer. N25 to N30 were raised by one reviewer, a helper given only the requirements, the plan and the sized netlists of the buffered servo, who checked each case with short ngspice runs outside the repository. N16 to N22 were raised or confirmed by one reviewer, a helper given only the requirements, the issue and the plan of the three cells, with the sized netlists, who checked each case with short ngspice runs outside the repository. N4 to N14, except N7, come from one reviewer, a helper given only the requirements, the specification, the plan and the block's netlist, who checked each case with the shortest ngspice run on block A's schematic (decks kept outside the repository). Where a part is not built, the row names the step of the plan's order of work that brings it, and the open item stands in ``signoff/pending``.
+The table holds every finding of the design review of the plan (DR1 to DR21) and the three cases of a second review (R1 to R3), each with the fix as built and the test or run that covers it. The fixes of DR13, DR14, DR16 and DR17 are built, and DR15 is built as far as the tool's own decks go. DR13 to DR21 carry the severity that the review gave them, and every other row carries the severity that its failing case implies. Rows N1 to N14 are the failing cases found while the light-load and discharge changes were built and checked, N15 to N22 those found while the servo, bias and start-up were built, N23 one found with the regulator's benches, N24 to N30 those found while the servo was compensated through its current buffer, and N31 one found with the regulator's inject bench. N25 to N30 were raised by one reviewer, a helper given only the requirements, the plan and the sized netlists of the buffered servo, who checked each case with short ngspice runs outside the repository. N16 to N22 were raised or confirmed by one reviewer, a helper given only the requirements, the issue and the plan of the three cells, with the sized netlists, who checked each case with short ngspice runs outside the repository. N4 to N14, except N7, come from one reviewer, a helper given only the requirements, the specification, the plan and the block's netlist, who checked each case with the shortest ngspice run on block A's schematic (decks kept outside the repository). Where a part is not built, the row names the step of the plan's order of work that brings it, and the open item stands in ``signoff/pending``.
 
 Figures in the failing case column are those of the reviews' own checks. Figures in the fix column come from run S of ``doc/fcoc3/sizing.md`` (``fcoc tables`` then ``fcoc size specs/fcoc3.toml``, 25 December 2026) unless another run is named. Runs named T, D, F and E are those of ``doc/fcoc3/light-load.md``. The second review raised its cases by reading the plan and the specification, and checked each with the shortest simulation that would show it.
 
@@ -223,7 +223,7 @@ Figures in the failing case column are those of the reviews' own checks. Figures
      - ngspice drops tc1 and tc2 of sky130_fd_pr__res_xhigh_po, because the model's resistance depends on its own voltage and ngspice makes it a behavioural source. The ladder draws 0.2501 µA at −40 °C, 27 °C and 85 °C alike, so no bench sees the temperature spread of the ladder current, the references or the quiescent current. A plain resistor with the same model card and a constant value gives 0.853 µA and 1.161 µA at −40 °C and 85 °C per µA at 27 °C.
      - moderate
      - None in the benches, which simulate the kit's models as the sign-off loads them. The sizing predicts every bias current and the quiescent current with the temperature coefficients (0.184 µA to 0.338 µA of ladder current), and the block bench applies them to its own reference. The reviewer folded 1 + tc1·ΔT + tc2·ΔT² into the sheet parameter at each temperature and then found 0.184 µA to 0.338 µA of ladder current and 46.4 nA to 85.4 nA of reference, as predicted.
-     - Rows servo_ladder, servo_reference_a to _c and servo_tail (run V1, 0.217 µA to 0.294 µA over the resistor corners only), and the quiescent rows of step 2c, which hold the predicted 3.45 µA at low resistance and 85 °C against 4 µA.
+     - Rows servo_ladder, servo_reference_a to _c and servo_tail (run V1, 0.217 µA to 0.294 µA over the resistor corners only), and the quiescent rows of step 2c, which hold the predicted 3.87 µA at low resistance and 85 °C against 4 µA. ``doc/fcoc3/regulator.md`` (Ladder temperature coefficient) gives the ladder current, each reference, the servo tail and the quiescent current that the sizing predicts at −40 °C and 85 °C: the ladder moves by −15 % and +16 %, and the benches read the quiescent current at 85 °C about 0.45 µA low.
    * - N19
      - The schematic netlists carry no drain and source areas, so a schematic run has no junction capacitance or leakage. With 0.29 µm of diffusion on each side, 20 fF on the five other taps, 50 fF on the ladder top and 30 fF on DRV, the reviewer's least servo margin fell from 60.2° to 55.2°, and to 52.1° with the MIM at its low corner.
      - minor
@@ -284,3 +284,8 @@ Figures in the failing case column are those of the reviews' own checks. Figures
      - minor
      - The ramp takes steps of at most 0.5 ms, and the bench prints no figure of a run that ends off the rails, so the row's item reports the missing value instead of a wrong one.
      - Row servo_start_slow at 42 points (run V2).
+   * - N31
+     - With 10 µA pushed into VOUT the comparators' inputs kick the ladder's taps by up to 40 mV within a microsecond. The buffered servo with its six-unit tail rectified the kicks on its own tap into an offset, and the regulator cycled between 0.90 V and 1.11 V at 38 of 42 points of the sink row (run J1 of ``doc/fcoc3/regulator.md``), where the servo of c530dbe settled within 50 µs at every point. A tail of one or two units settled, and three or more cycled at some point. The inject bench found it.
+     - serious
+     - A gate capacitor on the servo's tap input (XS14, nfet of three fingers at L = 2 µm, about 0.1 pF) filters the kicks. With it the regulator settles within 150 µs at every point and the servo rows hold on the extracted cells (0.72 dB of peaking at most, 5.48 mV of tap step). At ten points at 85 °C it still rings after 50 µs, by up to 40 mV at fs, 85 °C, 1.6 V. 0.2 pF and more peaked the closed loop towards 1 dB on the schematic. The sizing's model does not hold this case; the inject bench does.
+     - Row sink at 42 points (run W3, 1.161 V at most, every run settled within its 150 µs window) and ``tests/test_supply_inject.py``.

@@ -32,7 +32,7 @@ ROLES = {
 CELL_ROLES = {
     "servo": {"input": "nfet", "load": "pfet", "tail": "nfet", "driver": "pfet", "cascode": "nfet",
               "cascode_diode": "nfet", "cascode_bias": "pfet", "feedforward": "nfet",
-              "drv_capacitor": "pfet"},
+              "drv_capacitor": "pfet", "tap_capacitor": "nfet"},
     "bias": {"copy": "pfet", "diode": "nfet"},
     "startup": {"pull_down": "nfet", "pull_up": "pfet", "switch": "pfet", "release": "nfet",
                 "sense": "pfet", "sense_reset": "nfet"},

@@ -1,10 +1,12 @@
 * fcoc3_servo: ladder servo, written by fcoc netlist from design.json
 .subckt fcoc3_servo VDD VSS VSET TAP TOP DRV NBIAS
 
-* input pair, the tap on the diode side so that a high tap lifts DRV
+* input pair, the tap on the diode side so that a high tap lifts DRV; the gate capacitor on the tap
+* keeps the comparators' kicks through the ladder off the pair, which rectified them into an offset
 XS1 x1 TAP tail VSS sky130_fd_pr__nfet_01v8 w=2 l=4 mult=2 m=2 ad=0.28 as=0.57 pd=2.28 ps=4.57
 XS2 x2 VSET tail VSS sky130_fd_pr__nfet_01v8 w=2 l=4 mult=2 m=2 ad=0.28 as=0.57 pd=2.28 ps=4.57
 XS5 tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=6 m=6 ad=0.28 as=0.3767 pd=2.28 ps=3.043
+XS14 VSS TAP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=3 m=3 ad=0.3767 as=0.3767 pd=3.043 ps=3.043
 
 * common-gate buffer on both sides, its gate a diode above the tail
 XS8 diode vcn x1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 mult=10 m=10 ad=0.28 as=0.338 pd=2.28 ps=2.738

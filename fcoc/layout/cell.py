@@ -13,6 +13,7 @@ SERVO = [
     ("XS1", "input", "x1", "TAP", "tail"),
     ("XS2", "input", "x2", "VSET", "tail"),
     ("XS5", "tail", "tail", "NBIAS", "VSS"),
+    ("XS14", "tap_capacitor", "VSS", "TAP", "VSS"),
     ("XS8", "cascode", "diode", "vcn", "x1"),
     ("XS9", "cascode", "DRV", "vcn", "x2"),
     ("XS10", "cascode_diode", "vcn", "vcn", "tail"),

@@ -45,6 +45,13 @@ FOLLOWERS = ("VDD", "mirror")    # nets that follow VDD in a supply step
 FEEDFORWARD_L = 2.0
 FEEDFORWARD_SHARE = 0.75
 
+# with 10 uA pushed into VOUT the comparators' inputs kick the ladder's taps by tens of millivolts
+# within a microsecond, and the pair rectified the kicks on the servo tap into an offset that held
+# the regulator in a limit cycle of 0.2 V at 38 of 42 points on the schematic with a tail of six
+# units. About 0.1 pF on the tap filters them; 0.2 pF and more peak the closed loop towards 1 dB
+TAP_CAPACITOR_L = 2.0
+TAP_CAPACITOR_FINGERS = 3
+
 # a gate capacitor from DRV to VDD damps the inner loop through the buffer, which peaked by up to
 # 1.6 dB near 0.8 MHz at 85 C on the extracted cells without it. More of it costs phase margin, and
 # it adds 0.3 mV to 0.6 mV to the tap step on the schematic
@@ -314,6 +321,7 @@ def devices(nfet, pfet, sizes, point, vdd, cascode_nf, copies, wiring=DRV_WIRING
     nmos("x1", "TAP_IN", "tail", INPUT_L, nf_in, x, p["vset"], tail)
     nmos("x2", "VSET", "tail", INPUT_L, nf_in, x, p["vset"], tail)
     nmos("tail", "nbias", "VSS", MIRROR_L, sizes["tail_nf"], tail, p["diode"], 0.0)
+    nmos("VSS", "TAP_IN", "VSS", TAP_CAPACITOR_L, TAP_CAPACITOR_FINGERS, 0.0, p["vset"], 0.0)
     nmos("mirror", "vcn", "x1", CASCODE_L, cascode_nf, mirror, vcn, x)
     nmos("drv", "vcn", "x2", CASCODE_L, cascode_nf, drv, vcn, x)
     nmos("vcn", "vcn", "tail", CASCODE_DIODE_L, 1, vcn, vcn, tail)
@@ -616,6 +624,7 @@ def size(spec, loaded, ladder, blocks, report):
             "cascode_bias": {"kind": "pfet", "l": P_L, "nf": sizes["bias_nf"]},
             "feedforward": {"kind": "nfet", "l": FEEDFORWARD_L, "nf": sizes["feedforward_nf"]},
             "drv_capacitor": {"kind": "pfet", "l": DRV_CAPACITOR_L, "nf": DRV_CAPACITOR_FINGERS},
+            "tap_capacitor": {"kind": "nfet", "l": TAP_CAPACITOR_L, "nf": TAP_CAPACITOR_FINGERS},
         }, "capacitors": {"compensation": {"w": side_length, "l": side_length, "units": 1}}},
         "bias": {"devices": {
             "copy": {"kind": "pfet", "l": P_L, "nf": sizes["copy_nf"]},

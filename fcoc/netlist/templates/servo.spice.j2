@@ -1,10 +1,12 @@
 * {{ cell }}: ladder servo, written by fcoc netlist from {{ source }}
 .subckt {{ cell }} VDD VSS VSET TAP TOP DRV NBIAS
 
-* input pair, the tap on the diode side so that a high tap lifts DRV
+* input pair, the tap on the diode side so that a high tap lifts DRV; the gate capacitor on the tap
+* keeps the comparators' kicks through the ladder off the pair, which rectified them into an offset
 {{ instance("XS1", "x1 TAP tail VSS", d.input) }}
 {{ instance("XS2", "x2 VSET tail VSS", d.input) }}
 {{ instance("XS5", "tail NBIAS VSS VSS", d.tail) }}
+{{ instance("XS14", "VSS TAP VSS VSS", d.tap_capacitor) }}
 
 * common-gate buffer on both sides, its gate a diode above the tail
 {{ instance("XS8", "diode vcn x1 VSS", d.cascode) }}

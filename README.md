@@ -12,7 +12,7 @@ The output is held by three blocks. Each block has a charge comparator that turn
 |---|---|---|
 | `fcoc3_block_a`, `_b`, `_c` | VDD, VSS, VOUT, VLOW, VHIGH, IBN | charge and discharge comparators, Mn in 7 µm fingers in an isolated p-well, Mp in its own n-well, MOS capacitors on both comparator outputs, a clamp that holds the discharge output just above VOUT, an adaptive discharge tail |
 | `fcoc3_ladder` | taps low_c to high_c, servo, VSS | sky130_fd_pr__res_xhigh_po bars, netlist only |
-| `fcoc3_servo` | VDD, VSS, VSET, TAP, TOP, DRV, NBIAS | nMOS-input OTA with a common-gate buffer on each drain of its pair, the pMOS driver Mdrv into the ladder top, a MIM capacitor from the ladder top into the VSET-side buffer's source, gate capacitors on the mirror's diode and from DRV to VDD |
+| `fcoc3_servo` | VDD, VSS, VSET, TAP, TOP, DRV, NBIAS | nMOS-input OTA with a common-gate buffer on each drain of its pair, the pMOS driver Mdrv into the ladder top, a MIM capacitor from the ladder top into the VSET-side buffer's source, gate capacitors on the tap input, on the mirror's diode and from DRV to VDD |
 | `fcoc3_bias` | VDD, VSS, DRV, IBN_A, IBN_B, IBN_C, NBIAS | pMOS copies of Mdrv, one reference for each block and one for the servo's tail |
 | `fcoc3_startup` | VDD, VSS, DRV, TOP | pull-down on DRV while the bias is dead, switched off by a copy of the bias current |
 | `fcoc3_core` | VDD, VSS, VSET, VOUT | the ladder, servo, bias, start-up and the three blocks, each block on the taps that `ladder.wiring` names, netlist only |
@@ -35,7 +35,7 @@ The project needs Python 3.11 or later, ngspice, Magic, Netgen, KLayout, the SKY
 |---|---|
 | `fcoc/` | the package: specification, device tables, sizing, netlist writer, layout primitives, block and cell generators |
 | `specs/` | specifications |
-| `benches/` | ngspice decks for the sign-off: block A's trip points and current (`block.sp`), its ripple, supply steps and injected current (`block_transient.sp`), the servo's tap, currents, power-up, loop margin, closed-loop peaking and tap movement in a supply step (`servo.sp`), and the regulator's output window and quiescent current (`dc.sp`) and ripple (`tri.sp`) |
+| `benches/` | ngspice decks for the sign-off: block A's trip points and current (`block.sp`), its ripple, supply steps and injected current (`block_transient.sp`), the servo's tap, currents, power-up, loop margin, closed-loop peaking and tap movement in a supply step (`servo.sp`), and the regulator's output window and quiescent current (`dc.sp`), ripple (`tri.sp`), supply step (`supply.sp`) and injected current (`inject.sp`) |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `views/` | committed netlists, checked against fresh builds |
 | `doc/` | datasheets (not built yet), studies and reports, the review table `doc/design_review.rst` and the CI budget `doc/ci-budget.md` |

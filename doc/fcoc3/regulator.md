@@ -12,6 +12,8 @@
 | F2 | `python -m fcoc.sim.first_look build/fcoc3/design.json`, the schematic of `fcoc3` at tt, 27 °C, 1.6 V with VOUT forced from 0.85 V to 1.15 V over 3 ms after a 100 µs power-up |
 | W1 | `signoff sim signoff/fcoc3.toml dc --schematic --samples 30` and `signoff sim signoff/fcoc3.toml tri --schematic`, the 42 points of `signoff/fcoc3.toml` and 30 mismatch samples at tt at each of the 6 temperatures and supplies (180 runs) |
 | W2 | `signoff run signoff/fcoc3.toml`, benches dc and tri on the regulator's schematic at the same points and samples, with the servo compensated through its current buffer (`doc/fcoc3/servo.md`) |
+| W3 | `signoff sim signoff/fcoc3.toml supply --schematic` and `signoff sim signoff/fcoc3.toml inject --schematic`, the 42 points of each row |
+| J1 | the regulator's schematic with 10 µA pushed in at 250 µs, at the 42 points of the sink row: with the servo of c530dbe and with the final servo over 150 µs (decks kept outside the repository), and with the buffered servo before its tap capacitor over 50 µs (`signoff sim signoff/fcoc3.toml inject --schematic`) |
 
 ## First look at the thresholds and the quiescent current
 
@@ -58,6 +60,34 @@ The stretch row of 3.5 mV of ripple is missed at every point. The ripple meets t
 The quiescent current at tt_res_low, 85 °C and 1.8 V lies below the predicted 3.87 µA because ngspice drops the ladder's temperature coefficients (N18 of `doc/design_review.rst`), so the bench's ladder current does not rise with temperature. The prediction with them stays within the 4 µA row.
 
 The dc bench takes 0.9 s of one core a run, about half of it loading the models, and the triangle 3.6 s.
+
+## Supply step and injected current
+
+`benches/supply.sp` powers the regulator up as the dc bench does, brings the load to `{iload}` at 170 µs through a meter and steps VDD from 1.6 V to 1.8 V in 1 µs at 250 µs. `line_dv_mv` is the largest move of VOUT from its value at 250 µs over the next 80 µs, read with time steps of at most 0.1 µs. `benches/inject.sp` powers up with no load and pushes 10 µA into VOUT with a 100 ns edge at 250 µs through a meter, and `vout_sink_v` is the highest VOUT over the next 150 µs. Each prints nothing when the ladder top lies below a tenth of its 1.08 V, the servo tap more than 50 mV from VSET, the load or the pushed current off its setting by more than 1 %, VOUT moving by more than 0.1 mV over the 50 µs before the step, the step short of 0.1 V, or VOUT still moving by more than 1 mV over the window's last 10 µs.
+
+| Row | Worst (run W3) | Where | Range |
+|---|---|---|---|
+| line (40 mV), no load | 8.52 mV | ff, 27 °C | 5.77 mV to 8.52 mV |
+| line, 20 µA | 15.49 mV | tt_res_high, 85 °C | 10.53 mV to 15.49 mV |
+| line_stretch (29 mV) | 15.49 mV | tt_res_high, 85 °C | met at every point |
+| sink (1.2 V) | 1.161 V | ss, 85 °C, 1.8 V | 1.131 V to 1.161 V |
+
+With the pushed current the comparators' inputs kick the ladder's taps by up to 40 mV within a microsecond. The buffered servo with its six-unit tail rectified the kicks on its own tap into an offset, and the regulator then cycled between 0.90 V and 1.11 V at 38 of 42 points, where the servo of c530dbe settled within 50 µs at every point (run J1). A gate capacitor of about 0.1 pF on the servo's tap input filters the kicks, and with it the regulator settles within 150 µs at every point, though at ten points at 85 °C it still rings after 50 µs (up to 40 mV at fs, 85 °C, 1.6 V, run J1). The limits of the sink row are met by the first peak either way.
+
+## Ladder temperature coefficient
+
+ngspice drops tc1 and tc2 of sky130_fd_pr__res_xhigh_po (N18 of `doc/design_review.rst`), so every bench runs the ladder at its 27 °C resistance, and every current that copies the ladder current stays at its 27 °C value at −40 °C and 85 °C. The sizing applies the coefficients, and its predictions give what the benches leave out (run S3 of `doc/fcoc3/servo.md`):
+
+| Figure, sizing | −40 °C | 27 °C | 85 °C |
+|---|---|---|---|
+| ladder current, nominal resistance | 0.213 µA | 0.251 µA | 0.290 µA |
+| ladder current, low resistance | 0.253 µA | 0.296 µA | 0.338 µA |
+| each reference, nominal resistance | 53.9 nA | 63.5 nA | 73.4 nA |
+| servo tail, nominal resistance | 317 nA | 373 nA | 431 nA |
+| quiescent current, nominal resistance | 2.44 µA | 2.88 µA | 3.32 µA |
+| quiescent current, low resistance | 2.90 µA | 3.38 µA | 3.87 µA |
+
+The ladder current moves by −15 % at −40 °C and +16 % at 85 °C, and each reference, tail and the quiescent current with it. The benches therefore read the quiescent current at 85 °C about 0.45 µA low and at −40 °C about 0.45 µA high, and each block's tails likewise, so a bench figure that depends on the tails (the ripple, the sink peak) is read at 85 °C with tails about 13 % weaker, and at −40 °C about 18 % stronger, than the kit's resistor would give.
 
 ## Start-up fault
 

@@ -15,7 +15,7 @@ The servo holds the ladder's ratio-1 tap at VSET, so every threshold is a fixed 
 
 | Cell | Ports | Contents |
 |---|---|---|
-| `fcoc3_servo` | VDD VSS VSET TAP TOP DRV NBIAS | input pair XS1 (tap) and XS2 (VSET), tail XS5, buffer XS8 and XS9 with their gate diode XS10 and its copy XS11, mirror load XS3 and XS4, the mirror's gate capacitor XS12, Mdrv XS6, DRV's gate capacitor XS13, compensation capacitor XS7 |
+| `fcoc3_servo` | VDD VSS VSET TAP TOP DRV NBIAS | input pair XS1 (tap) and XS2 (VSET), tail XS5, the tap's gate capacitor XS14, buffer XS8 and XS9 with their gate diode XS10 and its copy XS11, mirror load XS3 and XS4, the mirror's gate capacitor XS12, Mdrv XS6, DRV's gate capacitor XS13, compensation capacitor XS7 |
 | `fcoc3_bias` | VDD VSS DRV IBN_A IBN_B IBN_C NBIAS | one copy of Mdrv for each block, one for the servo's tail with its nfet diode on NBIAS |
 | `fcoc3_startup` | VDD VSS DRV TOP | pull-down XU1 on DRV, its gate `su` pulled up through XU2 and the switch XU3, released by XU4; the sense copy XU5 and its reset XU6 |
 
@@ -25,6 +25,7 @@ TOP is the ladder's highest tap (high_c), and TAP its servo tap. The tap drives 
 |---|---|---|
 | input pair | nfet, L = 4 µm, 2 fingers of 2 µm each | a long pair sits lower under VSET and leaves the buffer room above it |
 | tail | nfet, L = 2 µm, 6 fingers | six reference units, 375 nA at nominal, from the tap's movement in a supply step |
+| tap's gate capacitor | nfet, L = 2 µm, 3 fingers, gate on TAP | about 0.1 pF, against the comparators' kicks on the tap (N31) |
 | buffer | nfet, L = 1 µm, 10 fingers each | the fewest fingers that keep the pair and the buffer at 4 VT at 1.6 V |
 | buffer gate diode | nfet, L = 4 µm, 1 finger, its source on the tail node | stated; with the buffer's density it sets the pair's Vds |
 | its copy | pfet, L = 2 µm, 18 fingers | three driver fingers a tail unit, 141 nA at nominal, which the tail carries |
