@@ -108,7 +108,7 @@ Figures in the failing case column are those of the reviews' own checks. Figures
      - A loop-break phase margin does not show the servo stable, because the tail is a copy of Mdrv; with the buffer's gm equal to the pair's, the closed loop peaks by 4.4 dB near 0.79 MHz at ss, −40 °C while the loop-break run reads about 90°.
      - serious
      - The sizing holds the closed loop from VSET to the tap at 0.5 dB and the loop-break margin at 55° at every point, from a small-signal network with the real tail copy, and grows the compensation capacitor (42 µm) until both hold. The buffer carries the pair's own current, so its gm is not larger. The inner loop through the buffer still peaked by up to 1.6 dB near 0.8 MHz at 85 °C on the extracted cells, which the model does not show, and a gate capacitor from DRV to VDD (8 fingers at L = 4 µm) damps it. The reviewer's 10 mV VSET step on the schematic overshot by at most 3.2 % and did not ring, and no bench row holds a VSET step yet.
-     - ``tests/test_servo_sizing.py::test_servo_peaking_just_past`` and ``test_servo_margin_just_past``; rows servo_peaking (0.29 dB worst) and servo_phase_margin (54.5° least) at 42 points in run V2.
+     - ``tests/test_servo_sizing.py::test_servo_peaking_just_past`` and ``test_servo_margin_just_past``; rows servo_peaking (0.72 dB worst) and servo_phase_margin (54.5° least) at 42 points in run V2.
    * - DR20
      - The servo's offset is over its share before the buffer is added (σ = 1.81 mV, 3σ = 5.4 mV against 5 mV), and a one-sided cascode adds a systematic −1.44 mV that moves with VDD.
      - moderate
@@ -117,7 +117,7 @@ Figures in the failing case column are those of the reviews' own checks. Figures
    * - DR21
      - The 10 mV tap row passes on the schematic only because the netlists carry no drain junctions; Mdrv's drain junction alone adds about 2 mV at sf, −40 °C.
      - moderate
-     - ``fcoc.netlist.instance`` writes ``ad``, ``as``, ``pd`` and ``ps`` for every transistor, each finger's share of the diffusion as ``fcoc.layout.primitives.transistor`` draws it, with the gate edge in the perimeter as the kit's ``permod = 1`` expects. The sizing's model carries the same junctions. The schematic's tap step is 3.51 mV to 5.22 mV (run V3) and the extracted cells' 3.81 mV to 5.79 mV (run V2), against 7 mV and 10 mV.
+     - ``fcoc.netlist.instance`` writes ``ad``, ``as``, ``pd`` and ``ps`` for every transistor, each finger's share of the diffusion as ``fcoc.layout.primitives.transistor`` draws it, with the gate edge in the perimeter as the kit's ``permod = 1`` expects. The sizing's model carries the same junctions. The schematic's tap step is 3.20 mV to 4.90 mV (run V3) and the extracted cells' 3.70 mV to 5.48 mV (run V2), against 7 mV and 10 mV.
      - ``tests/test_network.py::test_junction_areas_fill_the_drawn_diffusion`` and ``test_junctions_of_one_and_two_fingers_by_hand``, ``tests/test_netlist.py::test_every_transistor_carries_its_drawn_junctions``; rows servo_tap_step and servo_tap_step_aim in runs V2 and V3.
    * - R1
      - The discharge loop of block A can oscillate, and a constant injected current from an operating point would hide it. The case held. Block A alone on 30 pF with 10 µA pushed in as a step runs into a limit cycle of 285 mV peak to peak at tt and 27 °C (run I of ``doc/fcoc3/sizing.md``).
@@ -212,12 +212,12 @@ Figures in the failing case column are those of the reviews' own checks. Figures
    * - N16
      - A VDD step moves every threshold through the servo's Miller capacitor. DRV must follow VDD to hold Mdrv's current, and the capacitor carries the step into the ladder top, which only the ladder's 4.3 MΩ and the servo's 62.5 nA tail pull back. In run U1 of ``doc/fcoc3/servo.md`` a step from 1.6 V to 1.8 V in 1 µs lifts the V_low,A tap from 0.980 V to 1.128 V, and the step back lowers it to 0.829 V, at tt and 27 °C. The line row allows 40 mV of VOUT.
      - serious
-     - The servo is compensated through a current buffer, as the plan now asks (DR18 to DR21), with a tail of six units and two gate capacitors that let DRV follow VDD (``doc/fcoc3/servo.md``). The V_low,A tap moves by 3.81 mV to 5.79 mV at the 42 points on the extracted servo, bias and start-up (run V2), and one step moves VOUT on the regulator's schematic by 7.7 mV at no load and 13.2 mV at 20 µA at tt, 27 °C, and by 7.1 mV and 16.0 mV at tt_res_high, 85 °C (run L1).
-     - Rows servo_tap_step and servo_tap_step_aim at 42 points (runs V2 and V3), ``tests/test_servo.py::test_model_tap_step_matches_the_bench`` and ``test_step_left_off_prints_no_tap_step``. The line row on ``fcoc3`` comes with the supply bench of step 3 (``fcoc3:spec:line`` in ``signoff/pending``).
+     - The servo is compensated through a current buffer, as the plan now asks (DR18 to DR21), with a tail of six units and two gate capacitors that let DRV follow VDD (``doc/fcoc3/servo.md``). The V_low,A tap moves by 3.70 mV to 5.48 mV at the 42 points on the extracted servo, bias and start-up (run V2), and one step moves VOUT on the regulator's schematic by 7.92 mV at no load and 12.68 mV at 20 µA at tt, 27 °C, and by 7.23 mV and 15.49 mV at tt_res_high, 85 °C (run W3 of ``doc/fcoc3/regulator.md``).
+     - Rows servo_tap_step and servo_tap_step_aim at 42 points (runs V2 and V3), ``tests/test_servo.py::test_model_tap_step_matches_the_bench`` and ``test_step_left_off_prints_no_tap_step``, and the line row on the regulator's schematic at 42 points (run W3, 15.49 mV at most; ``fcoc3:spec:line`` in ``signoff/pending`` until the core is laid out).
    * - N17
-     - The servo's offset exceeds what the sizing allows for it. With the buffer, 30 samples at tt, 27 °C, 1.6 V give σ = 2.63 mV on the extracted cells (run V2) and 2.24 mV on the schematic (run V3), against the predicted 1.63 mV, so 3σ is 6.7 mV to 7.9 mV against the 5 mV that the sizing keeps for the random part. The reviewer of the buffered servo found 2.1 mV to 2.3 mV at eight corners, the mirror alone giving 1.66 mV and the pair alone 1.36 mV.
+     - The servo's offset exceeds what the sizing allows for it. With the buffer, 30 samples at tt, 27 °C, 1.6 V give σ = 1.92 mV on the extracted cells (run V2) and 2.30 mV on the schematic (run V3), against the predicted 1.63 mV, so 3σ is 5.8 mV to 6.9 mV against the 5 mV that the sizing keeps for the random part. The reviewer of the buffered servo found 2.1 mV to 2.3 mV at eight corners, the mirror alone giving 1.66 mV and the pair alone 1.36 mV.
      - moderate
-     - None yet. The tap error with its spread stays within the 10 mV share (−4.63 mV to 5.80 mV in run V2), so the row holds. The sizing's matching coefficients are those of the block comparators and are not fitted to the kit's mismatch of a pfet at L = 1 µm or an nfet at L = 4 µm (N8). A longer or larger mirror load lowers the mirror's pole, which costs peaking (1.4 dB with 16 fingers at L = 2 µm in a trial on the schematic of an earlier sizing), and narrows the tap-side buffer's headroom.
+     - None yet. The tap error with its spread stays within the 10 mV share (−4.69 mV to 2.81 mV in run V2), so the row holds. The sizing's matching coefficients are those of the block comparators and are not fitted to the kit's mismatch of a pfet at L = 1 µm or an nfet at L = 4 µm (N8). A longer or larger mirror load lowers the mirror's pole, which costs peaking (1.4 dB with 16 fingers at L = 2 µm in a trial on the schematic of an earlier sizing), and narrows the tap-side buffer's headroom.
      - The stretch row servo_tap_error_mc (30 samples at tt, 27 °C, 1.6 V) and the window rows over mismatch of step 2c (``fcoc3:spec:vout_noload_mc`` and ``fcoc3:spec:vout_fullload_mc`` in ``signoff/pending``).
    * - N18
      - ngspice drops tc1 and tc2 of sky130_fd_pr__res_xhigh_po, because the model's resistance depends on its own voltage and ngspice makes it a behavioural source. The ladder draws 0.2501 µA at −40 °C, 27 °C and 85 °C alike, so no bench sees the temperature spread of the ladder current, the references or the quiescent current. A plain resistor with the same model card and a constant value gives 0.853 µA and 1.161 µA at −40 °C and 85 °C per µA at 27 °C.
@@ -250,7 +250,7 @@ Figures in the failing case column are those of the reviews' own checks. Figures
      - ``benches/tri.sp`` takes steps of at most 0.2 µs. ``benches/block_transient.sp`` keeps 1 µs, so its figures (9.30 mV worst in run E1 against 20 mV) may read about 5 % low. The block rows hold with room either way.
      - Row ripple at 42 points (run W1 of ``doc/fcoc3/regulator.md``, 7.46 mV worst) and ``tests/test_regulator.py`` (the ripple against the waveform's own minimum and maximum).
    * - N24
-     - The sizing's model of the tap step reads the extracted bench from about 30 % low to 50 % high. At tt, 27 °C on the schematic it gives −3.10 mV where the bench gives −4.35 mV, and at sf, −40 °C it predicts 8.56 mV (high resistance) where the extracted cells move by at most 5.8 mV anywhere. The difference of the currents through XS12 and through DRV's still capacitance is small, so small errors in either move the figure by a large share.
+     - The sizing's model of the tap step reads the extracted bench from about 30 % low to 50 % high. At tt, 27 °C on the schematic it gives −2.88 mV where the bench gives −4.10 mV, and at sf, −40 °C it predicts 8.58 mV (high resistance) where the extracted cells move by at most 5.48 mV anywhere. The difference of the currents through XS12 and through DRV's still capacitance is small, so small errors in either move the figure by a large share.
      - minor
      - The sizing holds the row's 10 mV on the model, and the bench's stretch row holds the 7 mV aim on the schematic and the extracted cells. The model's estimate of the DRV wiring (75.5 fF) is read from one extraction and will change with the core's routing.
      - ``tests/test_servo.py::test_model_tap_step_matches_the_bench`` and ``test_doubled_feedforward_or_swapped_sense_lie_outside_the_tolerance``; ``tests/test_servo_sizing.py::test_tap_step_just_past``.
@@ -262,7 +262,7 @@ Figures in the failing case column are those of the reviews' own checks. Figures
    * - N26
      - The closed loop's damping near 0.75 MHz rests on the bias loop: with the tail's gate frozen at its operating value, the bump from VSET to the tap became a 21.8 dB peak at 0.79 MHz on the schematic. No figure holds the bias loop's own margin.
      - moderate
-     - None yet. The closed-loop rows hold with the real tail copy, and run V2 runs the present cell extracted (0.29 dB of peaking at most). A margin of the bias loop broken at the gates of XS5 and XS11 is not built.
+     - None yet. The closed-loop rows hold with the real tail copy, and run V2 runs the present cell extracted (0.72 dB of peaking at most). A margin of the bias loop broken at the gates of XS5 and XS11 is not built.
      - Row servo_peaking at 42 points (run V2).
    * - N27
      - DRV's gate capacitor XS13 is not free in a supply step. It adds 0.26 mV to 0.56 mV to the tap step at every point on the schematic and costs 1.7° to 2.9° of loop-break margin.
@@ -272,7 +272,7 @@ Figures in the failing case column are those of the reviews' own checks. Figures
    * - N28
      - The mirror's gate capacitor XS12 does little on the schematic, where DRV has little wiring: it lowers the tap step by 1.19 mV at sf, −40 °C, 1.6 V and raises it by 0.27 mV at tt_res_low, 27 °C, 1.8 V.
      - minor
-     - It is sized for the extracted cells, where DRV carries about 76 fF of wiring, and there the tap step fell from 13.1 mV (five tail units, no gate capacitor, run X1) to at most 5.8 mV with it, the six units and XS13 (run V2). Its share of that fall alone was not measured on the final cells.
+     - It is sized for the extracted cells, where DRV carries about 76 fF of wiring, and there the tap step fell from 13.1 mV (five tail units, no gate capacitor, run X1) to at most 5.48 mV with it, the six units, XS13 and XS14 (run V2). Its share of that fall alone was not measured on the final cells.
      - Row servo_tap_step (runs V2 and V3).
    * - N29
      - The six-unit tail uses most of the remaining current budget. The sizing predicts 2.88 µA at tt, 27 °C against the 2.5 µA target and 3.87 µA at low resistance and 85 °C against the 4 µA row. The reviewer's dc bench read 3.42 µA at tt_res_low, 85 °C, 1.8 V and up to 3.54 µA over 16 samples, and adding the temperature spread of the ladder that ngspice drops (N18) brings that near 4.0 µA.

@@ -33,7 +33,7 @@ BIAS_FINGERS_PER_UNIT = 3        # the buffer's gate diode takes this many drive
 
 # capacitance of the DRV wiring to nets that do not follow VDD, summed over the extracted servo
 # (44.4 fF), bias (27.5 fF) and start-up (3.6 fF) of an earlier sizing (run X1 of
-# doc/fcoc3/servo.md); the final cells of run V2 give 75.9 fF. The sizing adds it to DRV and to the
+# doc/fcoc3/servo.md); the final cells of run V2 give 76.5 fF. The sizing adds it to DRV and to the
 # feedforward's target
 DRV_WIRING = 75.5e-15
 FOLLOWERS = ("VDD", "mirror")    # nets that follow VDD in a supply step

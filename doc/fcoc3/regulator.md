@@ -11,8 +11,8 @@
 |---|---|
 | F2 | `python -m fcoc.sim.first_look build/fcoc3/design.json`, the schematic of `fcoc3` at tt, 27 °C, 1.6 V with VOUT forced from 0.85 V to 1.15 V over 3 ms after a 100 µs power-up |
 | W1 | `signoff sim signoff/fcoc3.toml dc --schematic --samples 30` and `signoff sim signoff/fcoc3.toml tri --schematic`, the 42 points of `signoff/fcoc3.toml` and 30 mismatch samples at tt at each of the 6 temperatures and supplies (180 runs) |
-| W2 | `signoff run signoff/fcoc3.toml`, benches dc and tri on the regulator's schematic at the same points and samples, with the servo compensated through its current buffer (`doc/fcoc3/servo.md`) |
-| W3 | `signoff sim signoff/fcoc3.toml supply --schematic` and `signoff sim signoff/fcoc3.toml inject --schematic`, the 42 points of each row |
+| W2 | `signoff run signoff/fcoc3.toml` on commit 1847851 (as in CI), benches dc and tri on the regulator's schematic at the same points and samples, with the servo compensated through its current buffer (`doc/fcoc3/servo.md`) |
+| W3 | the same `signoff run`, benches supply and inject on the regulator's schematic, the 42 points of each row |
 | J1 | the regulator's schematic with 10 µA pushed in at 250 µs, at the 42 points of the sink row: with the servo of c530dbe and with the final servo over 150 µs (decks kept outside the repository), and with the buffered servo before its tap capacitor over 50 µs (`signoff sim signoff/fcoc3.toml inject --schematic`) |
 
 ## First look at the thresholds and the quiescent current
@@ -47,13 +47,13 @@ Run W2 meets the window, quiescent and ripple rows at every point and sample. Th
 |---|---|---|---|---|
 | vout_noload (0.90 V to 1.10 V) | 0.9707 V | ss, −40 °C, 1.6 V | 0.9707 V to 0.9799 V | 0.9707 V |
 | vout_fullload | 0.9665 V | ss, −40 °C, 1.6 V | 0.9665 V to 0.9775 V | 0.9665 V |
-| vout_noload_mc | 0.9664 V | tt, −40 °C, 1.6 V, sample 20 | 0.9664 V to 0.9874 V | 0.9619 V |
-| vout_fullload_mc | 0.9638 V | tt, −40 °C, 1.6 V, sample 20 | 0.9638 V to 0.9848 V | 0.9593 V |
+| vout_noload_mc | 0.9653 V | tt, −40 °C, 1.6 V, sample 6 | 0.9653 V to 0.9853 V | 0.9619 V |
+| vout_fullload_mc | 0.9627 V | tt, −40 °C, 1.6 V, sample 6 | 0.9627 V to 0.9827 V | 0.9593 V |
 | quiescent (4.0 µA) | 3.419 µA | tt_res_low, 85 °C, 1.8 V | 2.335 µA to 3.419 µA | 3.052 µA |
-| quiescent_mc | 3.075 µA | tt, 85 °C, 1.8 V, sample 5 | 2.567 µA to 3.075 µA | 2.804 µA |
-| ripple (20 mV) | 7.47 mV | tt_res_high, 85 °C, 1.6 V | 3.58 mV to 7.47 mV | 7.46 mV |
+| quiescent_mc | 3.139 µA | tt, 85 °C, 1.8 V, sample 5 | 2.466 µA to 3.139 µA | 2.804 µA |
+| ripple (20 mV) | 7.48 mV | tt_res_high, 85 °C, 1.6 V | 3.58 mV to 7.48 mV | 7.46 mV |
 
-The servo's six-unit tail raises the supply current by about 0.37 µA at the worst point. The least VOUT over the samples rose by about 4.5 mV at both loads, and the cause was not studied.
+The servo's six-unit tail raises the supply current by about 0.37 µA at the worst point. The least VOUT over the samples rose by about 3.4 mV at both loads, and the cause was not studied.
 
 The stretch row of 3.5 mV of ripple is missed at every point. The ripple meets the 10 mV design target everywhere on the schematic. Over mismatch VOUT spreads with a σ of about 3.4 mV at each point and the supply current with a σ of 0.07 µA to 0.09 µA. At no load VOUT rests a few millivolts below V_low,A (0.974 V at tt, 27 °C, 1.6 V against 0.9816 V), because each block's clamp on `gate_p` draws its bias from VOUT, so charge A regulates even with no load.
 

@@ -5,10 +5,10 @@ The servo holds the ladder's ratio-1 tap at VSET, so every threshold is a fixed 
 | Run | What was run |
 |---|---|
 | S3 | `fcoc tables` then `fcoc size specs/fcoc3.toml`, 25 December 2026, with the servo compensated through the buffer |
-| V2 | `signoff run signoff/fcoc3.toml`, bench `servo` at the 42 points of `signoff/fcoc3.toml` and 30 mismatch samples at tt, 27 °C, 1.6 V, with the extracted servo, bias and start-up and the ladder's netlist |
+| V2 | `signoff run signoff/fcoc3.toml` on commit 1847851 (as in CI), bench `servo` at the 42 points of `signoff/fcoc3.toml` and 30 mismatch samples at tt, 27 °C, 1.6 V, with the extracted servo, bias and start-up and the ladder's netlist |
 | V3 | `signoff sim signoff/fcoc3.toml servo --schematic`, the same points and samples on the schematic of the four cells |
 | X1 | `signoff sim signoff/fcoc3.toml servo` on the extracted cells of earlier sizings on the way to S3, each named where its figure is given |
-| L1 | the schematic of `fcoc3` powered up from zero over 100 µs, settled at 0 or 20 µA, then VDD stepped from 1.6 V to 1.8 V in 1 µs at tt, 27 °C, tt_res_high, 85 °C, sf, −40 °C and ff, 85 °C (deck kept outside the repository) |
+| W3 | `benches/supply.sp` on the schematic of `fcoc3` in the same `signoff run` (`doc/fcoc3/regulator.md`) |
 | U1 | the former servo with its Miller capacitor, VDD stepped by 0.2 V in 1 µs on the schematic of the four cells at tt, 27 °C, with the bench's tap loads (deck kept outside the repository) |
 
 ## Cells
@@ -44,20 +44,20 @@ Every netlist that `fcoc netlist` writes carries each device's drain and source 
 
 ## Supply step
 
-A supply step reaches the thresholds through the servo in two ways. DRV must follow VDD to keep Mdrv's current, and every capacitance from DRV to a net that does not follow VDD (the buffer's drain, gate overlaps, the start-up and the wiring) draws its share of the ramp's current, which the pair supplies only when the tap moves. Mdrv's drain junction and its gate overlap also push current straight into TOP. The tap therefore moves by about that capacitance times the slew over the pair's gm. On the extracted cells the DRV wiring adds 75.9 fF of such capacitance (44.8 fF in the servo, 27.5 fF in the bias and 3.6 fF in the start-up, run V2), and with a tail of five units and neither gate capacitor the tap moved by up to 13.1 mV at tt_res_high, 85 °C (run X1, five units, 34 µm capacitor).
+A supply step reaches the thresholds through the servo in two ways. DRV must follow VDD to keep Mdrv's current, and every capacitance from DRV to a net that does not follow VDD (the buffer's drain, gate overlaps, the start-up and the wiring) draws its share of the ramp's current, which the pair supplies only when the tap moves. Mdrv's drain junction and its gate overlap also push current straight into TOP. The tap therefore moves by about that capacitance times the slew over the pair's gm. On the extracted cells the DRV wiring adds 76.5 fF of such capacitance (45.4 fF in the servo, 27.5 fF in the bias and 3.6 fF in the start-up, run V2), and with a tail of five units and neither gate capacitor the tap moved by up to 13.1 mV at tt_res_high, 85 °C (run X1, five units, 34 µm capacitor).
 
-Three choices hold the movement. The tail carries six reference units. The mirror's gate capacitor XS12 draws the ramp's current through the diode XS3, and XS4 hands the same current to DRV. It matches three quarters of DRV's still capacitance, because the mirror passes its current on only after its own pole, and a full match overshot to 8.3 mV at tt_res_high, 85 °C (run X1, two fingers at L = 4 µm) where three quarters gives 5.8 mV. DRV's gate capacitor to VDD damps the inner loop from TOP through the compensation capacitor and the buffer back to DRV, which peaked by up to 1.6 dB near 0.8 MHz at 85 °C without it (run X1). It adds 0.3 mV to 0.6 mV to the tap step on the schematic, and more of it costs loop margin.
+Four choices hold the movement and the regulator around it. The tail carries six reference units. The mirror's gate capacitor XS12 draws the ramp's current through the diode XS3, and XS4 hands the same current to DRV. It matches three quarters of DRV's still capacitance, because the mirror passes its current on only after its own pole, and a full match overshot to 8.3 mV at tt_res_high, 85 °C (run X1, two fingers at L = 4 µm) where three quarters gives 5.8 mV. DRV's gate capacitor to VDD damps the inner loop from TOP through the compensation capacitor and the buffer back to DRV, which peaked by up to 1.6 dB near 0.8 MHz at 85 °C without it (run X1). It adds 0.3 mV to 0.6 mV to the tap step on the schematic, and more of it costs loop margin. A gate capacitor of about 0.1 pF on the servo's tap input keeps the comparators' kicks through the ladder off the pair, which rectified them into an offset and held the regulator in a limit cycle with current pushed into VOUT (N31).
 
-On the regulator's schematic one step from 1.6 V to 1.8 V in 1 µs moves VOUT as follows (run L1). The former servo moved VOUT by 145 mV to 208 mV at the 42 points of the sign-off, and in run U1 it lifted the V_low,A tap from 0.980 V to 1.128 V.
+On the regulator's schematic one step from 1.6 V to 1.8 V in 1 µs moves VOUT as follows (run W3). The former servo moved VOUT by 145 mV to 208 mV at the 42 points of the sign-off, and in run U1 it lifted the V_low,A tap from 0.980 V to 1.128 V.
 
-| Point | VOUT change, no load | VOUT change, 20 µA | V_low,A tap |
-|---|---|---|---|
-| tt, 27 °C | +7.7 mV | +13.2 mV | +4.7 mV, −6.5 mV |
-| tt_res_high, 85 °C | +7.1 mV | +16.0 mV | +5.5 mV, −7.6 mV |
-| sf, −40 °C | +5.6 mV | +12.8 mV | +5.3 mV, −5.9 mV |
-| ff, 85 °C | +7.9 mV | +14.4 mV | +4.9 mV, −6.5 mV |
+| Point | VOUT change, no load | VOUT change, 20 µA |
+|---|---|---|
+| tt, 27 °C | 7.92 mV | 12.68 mV |
+| tt_res_high, 85 °C | 7.23 mV | 15.49 mV |
+| sf, −40 °C | 5.77 mV | 12.23 mV |
+| ff, 85 °C | 8.14 mV | 13.92 mV |
 
-The line row allows 40 mV of VOUT and its stretch row 29 mV. The supply bench of step 3 will hold them at every point.
+The line row allows 40 mV of VOUT and its stretch row 29 mV, and both hold at every point (15.49 mV at most).
 
 ## Predictions
 
@@ -71,13 +71,13 @@ The sizing runs each look-up at the 15 tables, the three resistor corners and bo
 | systematic tap error | within 0.1 mV | every point |
 | offset, 1σ | 1.63 mV | from the matching coefficients of the block comparators |
 | least headroom | 126.3 mV, 123.4 mV needed | input pair, fs, 85 °C, high resistance, 1.6 V |
-| greatest closed-loop peaking | 0.001 dB | sf, −40 °C, high resistance, 1.6 V |
+| greatest closed-loop peaking | 0.20 dB | sf, −40 °C, high resistance, 1.6 V |
 | least phase margin | 55.2° at 106 kHz | sf, −40 °C, high resistance, 1.6 V |
-| largest tap step | +8.56 mV | sf, −40 °C, high resistance, 1.6 V |
+| largest tap step | +8.58 mV | sf, −40 °C, high resistance, 1.6 V |
 | least dead-state pull ratio | 4.9e6 | `su`, sf, 85 °C, 1.6 V |
 | greatest running draw of the start-up | 5.2 pA, against 1.84 nA | sf, 85 °C, high resistance, 1.8 V |
 
-Against the servo bench at tt, 27 °C, 1.6 V on the schematic, the model gives 57.6° of margin where the ac run gives 57.5°, and a tap step of −3.10 mV where the bench gives −4.35 mV, both of the same sign (`tests/test_servo.py`). The step's model reads from about 30 % low there to about 50 % high at sf, −40 °C, so the sizing holds the row's 10 mV and the bench's stretch row holds the 7 mV aim. The peaking model does not show the inner loop's resonance near 0.8 MHz that the extracted cells showed without XS13, so DRV's gate capacitor is a stated size and the bench's peaking row is the check.
+Against the servo bench at tt, 27 °C, 1.6 V on the schematic, the model gives 57.6° of margin where the ac run gives 57.6°, and a tap step of −2.88 mV where the bench gives −4.10 mV, both of the same sign (`tests/test_servo.py`). The step's model reads from about 30 % low there to about 50 % high at sf, −40 °C, so the sizing holds the row's 10 mV and the bench's stretch row holds the 7 mV aim. The peaking model does not show the inner loop's resonance near 0.8 MHz that the extracted cells showed without XS13, so DRV's gate capacitor is a stated size and the bench's peaking row is the check.
 
 Every copy follows the ladder current, which the sizing predicts from the xhigh_po model with its head resistance, length offset and temperature coefficients. ngspice drops tc1 and tc2 of sky130_fd_pr__res_xhigh_po because its resistance is an expression, so the bench's ladder current does not move with temperature. The benches therefore check the ladder, reference and tail currents against the predicted range over the resistor corners, and the temperature spread stands on the sizing alone.
 
@@ -118,12 +118,12 @@ Run V2 meets every servo row at all 42 points. The rows stay in `signoff/pending
 | servo_ladder | 0.217 µA | tt_res_high, 27 °C, 1.6 V | 0.217 µA to 0.294 µA | same |
 | servo_reference_a to _c | 54.9 nA | tt_res_high, 27 °C, 1.8 V | 54.9 nA to 74.4 nA | same |
 | servo_tail | 313.8 nA | tt_res_high, −40 °C, 1.8 V | 313.8 nA to 443.1 nA | same |
-| servo_phase_margin | 54.5° | tt_res_low, −40 °C, 1.6 V | 54.5° to 59.7° | 55.0° to 60.4° |
-| servo_peaking | 0.29 dB | tt_res_low, −40 °C, 1.6 V | 0 dB to 0.29 dB | 0 dB to 0.08 dB |
-| servo_tap_step | 5.79 mV | tt_res_high, 85 °C, 1.6 V | 3.81 mV to 5.79 mV | 3.51 mV to 5.22 mV |
-| servo_start_fast | 97.5 µs | sf, −40 °C, 1.6 V | 72.6 µs to 97.5 µs | 72.3 µs to 97.3 µs |
+| servo_phase_margin | 54.5° | tt_res_low, −40 °C, 1.6 V | 54.5° to 59.7° | 55.1° to 60.4° |
+| servo_peaking | 0.72 dB | tt_res_low, −40 °C, 1.6 V | 0.01 dB to 0.72 dB | 0 dB to 0.46 dB |
+| servo_tap_step | 5.48 mV | tt_res_high, 85 °C, 1.6 V | 3.70 mV to 5.48 mV | 3.20 mV to 4.90 mV |
+| servo_start_fast | 97.3 µs | sf, −40 °C, 1.6 V | 72.3 µs to 97.3 µs | 72.1 µs to 97.2 µs |
 | servo_start_slow | 91.8 ms | sf, −40 °C, 1.6 V | 65.9 ms to 91.8 ms | 65.9 ms to 91.8 ms |
-| servo_start_dead | 9.3 µs | tt_res_high, 85 °C, 1.8 V | 4.5 µs to 9.3 µs | 3.9 µs to 9.0 µs |
-| servo_start_lifted | 15.3 µs | tt_res_high, −40 °C, 1.6 V | 8.4 µs to 15.3 µs | 7.8 µs to 13.7 µs |
+| servo_start_dead | 10.5 µs | sf, −40 °C, 1.6 V | 6.0 µs to 10.5 µs | 4.5 µs to 9.3 µs |
+| servo_start_lifted | 15.7 µs | tt_res_high, −40 °C, 1.6 V | 8.6 µs to 15.7 µs | 8.0 µs to 14.6 µs |
 
-Over the 30 mismatch samples at tt, 27 °C and 1.6 V the extracted cells give a tap error from −4.63 mV to 5.80 mV with a σ of 2.63 mV (the stretch row servo_tap_error_mc), and the schematic −3.78 mV to 4.46 mV with a σ of 2.24 mV, against the predicted 1.63 mV. The tap error's 3σ with its systematic part stays within the 10 mV share, but not within the 5 mV that the sizing keeps for the random part (N17). The servo tail spreads by a σ of 22.8 nA over the samples.
+Over the 30 mismatch samples at tt, 27 °C and 1.6 V the extracted cells give a tap error from −4.69 mV to 2.81 mV with a σ of 1.92 mV (the stretch row servo_tap_error_mc; the σ from `signoff sim` on the same cells), and the schematic −5.19 mV to 4.13 mV with a σ of 2.30 mV, against the predicted 1.63 mV. The tap error's 3σ with its systematic part stays within the 10 mV share, but not within the 5 mV that the sizing keeps for the random part (N17).
