@@ -65,8 +65,8 @@ def csparam(bench_text, name):
     return float(lines[0])
 
 
-def peak_to_peak_mv(path, start, stop):
-    """VOUT's max - min over [start, stop] from a wrdata file of time and v(vout)."""
+def waveform(path, start, stop):
+    """Time, v(vout) and the points within [start, stop] of a wrdata file; a short or garbled one fails."""
     if not path.read_text().strip():
         raise ValueError(f"{path}: empty")
     data = np.loadtxt(path)
@@ -76,6 +76,12 @@ def peak_to_peak_mv(path, start, stop):
     inside = (time >= start) & (time <= stop)
     if time[0] > start or time[-1] < stop or inside.sum() < 100:
         raise ValueError(f"{path}: {inside.sum()} points from {time[0]} s to {time[-1]} s")
+    return time, vout, inside
+
+
+def peak_to_peak_mv(path, start, stop):
+    """VOUT's max - min over [start, stop] from a wrdata file of time and v(vout)."""
+    _, vout, inside = waveform(path, start, stop)
     return (vout[inside].max() - vout[inside].min()) * 1e3
 
 

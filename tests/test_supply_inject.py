@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from decks import run, finish, replace_once
-from test_regulator import SPICEINIT, deck, netlist_text, parse_figures, printed
+from test_regulator import SPICEINIT, deck, netlist_text, parse_figures, printed, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLY = ROOT / "benches" / "supply.sp"
@@ -69,21 +69,14 @@ def late_inject_window(bench_text):
 
 def largest_move_mv(path, start, stop):
     """The largest change of VOUT over [start, stop] from its value at start, from a wrdata file."""
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 2:
-        raise ValueError(f"{path}: {data.shape} is not two columns")
-    time, vout = data[:, 0], data[:, 1]
-    inside = (time >= start) & (time <= stop)
-    if time[0] > start or time[-1] < stop or inside.sum() < 100:
-        raise ValueError(f"{path}: {inside.sum()} points from {time[0]} s to {time[-1]} s")
+    time, vout, inside = waveform(path, start, stop)
     base = float(np.interp(start, time, vout))
     return float(np.max(np.abs(vout[inside] - base))) * 1e3
 
 
 def highest(path, start, stop):
-    data = np.loadtxt(path)
-    inside = (data[:, 0] >= start) & (data[:, 0] <= stop)
-    return float(data[inside, 1].max())
+    _, vout, inside = waveform(path, start, stop)
+    return float(vout[inside].max())
 
 
 @pytest.fixture(scope="module")
