@@ -102,7 +102,7 @@ Figures in the failing case column are those of the reviews' own checks. Figures
    * - DR18
      - A common-gate nfet stacked on the input pair has no headroom at sf, −40 °C and 1.6 V: DRV sits at 0.569 V and the tail at 0.42 V to 0.43 V, which leaves 131 mV to 138 mV for two devices against 161 mV.
      - serious
-     - The buffer is stacked on both drains of the pair, and the stack was made taller. The pair is L = 4 µm with two fingers, so its tail sits lower, and the mirror load is L = 1 µm, so its diode rests above DRV. The buffer's gate is a diode on the tail node, which tracks the tail over corners, and ``fcoc.sizing.servo.cascode_search`` takes the fewest buffer fingers (ten) that hold every device of the servo at 4 VT at 1.6 V at all 90 points. The least room is 126.3 mV against 123.4 mV (the input pair at fs, 85 °C, high resistance), and the VSET-side buffer keeps about 100 mV against 80 mV at sf, −40 °C (N25).
+     - The buffer is stacked on both drains of the pair, and the stack was made taller. The pair is L = 4 µm with two fingers, so its tail sits lower, and the mirror load is L = 1 µm, so its diode rests above DRV. The buffer's gate is a diode on the tail node, which tracks the tail over corners, and ``fcoc.sizing.servo.cascode_search`` takes the fewest buffer fingers (ten) that hold every device of the servo at 4 VT at 1.6 V at all 90 points. The least room is 126.3 mV against 123.4 mV (the input pair at fs, 85 °C, high resistance), and the VSET-side buffer keeps 104.9 mV against 80.4 mV at sf, −40 °C, low resistance (N25).
      - ``tests/test_servo_sizing.py::test_servo_headroom_just_past`` (the buffer held at its fingers, the rule just above and below the least room) and ``test_buffer_is_the_fewest_fingers_that_hold_the_headroom``; the servo rows at 42 points in run V2 of ``doc/fcoc3/servo.md``.
    * - DR19
      - A loop-break phase margin does not show the servo stable, because the tail is a copy of Mdrv; with the buffer's gm equal to the pair's, the closed loop peaks by 4.4 dB near 0.79 MHz at ss, −40 °C while the loop-break run reads about 90°.

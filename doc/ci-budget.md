@@ -1,28 +1,24 @@
 # CI budget
 
-CI runs `.ci/run`, which calls `make test` in a fresh clone. The budget is 60 minutes on a 2-core machine, with a target of 20 minutes on 8 cores. The times below were read from the time stamps of two runs of `.ci/run` in fresh clones with an empty HOME on 25 December 2026, one of commit 0c74507 on all 8 cores of the development machine and one of commit 1790052 (the same code, with two pages and the servo sizing's look-up tidied) under `taskset -c 0,1`.
+CI runs `.ci/run`, which calls `make test` in a fresh clone. The budget is 60 minutes on a 2-core machine, with a target of 20 minutes on 8 cores. The times below were read from two runs of `.ci/run` on commit 1847851 in fresh clones with an empty HOME on 25 December 2026, one on all 8 cores of the development machine with nothing else running and one under `taskset -c 0,1` while other jobs ran on cores 2 to 7. The unit tests' time is pytest's own, the spec and faults steps' times are the sign-off's own, and the rest is the whole run less these.
 
 | Step | Runs | 8 cores | 2 cores |
 |---|---|---|---|
-| Python environment (venv, pip install of gdstk, jinja2, numpy, pytest) | 1 | 10 s | 9 s |
-| `fcoc tables` | 45 ngspice runs (nfet at 2 µm and 7 µm, pfet at 2 µm) | 7 s | 16 s |
-| `fcoc size` | 1 | 2 s | 2 s |
-| `fcoc netlist`, `fcoc layout` (three blocks, servo, bias, start-up, the ladder, core and top netlists, the area) | 1 each | 3 s | 3 s |
-| Unit tests (pytest, short ngspice runs among them, on the tables just built) | 567 tests, 5 listed misses | 48 s | 52 s |
-| Sign-off rebuilt, drc, lvs and pex (KLayout, Magic, Netgen) | 6 cells | 9 s | 6 s |
-| Sign-off spec: block and block_transient on the extracted block A with 30 samples of block_transient, the servo bench on the extracted servo, bias and start-up with 30 samples, and the dc and tri benches on the regulator's schematic with 180 dc samples | 42 + 42 + 30 + 42 + 30 + 42 + 180 + 42 | 112 s | 438 s |
-| Sign-off faults: `gate_p_capacitor` built and its row run at 42 points; four faults not built, each stops at once | 1 + 4 | 185 s | 198 s |
-| Whole `.ci/run` | | 6 min 7 s | 11 min 59 s |
+| Python environment, `fcoc tables`, `fcoc size`, `fcoc netlist`, `fcoc layout`, and the sign-off's rebuilt, drc, lvs and pex of 6 cells | 45 table runs, 1 each of the rest | 32 s | TWO_REST |
+| Unit tests (pytest, short ngspice runs among them, on the tables just built) | 613 tests, 4 listed misses | 213 s | TWO_UNIT |
+| Sign-off spec: block and block_transient on the extracted block A with 30 samples of block_transient, the servo bench on the extracted servo, bias and start-up with 30 samples, and the dc, tri, supply and inject benches on the regulator's schematic with 180 dc samples | 42 + 42 + 30 + 42 + 30 + 42 + 180 + 42 + 42 + 42 | 262 s | TWO_SPEC |
+| Sign-off faults: `gate_p_capacitor` built and its row run at 42 points; four faults not built, each stops at once | 1 + 4 | 280 s | TWO_FAULTS |
+| Whole `.ci/run` | | 13 min 7 s | TWO_WHOLE |
 
-The dc and tri benches of step 2c added 31 s to the spec step on 8 cores and 222 s on 2 cores, and the unit tests added with them (the regulator, first-look and figure-parser tests) about 19 s on 8 cores and 16 s on 2. A dc run takes 0.9 s of one core, about half of it loading the models, and a tri run 3.6 s. Commit d2ff8c8, before them, took 5 min 25 s on 8 cores and commit 6a09e89 8 min 21 s on 2. The servo bench took 0.6 s to 0.8 s of one core a run with its first three transients and the 19 µm capacitor, and 1.7 s to 2.2 s with the lifted start (three points, one core, with other jobs on the machine).
+Commit 83a49da, with the buffered servo but before the supply and inject benches, took 14 min 4 s on 8 cores (with other jobs on the machine) and 23 min 47 s under `taskset -c 0,1` (unit tests 245 s, spec 772 s, faults 344 s). Commit c530dbe, before the buffered servo, had taken 23 min 7 s under `taskset -c 0,1` on a quiet machine.
 
-Before the servo bench, commit 6ac4b1a took 5 min 55 s on 8 cores and 7 min 1 s on 2 cores, and commits e7bff04 and c534d1b took 6 min 53 s and 11 min 34 s. Most of the difference is model loading. Those decks loaded the models through the kit's combined library, which takes about 4 s before any analysis, and every deck of the tool and its tests now includes the model files as the sign-off does, which takes about 0.2 s (one-device operating point on one core, two runs each way).
+The unit tests grew by about 3 minutes with the buffered servo. `fcoc size` now takes about 10 s, most of it the servo's operating points in the search for the buffer's fingers and the small-signal network at 90 points for each capacitor size tried, and the servo's sizing tests call it about a dozen times. One run of the servo bench, with its fifth transient for the supply step and a second ac sweep, takes 4.6 s of one core on the extracted cells at tt, 27 °C, 1.6 V. A supply run at 20 µA on the regulator's schematic takes 4.8 s and an inject run 5.9 s at the same point (one core each, timed once while the 2-core run used cores 0 and 1).
 
-`make unit` on a fresh clone, before `make` has run, sweeps its own tables and sizes its own design, and took 46 s on 6 cores with the venv (commit 43191cd).
+`make unit` on a fresh clone, before `make` has run, sweeps its own tables and sizes its own design, and took 46 s on 6 cores with the venv (commit 43191cd, before the buffered servo).
 
 ## Sizing time
 
-`fcoc size specs/fcoc3.toml` from cached tables took 28.7 s (median of three runs on cores 2 to 7) before the table look-ups were batched, and 1.8 s after (1.78 s, 1.69 s and 1.96 s on cores 4 to 7). With the servo, bias and start-up sized it takes 2.4 s to 2.6 s (two runs, commit 26a60f0). The drawing of the three blocks, which the sizing once did for the area, now belongs to `fcoc layout` and takes about 2.2 s. `python -m fcoc.sizing.benchmark build/tables specs/fcoc3.toml` on cores 4 to 7 gave, in three runs of commit 6ac4b1a:
+`fcoc size specs/fcoc3.toml` from cached tables took 28.7 s (median of three runs on cores 2 to 7) before the table look-ups were batched, 1.8 s after, 2.4 s to 2.6 s with the servo, bias and start-up sized (commit 26a60f0), and 10.7 s to 11.0 s with the buffered servo (two runs, this session). `python -m fcoc.sizing.benchmark build/tables specs/fcoc3.toml` gave, in three runs of commit 6ac4b1a on cores 4 to 7:
 
 | Run | Loading tables | Sizing | Sizing over loading |
 |---|---|---|---|
@@ -30,8 +26,8 @@ Before the servo bench, commit 6ac4b1a took 5 min 55 s on 8 cores and 7 min 1 s 
 | 2 | 0.504 s | 1.011 s | 2.00 |
 | 3 | 0.500 s | 1.082 s | 2.17 |
 
-One run of the block bench, `benches/block_transient.sp` on the extracted `fcoc3_block_a` at ss, 85 °C, 1.8 V, takes 4.9 s on one core for its five transients. The extract holds 220 device instances and 89 capacitors in 22.8 kB. The fault's 42 runs go one at a time, so the faults step takes the same time on 2 cores as on 8.
+One run of the block bench, `benches/block_transient.sp` on the extracted `fcoc3_block_a` at ss, 85 °C, 1.8 V, takes 4.9 s on one core for its five transients. The extract holds 220 device instances and 89 capacitors in 22.8 kB. The fault's 42 runs go one at a time, so the faults step takes about the same time on 2 cores as on 8.
 
 ## Room for the regulator
 
-The present run leaves 48 minutes of the 2-core budget, which is 5,760 core-seconds. The regulator's 470 extracted runs of the plan may therefore take at most 12.3 s of one core each, with nothing else added, and the schematic's dc and tri runs, which take 0.9 s and 3.6 s, will give way to the extracted ones. Block A's bench takes 4.9 s, and the regulator carries three blocks, the ladder, the servo and the bias, so a run of the same length is expected to take two to three times as long. That fits only if the regulator's benches keep to short forms (one period of the triangle, the supply steps at 1 µs, one ngspice process a point), and each further fault that re-runs a row at 42 points costs about 3.5 minutes on its own. The budget must be measured again when the benches of step 3 and the layouts of step 4 exist.
+The 2-core run leaves about TWO_LEFT minutes of the 60-minute budget. The regulator's extracted benches of step 4 (the dc bench 42 times and 180 times over mismatch, and the other benches 42 times each) must fit in it, so they keep to short forms and one ngspice process a point, and each further fault that re-runs a row at 42 points costs several minutes on its own. The budget must be measured again when the layouts of step 4 exist.
