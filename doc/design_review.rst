@@ -285,7 +285,7 @@ Figures in the failing case column are those of the reviews' own checks. Figures
      - The ramp takes steps of at most 0.5 ms, and the bench prints no figure of a run that ends off the rails, so the row's item reports the missing value instead of a wrong one.
      - Row servo_start_slow at 42 points (run V2).
    * - N31
-     - With 10 µA pushed into VOUT the comparators' inputs kick the ladder's taps by up to 40 mV within a microsecond. The buffered servo with its six-unit tail rectified the kicks on its own tap into an offset, and the regulator cycled between 0.90 V and 1.11 V at 38 of 42 points of the sink row (run J1 of ``doc/fcoc3/regulator.md``), where the servo of c530dbe settled within 50 µs at every point. A tail of one or two units settled, and three or more cycled at some point. The inject bench found it.
+     - With 10 µA pushed into VOUT the comparators' inputs kick the ladder's taps by up to 40 mV within a microsecond. The buffered servo with its six-unit tail rectified the kicks on its own tap into an offset, and the regulator cycled by 0.1 V to 0.23 V peak to peak at 38 of 42 points of the sink row (between 0.90 V and 1.11 V at tt, 27 °C, 1.6 V; run J1 of ``doc/fcoc3/regulator.md``), where the servo of c530dbe settled within 50 µs at every point. At the five points tried, a tail of one or two units settled, and three or more cycled at one point or more. The inject bench found it.
      - serious
      - A gate capacitor on the servo's tap input (XS14, nfet of three fingers at L = 2 µm, about 0.1 pF) filters the kicks. With it the regulator settles within 150 µs at every point and the servo rows hold on the extracted cells (0.72 dB of peaking at most, 5.48 mV of tap step). At ten points at 85 °C it still rings after 50 µs, by up to 40 mV at fs, 85 °C, 1.6 V. 0.2 pF and more peaked the closed loop towards 1 dB on the schematic. The sizing's model does not hold this case; the inject bench does.
      - Row sink at 42 points (run W3, 1.161 V at most, every run settled within its 150 µs window) and ``tests/test_supply_inject.py``.

@@ -72,7 +72,7 @@ The dc bench takes 0.9 s of one core a run, about half of it loading the models,
 | line_stretch (29 mV) | 15.49 mV | tt_res_high, 85 °C | met at every point |
 | sink (1.2 V) | 1.161 V | ss, 85 °C, 1.8 V | 1.131 V to 1.161 V |
 
-With the pushed current the comparators' inputs kick the ladder's taps by up to 40 mV within a microsecond. The buffered servo with its six-unit tail rectified the kicks on its own tap into an offset, and the regulator then cycled between 0.90 V and 1.11 V at 38 of 42 points, where the servo of c530dbe settled within 50 µs at every point (run J1). A gate capacitor of about 0.1 pF on the servo's tap input filters the kicks, and with it the regulator settles within 150 µs at every point, though at ten points at 85 °C it still rings after 50 µs (up to 40 mV at fs, 85 °C, 1.6 V, run J1). The limits of the sink row are met by the first peak either way.
+With the pushed current the comparators' inputs kick the ladder's taps by up to 40 mV within a microsecond. The buffered servo with its six-unit tail rectified the kicks on its own tap into an offset, and the regulator then cycled by 0.1 V to 0.23 V peak to peak at 38 of 42 points (between 0.90 V and 1.11 V at tt, 27 °C, 1.6 V), where the servo of c530dbe settled within 50 µs at every point (run J1). A gate capacitor of about 0.1 pF on the servo's tap input filters the kicks, and with it the regulator settles within 150 µs at every point, though at ten points at 85 °C it still rings after 50 µs (up to 40 mV at fs, 85 °C, 1.6 V, run J1). The limits of the sink row are met by the first peak either way.
 
 ## Ladder temperature coefficient
 
