@@ -221,6 +221,11 @@ def step_left_off(bench_text):
                         "    alter @vdd[pwl] = [ 0 $&vdd_end $&step_stop $&vdd_end ]\n")
 
 
+def doubled_vset_input(bench_text):
+    """Deliberate test bug: VSET's ac input is 2, so the closed loop reads 6 dB at 1 kHz."""
+    return replace_once(bench_text, "    alter vset acmag = 1\n", "    alter vset acmag = 2\n")
+
+
 def signed_rise(bench_text):
     """A probe, not a bug: the V_low,A tap's largest move while VDD rises, printed with its sign."""
     return replace_once(bench_text, "          let const.step_live = 1\n",
@@ -275,6 +280,7 @@ def runs(tmp_path_factory, record, report):
         "unmeasured": late_fast_finish(text),
         "flipped": flipped_loop_gain(text),
         "no_step": step_left_off(text),
+        "doubled_input": doubled_vset_input(text),
         "signed": signed_rise(text),
     }
     done.update(finish({name: run(folder, name, deck(bug, cells)) for name, bug in bugs.items()}))
@@ -456,6 +462,14 @@ def test_margin_tolerance_is_half_the_least_change():
     assert margin_tolerance(margins) == pytest.approx(5.5)
     steps = {"nominal": 5.0, "feedforward double": 5.8, "sense swapped": -5.0}
     assert margin_tolerance(steps) == pytest.approx(0.4)
+
+
+def test_closed_loop_that_does_not_follow_prints_no_peaking(runs):
+    returncode, stdout, stderr = runs["doubled_input"]
+    assert returncode == 0, stderr
+    assert printed(stdout, "peaking_db") == 0
+    assert "not a follower of VSET, no peaking_db" in stdout
+    parse_figures(stdout, FAST + SLOW + DEAD + LIFTED + ("pm_deg", "tap_step_mv"))
 
 
 def test_step_left_off_prints_no_tap_step(runs):
