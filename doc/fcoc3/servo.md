@@ -24,7 +24,7 @@ TOP is the ladder's highest tap (high_c), and TAP its servo tap. The tap drives 
 | Device | Size (run S3) | Rule |
 |---|---|---|
 | input pair | nfet, L = 4 µm, 2 fingers of 2 µm each | a long pair sits lower under VSET and leaves the buffer room above it |
-| tail | nfet, L = 2 µm, 6 fingers | six reference units, 375 nA at nominal, from the tap's movement in a supply step |
+| tail | nfet, L = 2 µm, 6 fingers | six reference units, 373 nA at nominal, from the tap's movement in a supply step |
 | tap's gate capacitor | nfet, L = 2 µm, 3 fingers, gate on TAP | about 0.1 pF, against the comparators' kicks on the tap (N31) |
 | buffer | nfet, L = 1 µm, 10 fingers each | the fewest fingers that keep the pair and the buffer at 4 VT at 1.6 V |
 | buffer gate diode | nfet, L = 4 µm, 1 finger, its source on the tail node | stated; with the buffer's density it sets the pair's Vds |
@@ -46,9 +46,9 @@ Every netlist that `fcoc netlist` writes carries each device's drain and source 
 
 A supply step reaches the thresholds through the servo in two ways. DRV must follow VDD to keep Mdrv's current, and every capacitance from DRV to a net that does not follow VDD (the buffer's drain, gate overlaps, the start-up and the wiring) draws its share of the ramp's current, which the pair supplies only when the tap moves. Mdrv's drain junction and its gate overlap also push current straight into TOP. The tap therefore moves by about that capacitance times the slew over the pair's gm. On the extracted cells the DRV wiring adds 76.5 fF of such capacitance (45.4 fF in the servo, 27.5 fF in the bias and 3.6 fF in the start-up, run V2), and with a tail of five units and neither gate capacitor the tap moved by up to 13.1 mV at tt_res_high, 85 °C (run X1, five units, 34 µm capacitor).
 
-Four choices hold the movement and the regulator around it. The tail carries six reference units. The mirror's gate capacitor XS12 draws the ramp's current through the diode XS3, and XS4 hands the same current to DRV. It matches three quarters of DRV's still capacitance, because the mirror passes its current on only after its own pole, and a full match overshot to 8.3 mV at tt_res_high, 85 °C (run X1, two fingers at L = 4 µm) where three quarters gives 5.8 mV. DRV's gate capacitor to VDD damps the inner loop from TOP through the compensation capacitor and the buffer back to DRV, which peaked by up to 1.6 dB near 0.8 MHz at 85 °C without it (run X1). It adds 0.3 mV to 0.6 mV to the tap step on the schematic, and more of it costs loop margin. A gate capacitor of about 0.1 pF on the servo's tap input keeps the comparators' kicks through the ladder off the pair, which rectified them into an offset and held the regulator in a limit cycle with current pushed into VOUT (N31).
+Four choices hold the movement and the regulator around it. The tail carries six reference units. The mirror's gate capacitor XS12 draws the ramp's current through the diode XS3, and XS4 hands the same current to DRV. It matches three quarters of DRV's still capacitance, because the mirror passes its current on only after its own pole, and a full match overshot to 8.3 mV at tt_res_high, 85 °C (run X1, two fingers at L = 4 µm) where three quarters gave 5.8 mV (run X1, before the tap's capacitor). DRV's gate capacitor to VDD damps the inner loop from TOP through the compensation capacitor and the buffer back to DRV, which peaked by up to 1.6 dB near 0.8 MHz at 85 °C without it (run X1). It adds 0.3 mV to 0.6 mV to the tap step on the schematic, and more of it costs loop margin. A gate capacitor of about 0.1 pF on the servo's tap input keeps the comparators' kicks through the ladder off the pair, which rectified them into an offset and held the regulator in a limit cycle with current pushed into VOUT (N31).
 
-On the regulator's schematic one step from 1.6 V to 1.8 V in 1 µs moves VOUT as follows (run W3). The former servo moved VOUT by 145 mV to 208 mV at the 42 points of the sign-off, and in run U1 it lifted the V_low,A tap from 0.980 V to 1.128 V.
+On the regulator's schematic one step from 1.6 V to 1.8 V in 1 µs moves VOUT as follows (run W3). With the former servo the same step moved VOUT by 145 mV to 208 mV at the 42 points of the sign-off (the plan's design review, in its review of the servo's current-buffer compensation), and in run U1 it lifted the V_low,A tap from 0.980 V to 1.128 V.
 
 | Point | VOUT change, no load | VOUT change, 20 µA |
 |---|---|---|
