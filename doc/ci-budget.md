@@ -4,11 +4,11 @@ CI runs `.ci/run`, which calls `make test` in a fresh clone. The budget is 60 mi
 
 | Step | Runs | 8 cores | 2 cores |
 |---|---|---|---|
-| Python environment, `fcoc tables`, `fcoc size`, `fcoc netlist`, `fcoc layout`, and the sign-off's rebuilt, drc, lvs and pex of 6 cells | 45 table runs, 1 each of the rest | 32 s | TWO_REST |
-| Unit tests (pytest, short ngspice runs among them, on the tables just built) | 613 tests, 4 listed misses | 213 s | TWO_UNIT |
-| Sign-off spec: block and block_transient on the extracted block A with 30 samples of block_transient, the servo bench on the extracted servo, bias and start-up with 30 samples, and the dc, tri, supply and inject benches on the regulator's schematic with 180 dc samples | 42 + 42 + 30 + 42 + 30 + 42 + 180 + 42 + 42 + 42 | 262 s | TWO_SPEC |
-| Sign-off faults: `gate_p_capacitor` built and its row run at 42 points; four faults not built, each stops at once | 1 + 4 | 280 s | TWO_FAULTS |
-| Whole `.ci/run` | | 13 min 7 s | TWO_WHOLE |
+| Python environment, `fcoc tables`, `fcoc size`, `fcoc netlist`, `fcoc layout`, and the sign-off's rebuilt, drc, lvs and pex of 6 cells | 45 table runs, 1 each of the rest | 32 s | 56 s |
+| Unit tests (pytest, short ngspice runs among them, on the tables just built) | 613 tests, 4 listed misses | 213 s | 262 s |
+| Sign-off spec: block and block_transient on the extracted block A with 30 samples of block_transient, the servo bench on the extracted servo, bias and start-up with 30 samples, and the dc, tri, supply and inject benches on the regulator's schematic with 180 dc samples | 42 + 42 + 30 + 42 + 30 + 42 + 180 + 42 + 42 + 42 | 262 s | 942 s |
+| Sign-off faults: `gate_p_capacitor` built and its row run at 42 points; four faults not built, each stops at once | 1 + 4 | 280 s | 300 s |
+| Whole `.ci/run` | | 13 min 7 s | 26 min 0 s |
 
 Commit 83a49da, with the buffered servo but before the supply and inject benches, took 14 min 4 s on 8 cores (with other jobs on the machine) and 23 min 47 s under `taskset -c 0,1` (unit tests 245 s, spec 772 s, faults 344 s). Commit c530dbe, before the buffered servo, had taken 23 min 7 s under `taskset -c 0,1` on a quiet machine.
 
@@ -30,4 +30,4 @@ One run of the block bench, `benches/block_transient.sp` on the extracted `fcoc3
 
 ## Room for the regulator
 
-The 2-core run leaves about TWO_LEFT minutes of the 60-minute budget. The regulator's extracted benches of step 4 (the dc bench 42 times and 180 times over mismatch, and the other benches 42 times each) must fit in it, so they keep to short forms and one ngspice process a point, and each further fault that re-runs a row at 42 points costs several minutes on its own. The budget must be measured again when the layouts of step 4 exist.
+The 2-core run leaves about 34 minutes of the 60-minute budget. The regulator's extracted benches of step 4 (the dc bench 42 times and 180 times over mismatch, and the other benches 42 times each) must fit in it, so they keep to short forms and one ngspice process a point, and each further fault that re-runs a row at 42 points costs several minutes on its own. The budget must be measured again when the layouts of step 4 exist.
