@@ -76,7 +76,7 @@ With the pushed current the comparators' inputs kick the ladder's taps by up to 
 
 ## Ladder temperature coefficient
 
-ngspice drops tc1 and tc2 of sky130_fd_pr__res_xhigh_po (N18 of `doc/design_review.rst`), so every bench runs the ladder at its 27 °C resistance, and every current that copies the ladder current stays at its 27 °C value at −40 °C and 85 °C. The sizing applies the coefficients, and its predictions give what the benches leave out (run S3 of `doc/fcoc3/servo.md`):
+ngspice drops tc1 and tc2 of sky130_fd_pr__res_xhigh_po (N18 of `doc/design_review.rst`), so every bench runs the ladder at its 27 °C resistance, and every current that copies the ladder current stays at its 27 °C value at −40 °C and 85 °C. The sizing applies the coefficients, and its predictions give what the benches leave out (run S3 of `doc/fcoc3/servo.md`; the reference and the servo tail at −40 °C and 85 °C are their nominal predictions scaled with the ladder current):
 
 | Figure, sizing | −40 °C | 27 °C | 85 °C |
 |---|---|---|---|
