@@ -206,8 +206,8 @@ def operating_point(nfet, pfet, ladder, spec, sizes, res, vdd, cascode_nf, drive
         vgs_cascode = nfet.vgs_for(side / w_cascode, CASCODE_L, clip(drv - x, TRIODE_FLOOR), clip(x, 0, 1.0))
         x = vcn - vgs_cascode
     load_vsg = loops.diode(pfet, side, sizes["load_nf"] * FINGER, LOAD_L)
-    return {**found, "vset": spec.vset, "tail": tail, "bias": bias, "side": side, "tail_node": tail_node, "vgs_in": vgs_in, "vcn": vcn, "x": x,
-            "mirror": vdd - load_vsg, "load_vsg": load_vsg}
+    return {**found, "vset": spec.vset, "tail": tail, "bias": bias, "side": side, "tail_node": tail_node,
+            "vgs_in": vgs_in, "vcn": vcn, "x": x, "mirror": vdd - load_vsg, "load_vsg": load_vsg}
 
 
 def headroom(point, vdd, temperature):
@@ -572,12 +572,14 @@ def size(spec, loaded, ladder, blocks, report):
         raise SizingError("servo", f"systematic tap error {worst_offset[0] * 1e3:.2f} mV at {worst_offset[1]} "
                           f"leaves less than 3 sigma of the {SHARE * 1e3:.1f} mV share")
 
-    # the compensation capacitor from the closed loop's peaking and the broken loop's margin
     # the mirror's gate capacitor from DRV's still capacitance at the nominal point
-    nominal = next(row for row in found if row[0].meta["corner"] == "tt" and row[0].meta["temperature"] == 27
-                   and row[2] == "nom" and row[3] == spec.vdd_min)
-    still = still_capacitance(devices(nominal[0], nominal[1], sizes, nominal[5], nominal[3], cascode_nf, copies))
-    sizes = {**sizes, "feedforward_nf": feedforward_fingers(nominal[0], nominal[5], still)}
+    nfet, pfet, _, vdd, _, nominal = next(row for row in found if row[0].meta["corner"] == "tt"
+                                          and row[0].meta["temperature"] == 27 and row[2] == "nom"
+                                          and row[3] == spec.vdd_min)
+    still = still_capacitance(devices(nfet, pfet, sizes, nominal, vdd, cascode_nf, copies))
+    sizes = {**sizes, "feedforward_nf": feedforward_fingers(nfet, nominal, still)}
+
+    # the compensation capacitor from the closed loop's peaking and the broken loop's margin
     networks = loop_networks(found, ladder, sizes, loads, cascode_nf, copies)
     side_length, peaks, margins = compensation_search(networks)
     highest_peak = greatest_first(peaks)
@@ -609,9 +611,6 @@ def size(spec, loaded, ladder, blocks, report):
     ladder_range = spread([point["current"] for *_, point in found])
     copy_range = spread([point["copy"] for *_, point in found])
     tail_range = spread([point["tail"] for *_, point in found])
-    nominal = next(point for nfet, pfet, res, vdd, place, point in found
-                   if nfet.meta["corner"] == "tt" and nfet.meta["temperature"] == 27 and res == "nom"
-                   and vdd == spec.vdd_min)
 
     cells = {
         "servo": {"devices": {

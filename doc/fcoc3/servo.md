@@ -85,7 +85,7 @@ Every copy follows the ladder current, which the sizing predicts from the xhigh_
 
 In the dead state Mdrv is off with DRV near VDD, and the ladder holds TOP at VSS. XU6, with its gate on DRV and its source on TOP, then holds `sense` low, XU3 passes, `su` rises through XU2 and XU3, and XU1 pulls DRV down. Once Mdrv conducts, TOP rises and turns XU6 off, the sense copy XU5 lifts `sense` to VDD, XU3 opens and XU4 holds `su` at VSS. In operation XU6 sees DRV less TOP, at most a few tens of millivolts with its source 1.08 V above its body, so the path draws leakage alone. Each dead-state pull is checked against the leakage that opposes it: XU1 against the mirror's output device on DRV, XU6 against XU5, and the weaker of XU2 and XU3 against XU4. The least ratio is 4.9e6 at sf, 85 °C, far above the rule's 10. An operating point of the start-up with DRV held at 0.8 V gives XU1's pull within 5 % of the prediction (`tests/test_servo_sizing.py`).
 
-DRV now carries about 1.2 pF to VDD, so in a ramp from VDD = 0 it rises with VDD, Mdrv stays off and the loop reaches the dead state. Without the start-up the 100 µs ramp ends dead as well as the dead-state start (`tests/test_servo.py`), and the regulator's dc bench prints nothing (`tests/test_regulator.py`). The bench still starts once from the dead state itself, with VDD and DRV at the supply and every other node at zero, and once at full supply with DRV at VSS and the ladder top at VDD, the state that a driver turned fully on before the bias settles leaves, from which the servo must pull out by itself.
+DRV now carries about 1.2 pF to VDD (the sizing's network at tt, 27 °C), so in a ramp from VDD = 0 it rises with VDD, Mdrv stays off and the loop reaches the dead state. Without the start-up the 100 µs ramp ends dead as well as the dead-state start (`tests/test_servo.py`), and the regulator's dc bench prints nothing (`tests/test_regulator.py`). The bench still starts once from the dead state itself, with VDD and DRV at the supply and every other node at zero, and once at full supply with DRV at VSS and the ladder top at VDD, the state that a driver turned fully on before the bias settles leaves, from which the servo must pull out by itself.
 
 ## Bench
 
