@@ -14,7 +14,11 @@ SOURCES := $(shell find fcoc -name '*.py' -o -name '*.j2')
 
 TABLES := build/tables/.done
 
-.PHONY: all tables size netlist layout views plots test unit signoff clean
+# the package is run from the working tree, so a copy of the project runs its own code and not the one
+# that the editable install in .venv points at
+FCOC := $(BIN)/python -m fcoc.cli
+
+.PHONY: all tables size netlist layout views plots test unit proof signoff clean
 
 all: tables size netlist layout
 
@@ -23,7 +27,7 @@ tables: $(TABLES)
 # tables of an earlier width or name would stay behind and make load_all fail
 $(TABLES): fcoc/kit.py fcoc/devices/sweep.py fcoc/devices/table.py fcoc/sim/runner.py fcoc/sim/raw.py $(BIN)/fcoc
 	rm -f build/tables/*.npz
-	$(BIN)/fcoc tables --out build/tables
+	$(FCOC) tables --out build/tables
 	touch $@
 
 $(BIN)/fcoc: pyproject.toml
@@ -35,19 +39,22 @@ $(BIN)/fcoc: pyproject.toml
 size: $(DESIGN)
 
 $(DESIGN): $(SPEC) $(TABLES) $(SOURCES) $(BIN)/fcoc
-	$(BIN)/fcoc size $(SPEC)
+	$(FCOC) size $(SPEC)
 
 netlist: $(NETLISTS)
 layout: $(LAYOUTS)
 
 $(NETLISTS) &: $(DESIGN) $(SOURCES) $(BIN)/fcoc
-	$(BIN)/fcoc netlist $(DESIGN)
+	$(FCOC) netlist $(DESIGN)
 
 $(LAYOUTS) &: $(DESIGN) $(SOURCES) $(BIN)/fcoc
-	$(BIN)/fcoc layout $(DESIGN)
+	$(FCOC) layout $(DESIGN)
 
 unit: $(BIN)/fcoc
 	$(BIN)/python -m pytest -q
+
+proof: all
+	$(FCOC) proof $(SPEC)
 
 signoff: all
 	signoff run signoff/fcoc3.toml
@@ -55,6 +62,7 @@ signoff: all
 # the unit tests sweep their own tables unless they are given the ones just built
 test: all
 	FCOC_TABLES=build/tables $(BIN)/python -m pytest -q
+	$(FCOC) proof $(SPEC)
 	signoff run signoff/fcoc3.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

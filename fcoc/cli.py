@@ -21,6 +21,13 @@ def main(argv=None):
     sizing_parser.add_argument("--tables", default="build/tables", help="device tables")
     sizing_parser.add_argument("--out", default=None, help="design.json path (default build/NAME/design.json)")
 
+    proof = commands.add_parser("proof", help="the sizing's predictions against ngspice")
+    proof.add_argument("spec", help="specification (TOML)")
+    proof.add_argument("--design", default=None, help="design.json (default build/NAME/design.json)")
+    proof.add_argument("--pending", default="signoff/pending", help="pending list")
+    proof.add_argument("--out", default=None, help="run folder (default build/NAME/proof)")
+    proof.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: cores)")
+
     tables = commands.add_parser("tables", help="sweep the kit's devices into lookup tables")
     tables.add_argument("--out", default="build/tables", help="output folder")
     tables.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: cores)")
@@ -30,6 +37,8 @@ def main(argv=None):
         return build_tables(args)
     if args.command == "size":
         return size(args)
+    if args.command == "proof":
+        return run_proof(args)
 
     try:
         record = design_module.load(args.design)
@@ -114,6 +123,19 @@ def size(args):
         return 1
     print(out)
     return 0
+
+
+def run_proof(args):
+    from . import proof, spec
+
+    try:
+        specification = spec.load(args.spec)
+        design = Path(args.design or Path("build") / specification.name / "design.json")
+        out = Path(args.out or design.parent / "proof")
+        return proof.prove(specification, design, args.pending, out, args.jobs)
+    except (spec.SpecError, proof.ProofError) as error:
+        print(f"fcoc: proof: {error}", file=sys.stderr)
+        return 1
 
 
 def build_tables(args):

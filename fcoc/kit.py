@@ -30,6 +30,10 @@ LADDER_MODEL = "sky130_fd_pr__res_xhigh_po_" + f"{LADDER_WIDTH:.2f}".replace("."
 
 # model loading as the sign-off decks do it
 SWITCHES = ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1")
+
+# the sign-off's mismatch samples load tt with the mismatch switch on and draw from each run's seed
+MISMATCH_SWITCHES = ("MC_MM_SWITCH=1",) + SWITCHES[1:]
+MISMATCH_CORNER = "tt"
 CONTINUOUS = ("models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")
 
 # each resistor corner moves the capacitors with it, as in the sign-off
@@ -70,12 +74,15 @@ def _includes(corner, res):
     return [f".include {path}" for path in model_files(corner, res)]
 
 
-def model_lines(corner, res="nom"):
+def model_lines(corner, res="nom", mismatch=False):
     """Switches and includes that load the models of one process and resistor corner."""
+    if mismatch and (corner, res) != (MISMATCH_CORNER, "nom"):
+        raise KitError(f"mismatch samples are drawn at {MISMATCH_CORNER}, res nom only, not at {corner}, res {res}")
     missing = [path for path in model_files(corner, res) if not path.is_file()]
     if missing:
         raise KitError(f"model file not found: {missing[0]} (is PDK_ROOT the folder that holds {NAME}?)")
-    return [f".param {switch}" for switch in SWITCHES] + _includes(corner, res)
+    switches = MISMATCH_SWITCHES if mismatch else SWITCHES
+    return [f".param {switch}" for switch in switches] + _includes(corner, res)
 
 
 def check_deck(text):
@@ -94,7 +101,12 @@ def check_deck(text):
     included = [index for index, line in enumerate(lines) if line.startswith(prefix)]
     if not included:
         raise KitError(f"deck includes none of the kit's model files from {model_folder()}")
-    missing = [switch for switch in SWITCHES if f".param {switch}" not in lines[:included[0]]]
+    head = lines[:included[0]]
+    mismatch = f".param {MISMATCH_SWITCHES[0]}" in head
+    if mismatch and f".param {SWITCHES[0]}" in head:
+        raise KitError(f"deck sets both {SWITCHES[0]} and {MISMATCH_SWITCHES[0]}")
+    switches = MISMATCH_SWITCHES if mismatch else SWITCHES
+    missing = [switch for switch in switches if f".param {switch}" not in head]
     if missing:
         raise KitError(f"deck does not set {missing[0]} ahead of the model files")
 
@@ -105,7 +117,7 @@ def check_deck(text):
         for res in RESCAP:
             wanted = _includes(corner, res)
             if loaded == wanted:
-                model_lines(corner, res)
+                model_lines(corner, res, mismatch)
                 return corner, res
             shared = len(set(loaded) & set(wanted))
             if nearest is None or shared > nearest[0]:

@@ -137,7 +137,7 @@ def test_deck_without_the_includes_fails(text):
 
 @pytest.mark.parametrize("damage, message", [
     (lambda text: replaced(text, ".param corner_factor=1\n", ""), "does not set corner_factor=1"),
-    (lambda text: replaced(text, ".param MC_MM_SWITCH=0\n", ".param MC_MM_SWITCH=1\n"), "does not set MC_MM_SWITCH=0"),
+    (lambda text: replaced(text, ".param MC_MM_SWITCH=0\n", ".param MC_MM_SWITCH=2\n"), "does not set MC_MM_SWITCH=0"),
     (lambda text: replaced(text, ".param mismatch_factor=1\n", "") + ".param mismatch_factor=1\n",
      "does not set mismatch_factor=1"),
     (lambda text: re.sub(r"(?m)^\.include \S+/models_bjt\.spice\n", "", text), "lacks .*models_bjt.spice"),
@@ -247,3 +247,26 @@ def test_submodule_import_skips_the_package(tmp_path):
     assert "fcoc.sizing" in found
     module.write_text("from . import rules\n")
     assert "fcoc.sizing" not in imports(module, "fcoc.sizing.user", ["fcoc.sizing", "fcoc.sizing.rules"])
+
+
+def test_mismatch_lines_turn_on_the_mismatch_switch_only():
+    lines = kit.model_lines("tt", mismatch=True)
+    assert lines[0] == ".param MC_MM_SWITCH=1"
+    assert lines[1:] == kit.model_lines("tt")[1:]
+    text = "\n".join(["* mismatch", *lines, ".end", ""])
+    assert kit.check_deck(text) == ("tt", "nom")
+
+
+@pytest.mark.parametrize("corner, res", [("ss", "nom"), ("tt", "high")])
+def test_mismatch_away_from_tt_fails(corner, res):
+    with pytest.raises(kit.KitError, match="mismatch samples are drawn at tt"):
+        kit.model_lines(corner, res, mismatch=True)
+    text = replaced(deck(corner, res), ".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+    with pytest.raises(kit.KitError, match="mismatch samples are drawn at tt"):
+        kit.check_deck(text)
+
+
+def test_both_mismatch_switches_fail():
+    text = replaced(deck(), ".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=0\n.param MC_MM_SWITCH=1")
+    with pytest.raises(kit.KitError, match="sets both"):
+        kit.check_deck(text)

@@ -96,8 +96,18 @@ def design(spec, loaded):
                       "target_ua": spec.quiescent_target * 1e6},
         "thresholds": predict.thresholds(spec, ladder, blocks, report, stacks[0], stacks[1]),
         "quarter_width": predict.quarter_width(spec, blocks, passes),
+        "dead_band": dead_band(spec, blocks),
     }
     return record, result, ladder
+
+
+def dead_band(spec, blocks):
+    """Block A's input pairs hold three sigma of their offset difference within a share of its dead band,
+    so the rest is the least dead band that any sample may show."""
+    inner = next(iter(blocks))
+    nominal = (spec.high[0] - spec.low[0]) * spec.vset
+    return {"block": inner, "nominal_v": round(nominal, 6),
+            "least_v": round(nominal * (1 - block_sizing.DEAD_BAND_SHARE), 6)}
 
 
 def report_path(record_path):
