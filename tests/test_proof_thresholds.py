@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from fcoc import cli, kit, spec
-from fcoc.proof import ProofError, context, thresholds, verdict
+from fcoc.proof import ProofError, context, summary, thresholds, verdict
 from fcoc.proof.context import Point, Row
 from fcoc.sim import runner
 
@@ -250,3 +250,16 @@ def test_failed_threshold_is_named_and_fails(proof_context, tmp_path, monkeypatc
     assert all(row.met for row in currents)
     problems, fails = verdict("thresholds", rows, set())
     assert fails and len(problems) == 1 and "FAIL threshold low_b" in problems[0]
+
+
+@pytest.mark.parametrize("bands", [(0.031, 0.0267, 0.029), (0.0267, 0.031, 0.029), (0.029, 0.031, 0.0267)])
+def test_summary_names_the_least_dead_band_and_the_worst_error(bands):
+    rows = [Row(f"seed {index}", "threshold dead band a", band, "at least 20 mV", True, "deck")
+            for index, band in enumerate(bands)]
+    rows += rows_with((0.004, -0.0127, 0.003))
+    currents = [Row(f"point {index}", "quiescent current iq_ua", 2.8, "limit", True, "deck", share)
+                for index, share in enumerate((0.05, -0.164, 0.12))]
+    lines = summary({"thresholds": rows, "quiescent": currents})
+    assert lines[0] == "largest threshold error -12.7 mV (threshold low_a at case 1)"
+    assert lines[1] == f"least dead band 26.7 mV (a at seed {bands.index(0.0267)})"
+    assert lines[2] == "largest quiescent error -16.4% (2.800 uA at point 1)"

@@ -56,11 +56,20 @@ def summary(sections):
     if sections.get("quiescent"):
         row = worst(sections["quiescent"])
         lines.append(f"largest quiescent error {row.error:+.1%} ({row.value:.3f} uA at {row.case})")
+    if sections.get("powerup"):
+        row = section_module("powerup").slowest(sections["powerup"])
+        value = "never in the window" if row.value is None else f"{row.value:.2f} ms"
+        lines.append(f"slowest power-up {value} ({row.case})")
     for name in LATER:
         for figure in sorted({row.figure for row in sections.get(name, ())}):
             rows = [row for row in sections[name] if row.figure == figure]
             missed = sum(not row.met for row in rows)
-            lines.append(f"{name}: {figure}, {len(rows) - missed} of {len(rows)} met")
+            valued = [row for row in rows if row.value is not None]
+            least = ""
+            if valued:
+                lowest = min(valued, key=lambda row: row.value)
+                least = f", least {lowest.value:.4g} at {lowest.case}"
+            lines.append(f"{name}: {figure}, {len(rows) - missed} of {len(rows)} met{least}")
     return lines
 
 

@@ -6,7 +6,7 @@ The output is held by three blocks. Each block has a charge comparator that turn
 
 ## Status
 
-`fcoc tables` sweeps nfet_01v8 and pfet_01v8 into lookup tables at every corner, temperature and drawn finger width (`doc/devices/README.md`). `fcoc size` sizes the regulator from `specs/fcoc3.toml` and those tables into the record of sizes `build/fcoc3/design.json` and the report of predictions `build/fcoc3/report.json` (`doc/fcoc3/sizing.md`, with block A's light-load and discharge design in `doc/fcoc3/light-load.md`). The three block cells, the servo, the bias and the start-up are written from Jinja2 templates and drawn with gdstk from the project's own primitives, and the ladder is written as a netlist (`doc/fcoc3/servo.md` for the servo, bias and start-up). `fcoc3_core` wires them to the ladder and `fcoc3` adds the 30 pF output capacitor, both as netlists only so far (`doc/fcoc3/regulator.md`). Everything not built yet is listed in `signoff/pending`.
+`fcoc tables` sweeps nfet_01v8 and pfet_01v8 into lookup tables at every corner, temperature and drawn finger width (`doc/devices/README.md`). `fcoc size` sizes the regulator from `specs/fcoc3.toml` and those tables into the record of sizes `build/fcoc3/design.json` and the report of predictions `build/fcoc3/report.json` (`doc/fcoc3/sizing.md`, with block A's light-load and discharge design in `doc/fcoc3/light-load.md`). The three block cells, the servo, the bias and the start-up are written from Jinja2 templates and drawn with gdstk from the project's own primitives, and the ladder is written as a netlist (`doc/fcoc3/servo.md` for the servo, bias and start-up). `fcoc3_core` wires them to the ladder and `fcoc3` adds the 30 pF output capacitor, both as netlists only so far (`doc/fcoc3/regulator.md`). `fcoc proof` compares the predicted thresholds and quiescent current with ngspice and runs the loop margins and a 100 ms power-up (`doc/fcoc3/proof.md`). Everything not built yet is listed in `signoff/pending`.
 
 | Cell | Ports | Contents |
 |---|---|---|
@@ -23,9 +23,9 @@ IBN sinks the block's bias current (62.5 nA at nominal), which the block mirrors
 ## Use
 
     make            # Python environment in .venv, device tables, sizing, netlists and layouts into build/
-    make test       # build from source, unit tests, signoff run signoff/fcoc3.toml, print signoff/pending
+    make test       # build from source, unit tests, fcoc proof, signoff run signoff/fcoc3.toml, print signoff/pending
 
-`make unit` runs the unit tests alone on a clean tree: they sweep their own device tables and size their own design in a temporary folder, unless `FCOC_TABLES` names a folder of tables, as `make test` does with the ones it has just built. `python -m fcoc.sizing.benchmark build/tables specs/fcoc3.toml` prints the time of loading the tables and of sizing from them. `make views` refreshes the committed netlists under `views/`, which the sign-off compares with fresh builds. `make plots` draws the device table figures under `doc/devices/`. `python -m fcoc.sim.first_look build/fcoc3/design.json` sets the thresholds and quiescent current of the regulator's schematic at tt, 27 °C, 1.6 V beside the predictions.
+`make unit` runs the unit tests alone on a clean tree: they sweep their own device tables and size their own design in a temporary folder, unless `FCOC_TABLES` names a folder of tables, as `make test` does with the ones it has just built. `python -m fcoc.sizing.benchmark build/tables specs/fcoc3.toml` prints the time of loading the tables and of sizing from them. `make views` refreshes the committed netlists under `views/`, which the sign-off compares with fresh builds. `make plots` draws the device table figures under `doc/devices/`. `make proof` runs `fcoc proof specs/fcoc3.toml`, the tool's check of its own predictions on the regulator's schematic over the corners, the resistor corners and 30 mismatch samples, into `build/fcoc3/proof.json` (`doc/fcoc3/proof.md`). It exits non-zero and names each threshold or current that misses. `python -m fcoc.sim.first_look build/fcoc3/design.json` sets the thresholds and quiescent current of the regulator's schematic at tt, 27 °C, 1.6 V beside the predictions.
 
 ## Tools
 

@@ -17,7 +17,7 @@
 
 ## First look at the thresholds and the quiescent current
 
-The threshold of a section is the VOUT at which its comparator output crosses VDD/2 while VOUT rises slowly, and the supply current is read where the forced VOUT passes 1.0 V, inside block A's dead band, with both of block A's output devices off. `fcoc proof` will hold these comparisons at every corner. Run F2 gives, beside the predictions of `report.json` at the same point:
+The threshold of a section is the VOUT at which its comparator output crosses VDD/2 while VOUT rises slowly, and the supply current is read where the forced VOUT passes 1.0 V, inside block A's dead band, with both of block A's output devices off. `fcoc proof` holds these comparisons at every corner and over mismatch (`doc/fcoc3/proof.md`). Run F2 gives, beside the predictions of `report.json` at the same point:
 
 | Figure | Predicted | Schematic | Difference |
 |---|---|---|---|
