@@ -1,7 +1,7 @@
 Review findings and their tests
 ===============================
 
-The table holds every finding of the design review of the plan (DR1 to DR21) and the three cases of a second review (R1 to R3), each with the fix as built and the test or run that covers it. The fixes of DR13, DR14, DR16 and DR17 are built, and DR15 is built as far as the tool's own decks go. DR13 to DR21 carry the severity that the review gave them, and every other row carries the severity that its failing case implies. Rows N1 to N14 are the failing cases found while the light-load and discharge changes were built and checked, N15 to N22 those found while the servo, bias and start-up were built, N23 one found with the regulator's benches, N24 to N30 those found while the servo was compensated through its current buffer, and N31 one found with the regulator's inject bench. N25 to N30 were raised by one reviewer, a helper given only the requirements, the plan and the sized netlists of the buffered servo, who checked each case with short ngspice runs outside the repository. N16 to N22 were raised or confirmed by one reviewer, a helper given only the requirements, the issue and the plan of the three cells, with the sized netlists, who checked each case with short ngspice runs outside the repository. N4 to N14, except N7, come from one reviewer, a helper given only the requirements, the specification, the plan and the block's netlist, who checked each case with the shortest ngspice run on block A's schematic (decks kept outside the repository). Where a part is not built, the row names the step of the plan's order of work that brings it, and the open item stands in ``signoff/pending``.
+The table holds every finding of the design review of the plan (DR1 to DR21) and the three cases of a second review (R1 to R3), each with the fix as built and the test or run that covers it. The fixes of DR13, DR14, DR16 and DR17 are built, and DR15 is built as far as the tool's own decks go. DR13 to DR21 carry the severity that the review gave them, and every other row carries the severity that its failing case implies. Rows N1 to N14 are the failing cases found while the light-load and discharge changes were built and checked, N15 to N22 those found while the servo, bias and start-up were built, N23 one found with the regulator's benches, N24 to N30 those found while the servo was compensated through its current buffer, N31 one found with the regulator's inject bench, and N32 and N33 those found while ``fcoc proof`` and its fault were built. N25 to N30 were raised by one reviewer, a helper given only the requirements, the plan and the sized netlists of the buffered servo, who checked each case with short ngspice runs outside the repository. N16 to N22 were raised or confirmed by one reviewer, a helper given only the requirements, the issue and the plan of the three cells, with the sized netlists, who checked each case with short ngspice runs outside the repository. N4 to N14, except N7, come from one reviewer, a helper given only the requirements, the specification, the plan and the block's netlist, who checked each case with the shortest ngspice run on block A's schematic (decks kept outside the repository). Where a part is not built, the row names the step of the plan's order of work that brings it, and the open item stands in ``signoff/pending``.
 
 Figures in the failing case column are those of the reviews' own checks. Figures in the fix column come from run S of ``doc/fcoc3/sizing.md`` (``fcoc tables`` then ``fcoc size specs/fcoc3.toml``, 25 December 2026) unless another run is named. Runs named T, D, F and E are those of ``doc/fcoc3/light-load.md``. The second review raised its cases by reading the plan and the specification, and checked each with the shortest simulation that would show it.
 
@@ -27,7 +27,7 @@ Figures in the failing case column are those of the reviews' own checks. Figures
    * - DR3
      - Under mismatch V_high,A can fall below V_low,A. Mn,A and Mp,A then conduct together and tens of µA flow from VDD to VSS, while VOUT looks right. No check sees it, because the mismatch rows judge VOUT only.
      - serious
-     - The comparator input pairs are L = 2 µm with two fingers, which holds 3σ of the difference of block A's two offsets within half of the dead band (``doc/fcoc3/sizing.md``). On the extracted block A, 30 samples give a dead band of 36.2 ± 4.8 mV, least 28.8 mV (run M1, N8). The dc bench reads the quiescent current over 30 samples at each temperature and supply, and the highest of the 180 runs is 2.804 µA (tt, 85 °C, 1.8 V), so no sample has block A's two output devices on together. The proof of the order by section is not built; the first look orders the six thresholds at tt on the schematic.
+     - The comparator input pairs are L = 2 µm with two fingers, which holds 3σ of the difference of block A's two offsets within half of the dead band (``doc/fcoc3/sizing.md``). On the extracted block A, 30 samples give a dead band of 36.2 ± 4.8 mV, least 28.8 mV (run M1, N8). The dc bench reads the quiescent current over 30 samples at each temperature and supply, and the highest of the 180 runs is 2.804 µA (tt, 85 °C, 1.8 V), so no sample has block A's two output devices on together. ``fcoc proof`` orders the six thresholds and holds block A's dead band at the sizing's least of 20 mV at the 42 points and over 30 seeds on the regulator's schematic, least 26.7 mV at seed 6 (run P1 of ``doc/fcoc3/proof.md``).
      - Row quiescent_mc over 180 runs on the schematic (run W1 of ``doc/fcoc3/regulator.md``; ``fcoc3:spec:quiescent_mc`` in ``signoff/pending`` until the core is laid out), ``tests/test_first_look.py``, and the order by section over 30 seeds in ``fcoc proof`` of step 3 (``proof:thresholds`` in ``signoff/pending``).
    * - DR4
      - The servo pins the ratio-1 tap to VSET, so a short across one ladder section or one bar of the bottom section moves V_low,A by at most 15 mV. The planted short then passes the window row.
@@ -289,3 +289,13 @@ Figures in the failing case column are those of the reviews' own checks. Figures
      - serious
      - A gate capacitor on the servo's tap input (XS14, nfet of three fingers at L = 2 µm, about 0.1 pF) filters the kicks. With it the regulator settles within 150 µs at every point and the servo rows hold on the extracted cells (0.72 dB of peaking at most, 5.48 mV of tap step). At ten points at 85 °C it still rings after 50 µs, by up to 40 mV at fs, 85 °C, 1.6 V. 0.2 pF and more peaked the closed loop towards 1 dB on the schematic. The sizing's model does not hold this case; the inject bench does.
      - Row sink at 42 points (run W3, 1.161 V at most, every run settled within its 150 µs window) and ``tests/test_supply_inject.py``.
+   * - N32
+     - A fault planted in the Python code of a copy of the project would not reach that copy's build. ``.venv/bin/fcoc``, the console script of the editable install, imports the package from the checkout that made the venv. In a copy of ``/work/main`` made with ``cp -a``, the copy's venv Python started outside the copy's root imported ``fcoc.sizing`` from ``/work/main``, as the console script does. A fault such as ``threshold_swap`` would then leave the copy's design unchanged. No fault was run through the console script to show it.
+     - moderate
+     - The Makefile runs ``python -m fcoc.cli`` from the project's root, which puts the working tree ahead of the install on the import path. In a copy made with ``cp -a`` and patched with ``tests/faults/threshold_swap.patch``, ``make all`` and ``make proof`` then sized the swapped wiring and failed on block A's taps, thresholds, order and dead band.
+     - The sign-off's ``threshold_swap`` fault (``make proof``, which must print "threshold").
+   * - N33
+     - With the regulator at 2 µA the servo's closed loop from VSET to the tap peaks by up to 1.875 dB at tt, −40 °C, res low, 1.8 V, and by more than 1 dB at 10 of the 42 points, against the 1 dB of the plan. The sign-off's servo bench loads the taps with fixed capacitors and reads 0.72 dB at most. At the worst point the peaking is 0.37 dB at no load and 0.12 dB at 20 µA, so it follows block A's charge loop at 2 µA, which keeps 24° to 31° there.
+     - moderate
+     - None yet. The servo bench's rows stand as they are, and the miss is printed by the proof and keeps ``proof:loops`` open in ``signoff/pending``.
+     - ``fcoc proof`` loops section, ``peaking_servo_db`` at 42 points (run P1 of ``doc/fcoc3/proof.md``), and the listed miss ``tests/test_proof_loops.py::test_servo_peaking_within_1_db``.

@@ -263,3 +263,10 @@ def test_summary_names_the_least_dead_band_and_the_worst_error(bands):
     assert lines[0] == "largest threshold error -12.7 mV (threshold low_a at case 1)"
     assert lines[1] == f"least dead band 26.7 mV (a at seed {bands.index(0.0267)})"
     assert lines[2] == "largest quiescent error -16.4% (2.800 uA at point 1)"
+
+
+def test_runner_counts_the_cores_it_is_given(monkeypatch):
+    monkeypatch.setattr(runner.os, "sched_getaffinity", lambda pid: {0, 1})
+    assert runner.cores() == 2
+    monkeypatch.setattr(runner.os, "sched_getaffinity", lambda pid: {4, 5, 6})
+    assert runner.cores() == 3

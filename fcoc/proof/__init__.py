@@ -60,16 +60,13 @@ def summary(sections):
         row = section_module("powerup").slowest(sections["powerup"])
         value = "never in the window" if row.value is None else f"{row.value:.2f} ms"
         lines.append(f"slowest power-up {value} ({row.case})")
-    for name in LATER:
-        for figure in sorted({row.figure for row in sections.get(name, ())}):
-            rows = [row for row in sections[name] if row.figure == figure]
-            missed = sum(not row.met for row in rows)
-            valued = [row for row in rows if row.value is not None]
-            least = ""
-            if valued:
-                lowest = min(valued, key=lambda row: row.value)
-                least = f", least {lowest.value:.4g} at {lowest.case}"
-            lines.append(f"{name}: {figure}, {len(rows) - missed} of {len(rows)} met{least}")
+    for figure in sorted({row.figure for row in sections.get("loops", ())}):
+        rows = [row for row in sections["loops"] if row.figure == figure]
+        missed = sum(not row.met for row in rows)
+        row = section_module("loops").worst(rows)
+        value = "no figure" if row.value is None else f"{row.value:.4g}"
+        lines.append(f"loops: {figure}, {len(rows) - missed} of {len(rows)} met, worst {value} ({row.limit}) "
+                     f"at {row.case}")
     return lines
 
 

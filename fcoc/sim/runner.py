@@ -62,9 +62,17 @@ def run_one(job, root):
     return Result(job, folder, code, log)
 
 
+def cores():
+    """Cores that this process may run on, which taskset can make fewer than the machine's."""
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def run(jobs, root, workers=None):
     """Run every job in its own folder, workers at a time. Fails if any job fails."""
-    workers = workers or os.cpu_count() or 1
+    workers = workers or cores()
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(lambda job: run_one(job, root), jobs))
     failed = [result for result in results if not result.ok]
