@@ -260,7 +260,7 @@ def test_summary_names_the_least_dead_band_and_the_worst_error(bands):
     currents = [Row(f"point {index}", "quiescent current iq_ua", 2.8, "limit", True, "deck", share)
                 for index, share in enumerate((0.05, -0.164, 0.12))]
     lines = summary({"thresholds": rows, "quiescent": currents})
-    assert lines[0] == "largest threshold error -12.7 mV (threshold low_a at case 1)"
+    assert lines[0] == "largest section error -12.7 mV (low_a at case 1)"
     assert lines[1] == f"least dead band 26.7 mV (a at seed {bands.index(0.0267)})"
     assert lines[2] == "largest quiescent error -16.4% (2.800 uA at point 1)"
 
@@ -270,3 +270,15 @@ def test_runner_counts_the_cores_it_is_given(monkeypatch):
     assert runner.cores() == 2
     monkeypatch.setattr(runner.os, "sched_getaffinity", lambda pid: {4, 5, 6})
     assert runner.cores() == 3
+
+
+def test_a_proof_that_passes_never_says_threshold(proof_context):
+    """The threshold_swap fault is caught by the word, so a met proof must not print it."""
+    rows = [thresholds.threshold_row("tt, 27 C", "low_a", 0.981, 0.980, "deck"),
+            Row("seed 1", "threshold dead band a", 0.03, "at least 20 mV", True, "deck")]
+    currents = [thresholds.quiescent_row("tt, 27 C", 2.8, 2.877, "deck")]
+    printed = summary({"thresholds": rows, "quiescent": currents})
+    printed += verdict("thresholds", rows, set())[0] + verdict("quiescent", currents, set())[0]
+    assert printed and not [line for line in printed if "threshold" in line.lower()]
+    missed = [thresholds.threshold_row("tt, 27 C", "low_a", 1.021, 0.980, "deck")]
+    assert "threshold low_a" in verdict("thresholds", missed, set())[0][0]

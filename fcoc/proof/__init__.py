@@ -48,7 +48,9 @@ def summary(sections):
                  and not row.figure.startswith(("threshold order", "threshold dead band", "threshold tap"))]
     if crossings:
         row = worst(crossings)
-        lines.append(f"largest threshold error {row.error * 1e3:+.1f} mV ({row.figure} at {row.case})")
+        # the word threshold is kept for failures, which the threshold_swap fault looks for
+        section = row.figure[len("threshold "):]
+        lines.append(f"largest section error {row.error * 1e3:+.1f} mV ({section} at {row.case})")
     bands = [row for row in sections.get("thresholds", ()) if row.figure.startswith("threshold dead band")]
     if bands:
         row = min(bands, key=lambda row: row.value)
