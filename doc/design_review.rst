@@ -295,7 +295,7 @@ Figures in the failing case column are those of the reviews' own checks. Figures
      - The Makefile runs ``python -m fcoc.cli`` from the project's root, which puts the working tree ahead of the install on the import path. In a copy made with ``cp -a`` and patched with ``tests/faults/threshold_swap.patch``, ``make all`` and ``make proof`` then sized the swapped wiring and failed on block A's taps, thresholds, order and dead band.
      - The sign-off's ``threshold_swap`` fault (``make proof``, which must print "threshold").
    * - N33
-     - With the regulator at 2 µA the servo's closed loop from VSET to the tap peaks by up to 1.875 dB at tt, −40 °C, res low, 1.8 V, and by more than 1 dB at 10 of the 42 points, against the 1 dB of the plan. The sign-off's servo bench loads the taps with fixed capacitors and reads 0.72 dB at most. At the worst point the peaking is 0.37 dB at no load and 0.12 dB at 20 µA, so it follows block A's charge loop at 2 µA, which keeps 24° to 31° there.
+     - With the regulator at 2 µA the servo's closed loop from VSET to the tap peaks by up to 1.875 dB at tt, −40 °C, res low, 1.8 V, and by more than 1 dB at 10 of the 42 points, against the 1 dB of the plan. The sign-off's servo bench loads the taps with fixed capacitors and reads 0.72 dB at most. At the worst point the peaking is 0.37 dB at no load and 0.12 dB at 20 µA, so it follows block A's charge loop at 2 µA, which keeps 24° to 30° there.
      - moderate
      - None yet. The servo bench's rows stand as they are, and the miss is printed by the proof and keeps ``proof:loops`` open in ``signoff/pending``.
      - ``fcoc proof`` loops section, ``peaking_servo_db`` at 42 points (run P1 of ``doc/fcoc3/proof.md``), and the listed miss ``tests/test_proof_loops.py::test_servo_peaking_within_1_db``.

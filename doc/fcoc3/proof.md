@@ -4,8 +4,8 @@
 
 | Run | What was run |
 |---|---|
-| P1 | `make proof` on commit COMMIT, with `--jobs` left at the machine's 8 cores |
-| P2 | the same command under `taskset -c 0,1` with `--jobs 2`, for its time |
+| P1 | the `fcoc proof specs/fcoc3.toml` step of `.ci/run` on commit 3291d48 in a fresh clone, on 8 cores |
+| P2 | the same step of the `.ci/run` under `taskset -c 0,1` (doc/ci-budget.md), for its time |
 | B1 | `signoff sim signoff/fcoc3.toml block --corner tt --schematic --at vdd=1.6` and the same for `dc` with `--samples 0`, the sign-off's own benches at the comparison point |
 
 ## Sections
@@ -57,7 +57,7 @@ Each corner deck holds nine block instances with their loops broken, the charge 
 | servo peaking | 32 of 42 | 1.875 dB at tt, −40 °C, res low, 1.8 V |
 | settled cycle at 0 µA and 0.2 µA | 42 of 42 each | 0.0001 mV |
 
-The charge loops hold 45° at 20 µA at every point. At 2 µA they keep 24° to 31°, which the sizing does not promise, because 2 µA lies below its I_nl of 15 µA, where the loop counts as nonlinear and the ripple row judges it (`doc/fcoc3/light-load.md`). The discharge loops keep 9° to 22°, which the light-load design accepted for the fewest gate_p capacitor fingers that settle under 1.2 V after 10 µA is pushed in. The servo's closed loop peaks by up to 1.875 dB with the regulator at 2 µA, where the sign-off's servo bench, with fixed capacitors in place of the comparators on the taps, reads 0.72 dB at most. At tt, −40 °C, res low, 1.8 V the peaking is 0.37 dB at no load, 1.89 dB at 2 µA and 0.12 dB at 20 µA, so it follows block A's lightly damped charge loop at 2 µA (N33 of `doc/design_review.rst`). These misses keep `proof:loops` in `signoff/pending`, and the proof prints them as open. The settled-cycle rows read zero at every point, and no test yet shows that they can fail.
+The charge loops hold 45° at 20 µA at every point. At 2 µA they keep 24° to 32°, which the sizing does not promise, because 2 µA lies below its I_nl of 15 µA, where the loop counts as nonlinear and the ripple row judges it (`doc/fcoc3/light-load.md`). The discharge loops keep 9° to 24°, which the light-load design accepted for the fewest gate_p capacitor fingers that settle under 1.2 V after 10 µA is pushed in. The servo's closed loop peaks by up to 1.875 dB with the regulator at 2 µA, where the sign-off's servo bench, with fixed capacitors in place of the comparators on the taps, reads 0.72 dB at most. At tt, −40 °C, res low, 1.8 V the peaking is 0.37 dB at no load, 1.89 dB at 2 µA and 0.12 dB at 20 µA, so it follows block A's lightly damped charge loop at 2 µA (N33 of `doc/design_review.rst`). These misses keep `proof:loops` in `signoff/pending`, and the proof prints them as open. The settled-cycle rows read zero at every point, and no test yet shows that they can fail.
 
 ## Power-up
 
@@ -72,6 +72,10 @@ VDD ramps from 0 to 1.6 V over 100 ms with every node at zero and VOUT unloaded,
 | fs | 82.81 ms, 0.9709 V | 77.78 ms, 0.9741 V | 72.64 ms, 0.9768 V |
 
 Every point ends live with the ladder at 0.250 µA. The slowest is sf, −40 °C, which enters the window at 83.7 ms, when VDD has reached 1.34 V. The ladder current is the same at every temperature, because ngspice leaves the xhigh_po temperature coefficient out.
+
+## Run time
+
+The proof took 85 s in run P1 (52 s for thresholds and quiescent current, 28 s for the loops, 4 s for the power-up) and 197 s in run P2 (86 s, 98 s and 13 s).
 
 ## Not run
 
