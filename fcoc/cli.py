@@ -126,14 +126,14 @@ def size(args):
 
 
 def run_proof(args):
-    from . import proof, spec
+    from . import kit, proof, spec
 
     try:
         specification = spec.load(args.spec)
         design = Path(args.design or Path("build") / specification.name / "design.json")
         out = Path(args.out or design.parent / "proof")
         return proof.prove(specification, design, args.pending, out, args.jobs)
-    except (spec.SpecError, proof.ProofError) as error:
+    except (spec.SpecError, proof.ProofError, kit.KitError) as error:
         print(f"fcoc: proof: {error}", file=sys.stderr)
         return 1
 

@@ -282,3 +282,9 @@ def test_a_proof_that_passes_never_says_threshold(proof_context):
     assert printed and not [line for line in printed if "threshold" in line.lower()]
     missed = [thresholds.threshold_row("tt, 27 C", "low_a", 1.021, 0.980, "deck")]
     assert "threshold low_a" in verdict("thresholds", missed, set())[0][0]
+
+
+def test_proof_without_the_kit_fails_with_a_message(monkeypatch, sized, capsys):
+    monkeypatch.setattr(kit, "NAME", "nokit")
+    assert cli.main(["proof", str(spec_path()), "--design", str(sized), "--out", "/dev/null/never"]) == 1
+    assert "model file not found" in capsys.readouterr().err
