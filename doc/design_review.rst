@@ -1,7 +1,7 @@
 Review findings and their tests
 ===============================
 
-The table holds every finding of the design review of the plan (DR1 to DR21) and the three cases of a second review (R1 to R3), each with the fix as built and the test or run that covers it. The fixes of DR13, DR14, DR16 and DR17 are built, and DR15 is built as far as the tool's own decks go. DR13 to DR21 carry the severity that the review gave them, and every other row carries the severity that its failing case implies. Rows N1 to N14 are the failing cases found while the light-load and discharge changes were built and checked, N15 to N22 those found while the servo, bias and start-up were built, N23 one found with the regulator's benches, N24 to N30 those found while the servo was compensated through its current buffer, N31 one found with the regulator's inject bench, and N32 and N33 those found while ``fcoc proof`` and its fault were built. N25 to N30 were raised by one reviewer, a helper given only the requirements, the plan and the sized netlists of the buffered servo, who checked each case with short ngspice runs outside the repository. N16 to N22 were raised or confirmed by one reviewer, a helper given only the requirements, the issue and the plan of the three cells, with the sized netlists, who checked each case with short ngspice runs outside the repository. N4 to N14, except N7, come from one reviewer, a helper given only the requirements, the specification, the plan and the block's netlist, who checked each case with the shortest ngspice run on block A's schematic (decks kept outside the repository). Where a part is not built, the row names the step of the plan's order of work that brings it, and the open item stands in ``signoff/pending``.
+The table holds every finding of the design review of the plan (DR1 to DR21) and the three cases of a second review (R1 to R3), each with the fix as built and the test or run that covers it. The fixes of DR13, DR14, DR16 and DR17 are built, and DR15 is built as far as the tool's own decks go. DR13 to DR21 carry the severity that the review gave them, and every other row carries the severity that its failing case implies. Rows N1 to N14 are the failing cases found while the light-load and discharge changes were built and checked, N15 to N22 those found while the servo, bias and start-up were built, N23 one found with the regulator's benches, N24 to N30 those found while the servo was compensated through its current buffer, N31 one found with the regulator's inject bench, N32 and N33 those found while ``fcoc proof`` and its fault were built, and N34 one found by a power-up without VSET. N25 to N30 were raised by one reviewer, a helper given only the requirements, the plan and the sized netlists of the buffered servo, who checked each case with short ngspice runs outside the repository. N16 to N22 were raised or confirmed by one reviewer, a helper given only the requirements, the issue and the plan of the three cells, with the sized netlists, who checked each case with short ngspice runs outside the repository. N4 to N14, except N7, come from one reviewer, a helper given only the requirements, the specification, the plan and the block's netlist, who checked each case with the shortest ngspice run on block A's schematic (decks kept outside the repository). Where a part is not built, the row names the step of the plan's order of work that brings it, and the open item stands in ``signoff/pending``.
 
 Figures in the failing case column are those of the reviews' own checks. Figures in the fix column come from run S of ``doc/fcoc3/sizing.md`` (``fcoc tables`` then ``fcoc size specs/fcoc3.toml``, 25 December 2026) unless another run is named. Runs named T, D, F and E are those of ``doc/fcoc3/light-load.md``. The second review raised its cases by reading the plan and the specification, and checked each with the shortest simulation that would show it.
 
@@ -299,3 +299,8 @@ Figures in the failing case column are those of the reviews' own checks. Figures
      - moderate
      - None yet. The servo bench's rows stand as they are, and the miss is printed by the proof and keeps ``proof:loops`` open in ``signoff/pending``.
      - ``fcoc proof`` loops section, ``peaking_servo_db`` at 42 points (run P1 of ``doc/fcoc3/proof.md``), and the listed miss ``tests/test_proof_loops.py::test_servo_peaking_within_1_db``.
+   * - N34
+     - With VSET at 0 V as VDD ramps to 1.8 V, VOUT swings from 0.51 V to 1.42 V and VDD draws 91 µA at tt, 27 °C.
+     - moderate
+     - None in the circuit. VSET must be present as VDD rises.
+     - None.

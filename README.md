@@ -18,7 +18,7 @@ The output is held by three blocks. Each block has a charge comparator that turn
 | `fcoc3_core` | VDD, VSS, VSET, VOUT | the ladder, servo, bias, start-up and the three blocks, each block on the taps that `ladder.wiring` names, netlist only |
 | `fcoc3` | VDD, VSS, VSET, VOUT | `fcoc3_core` and 24 MIM units of 25 × 25 µm from VOUT to VSS, netlist only |
 
-IBN sinks the block's bias current (62.5 nA at nominal), which the block mirrors into its tails and which the bias cell sources.
+IBN sinks the block's bias current (62.5 nA at nominal), which the block mirrors into its tails and which the bias cell sources. VSET must be at 1.0 V when VDD rises, or rise with it, because the regulator does not regulate while VSET is absent.
 
 ## Use
 
