@@ -300,7 +300,7 @@ Figures in the failing case column are those of the reviews' own checks. Figures
      - None yet. The servo bench's rows stand as they are, and the miss is printed by the proof and keeps ``proof:loops`` open in ``signoff/pending``.
      - ``fcoc proof`` loops section, ``peaking_servo_db`` at 42 points (run P1 of ``doc/fcoc3/proof.md``), and the listed miss ``tests/test_proof_loops.py::test_servo_peaking_within_1_db``.
    * - N34
-     - With VSET at 0 V as VDD ramps to 1.8 V, VOUT swings from 0.51 V to 1.42 V and VDD draws 91 µA at tt, 27 °C.
+     - With VSET at 0 V as VDD ramps to 1.8 V in 100 µs, VOUT swings from 0.51 V to 1.42 V and VDD draws 91 µA at tt, 27 °C.
      - moderate
-     - None in the circuit. VSET must be present as VDD rises.
+     - None. VSET must be present as VDD rises.
      - None.
